@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Calibration bench: the whole circuit from reset, with the switch duty read
+from the gds of the switches that the simulated netlist holds."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunsub import measure, spice, switches  # noqa: E402
+
+F_LO = 1.21e9
+T_LO = 1 / F_LO
+RST_RISE = 75e-9
+T_END = 500e-9
+# comparator decisions that the SAR keeps: falling CLK edges ahead of the
+# rising edges that take bits 4, 3, 2, 1 and 0
+STROBES = {4: 75e-9, 3: 175e-9, 2: 275e-9, 1: 325e-9, 0: 375e-9}
+
+DECK = """bunsub calibration
+.include {header}
+.include {netlist}
+.include {top}
+.param rst_rise={rst_rise} flo={flo} lo_amp=0.6325
+{drive}
+* RF source resistance, no signal
+rsp rfp 0 50
+rsn rfn 0 50
+vdd vdd 0 {{vdd}}
+cifp ifp 0 1p
+cifn ifn 0 1p
+xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
+.save {saves}
+.control
+set num_threads=1
+set wr_singlescale
+tran 10p {t_end} 0 10p
+wrdata calibration.txt {saves}
+.endc
+.end
+"""
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    top = ROOT / "build" / "netlist" / "bunsub_top.spice"
+
+    # switches by their nets in the netlist being simulated
+    groups = switches.find_switches(netlist.read_text())
+    core = switches.instance_of(top.read_text(), "core", "bunsub").lower()
+    gds_names = {key: [switches.gds_vector(f"xdut.{core}", m) for m in members]
+                 for key, members in groups.items()}
+
+    nodes = ["v(xdut.vb)", "v(xdut.glo)", "v(xdut.glob)", "v(xdut.s)", "v(rfp)", "v(rfn)",
+             "v(done)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
+    flat_gds = [name for names in gds_names.values() for name in names]
+    saves = nodes + flat_gds
+    drive = (ROOT / "benches" / "drive.inc").read_text().replace("$ROOT", str(ROOT))
+    (run / "calibration.sp").write_text(DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=netlist, top=top, rst_rise=RST_RISE,
+        flo=F_LO, drive=drive, saves=" ".join(saves), t_end=T_END))
+    spice.run("calibration.sp", run)
+
+    t, columns = spice.read_columns(run / "calibration.txt", len(saves))
+    wave = dict(zip(saves, columns))
+    vb, glo, node_s, done = wave["v(xdut.vb)"], wave["v(xdut.glo)"], wave["v(xdut.s)"], wave["v(done)"]
+
+    # code and DONE
+    high = np.nonzero(done > vdd / 2)[0]
+    if high.size == 0:
+        raise SystemExit("DONE never rose")
+    t_done = t[high[0]]
+    bits = [wave[f"v(d{k})"][-1] > vdd / 2 for k in range(4, -1, -1)]
+    code = sum(1 << (4 - k) for k, b in enumerate(bits) if b)
+
+    # VB averaged over an LO period, settled against the mean of the last 50 ns
+    grid, vb_mean = measure.period_average(t, vb, T_LO)
+    final = measure.final_value(grid, vb_mean, 50e-9)
+    strobe_vb = {bit: float(np.interp(at, grid, vb_mean)) for bit, at in STROBES.items()}
+    codes_tried = strobe_codes(t, wave, vdd)
+    lsb = dac_step(codes_tried, strobe_vb)
+    settle = measure.last_entry(grid, vb_mean, final, lsb / 4, RST_RISE)
+    if RST_RISE + settle < t_done:
+        settle = t_done - RST_RISE
+
+    # duty of each switch from gds, 10 LO periods from 50 ns after DONE
+    start = t_done + 50e-9
+    duties = {}
+    for key, names in gds_names.items():
+        total = sum(wave[n] for n in names)
+        duties[key] = measure.duty_from_gds(t, total, T_LO, start, 10)
+    worst = measure.worst_from_half(duties.values())
+
+    # gate slope where the conductance crosses half its peak
+    first = gds_names[("DP", "GLO")]
+    level = half_peak_gate_level(t, sum(wave[n] for n in first), glo, start, 10)
+    rise, fall, _, _ = measure.crossing_slope(t, glo, level, start, start + 10 * T_LO)
+    slope = min(rise, fall)
+    duty_step = lsb / (slope * T_LO / 2) * 100
+
+    # channel node around DONE, LO leakage at the RF pins
+    s_grid, s_mean = measure.period_average(t, node_s, T_LO)
+    s_before = float(np.interp(t_done - 1e-9, s_grid, s_mean))
+    s_after = float(np.interp(t_done + 100e-9, s_grid, s_mean))
+    leak_window = (T_END - 121 * T_LO, T_END)
+    leak_p = measure.tone(t, wave["v(rfp)"], F_LO, *leak_window)
+    leak_n = measure.tone(t, wave["v(rfn)"], F_LO, *leak_window)
+    leak_mw = (abs(leak_p) ** 2 + abs(leak_n) ** 2) / (2 * 50) * 1e3
+
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"duty_pct = {worst:.3f}")
+    for (rf, gate), value in duties.items():
+        print(f"duty_{rf.lower()}_{gate.lower()}_pct = {value:.3f}")
+    print(f"code = {code}")
+    print(f"done_ns = {(t_done - RST_RISE) * 1e9:.1f}")
+    print(f"s_before_done_v = {s_before:.4f}")
+    print(f"s_after_done_v = {s_after:.4f}")
+    for bit, value in strobe_vb.items():
+        print(f"vb_strobe_bit{bit}_v = {value:.4f}")
+    print(f"vb_final_v = {final:.4f}")
+    print(f"lsb_mv = {lsb * 1e3:.3f}")
+    print(f"gate_slope_rise_v_per_ns = {rise * 1e-9:.3f}")
+    print(f"gate_slope_fall_v_per_ns = {fall * 1e-9:.3f}")
+    print(f"duty_step_pct = {duty_step:.3f}")
+    print(f"lo_leak_dbm = {10 * math.log10(leak_mw):.2f}")
+
+
+def strobe_codes(t, wave, vdd):
+    """Code applied at each strobe."""
+    codes = {}
+    for bit, at in STROBES.items():
+        k = int(np.searchsorted(t, at))
+        codes[bit] = sum(1 << (4 - j) for j, d in enumerate(range(4, -1, -1))
+                         if wave[f"v(d{d})"][k] > vdd / 2)
+    return codes
+
+
+def dac_step(codes, levels):
+    """DAC step from a straight line through VB against code at the strobes."""
+    x = np.array([codes[b] for b in codes], dtype=float)
+    y = np.array([levels[b] for b in codes])
+    if np.ptp(x) < 2:
+        raise SystemExit("too few distinct codes at the strobes to find the DAC step")
+    step = np.polyfit(x, y, 1)[0]
+    if not step > 0:
+        raise SystemExit(f"VB does not rise with code (step {step * 1e3:.2f} mV)")
+    return float(step)
+
+
+def half_peak_gate_level(t, gds, gate, start, periods):
+    """Mean gate voltage at the instants that gds crosses half its peak."""
+    grid, g = measure.resample(t, gds, start, start + periods * T_LO, T_LO / 400)
+    vg = np.interp(grid, t, gate)
+    levels = []
+    for k in range(periods):
+        part = slice(k * 400, (k + 1) * 400 + 1)
+        peak = g[part].max()
+        above = g[part] > peak / 2
+        edges = np.nonzero(above[1:] != above[:-1])[0] + k * 400
+        levels.extend(vg[edges])
+    if not levels:
+        raise SystemExit("gds never crosses half its peak")
+    return float(np.mean(levels))
+
+
+if __name__ == "__main__":
+    main()

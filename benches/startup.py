@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Start-up figure from the supply-ramp run, and the code it then calibrates to."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bunsub import deck, measure, spice  # noqa: E402
+
+T_LO = 1 / 1.21e9
+# end values that a good start must reach, besides settling
+CM_TOLERANCE = 0.020
+SELF_BIAS_TOLERANCE = 0.050
+SWING_PP = (1.12, 1.86)
+VB_RANGE = (0.60, 0.90)
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    plan = deck.params(run / "run.sp")
+    t_ramp, rst_rise = deck.need(plan, "t_ramp", "rst_rise")
+    t90 = t_ramp + 0.9 * 20e-9
+
+    t, c = spice.read_columns(run / "startup.txt", 15)
+    supply, lia, lib, vb, node_s, ifp, ifn, glo, glob = c[:9]
+    bits, done = c[9:14], c[14]
+
+    # the start-up ends where reset is released; finals are the 50 ns before it
+    keep = t <= rst_rise
+    t_s = t[keep]
+    biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn)}
+    times, finals = {}, {}
+    for name, wave in biases.items():
+        grid, mean = measure.period_average(t_s, wave[keep], T_LO)
+        finals[name] = measure.final_value(grid, mean, 50e-9)
+        times[name] = measure.last_entry(grid, mean, finals[name], 0.01 * vdd, t90)
+
+    for name, wave in (("glo", glo), ("glob", glob)):
+        count = int((rst_rise - t90) / T_LO)
+        starts = rst_rise - count * T_LO
+        swings = measure.cycle_swing(t_s, wave[keep], T_LO, starts, rst_rise)
+        centres = starts + (np.arange(count) + 0.5) * T_LO
+        finals[name] = float(swings[-int(50e-9 / T_LO):].mean())
+        times[name] = measure.last_entry(centres, swings, finals[name], 0.05 * finals[name], t90)
+
+    # a start that settles in a wrong state fails here
+    faults = []
+    for name in ("s", "if_cm"):
+        if abs(finals[name] - vdd / 2) > CM_TOLERANCE:
+            faults.append(f"{name} ends at {finals[name]:.3f} V, not within 20 mV of VDD/2")
+    for name in ("glo", "glob"):
+        if not SWING_PP[0] <= finals[name] <= SWING_PP[1]:
+            faults.append(f"{name} swing ends at {finals[name]:.3f} V peak to peak")
+    if not VB_RANGE[0] * vdd <= finals["vb"] <= VB_RANGE[1] * vdd:
+        faults.append(f"vb ends at {finals['vb']:.3f} V, outside the DAC range")
+    faults.extend(self_bias_faults(run, plan, finals))
+
+    for name in biases:
+        print(f"final_{name}_v = {finals[name]:.4f}")
+    for name in ("glo", "glob"):
+        print(f"final_{name}_pp_v = {finals[name]:.4f}")
+        print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")
+    for name in biases:
+        print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")
+    if faults:
+        for fault in faults:
+            print(f"start-up fault: {fault}", file=sys.stderr)
+        raise SystemExit("start-up ended in a wrong state: " + "; ".join(faults))
+    print(f"startup_ns = {max(times.values()) * 1e9:.2f}")
+
+    # calibration from the ramp at the least reset time
+    high = np.nonzero(done > vdd / 2)[0]
+    if high.size == 0:
+        raise SystemExit("calibration after the ramp never finished")
+    code = sum(1 << (4 - k) for k, b in enumerate(bits) if b[-1] > vdd / 2)
+    print(f"ramp_code = {code}")
+    print(f"ramp_done_ns = {(t[high[0]] - rst_rise) * 1e9:.1f}")
+
+
+def self_bias_faults(run, plan, finals):
+    """The LO input stage must sit at its own trip point: its averaged input
+    equals its averaged output. The deck saves the output only if it can, so
+    this check reads the inputs of both phases against each other and VDD/2."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    faults = []
+    for name in ("lia", "lib"):
+        if not 0.25 * vdd < finals[name] < 0.75 * vdd:
+            faults.append(f"LO stage input {name} ends at {finals[name]:.3f} V, far from its trip point")
+    if abs(finals["lia"] - finals["lib"]) > SELF_BIAS_TOLERANCE:
+        faults.append("LO stage inputs of the two phases differ by more than 50 mV")
+    return faults
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,219 @@
+Design review
+=============
+
+The plan of bunsub was reviewed before design work, and reviewed again when the first transistor
+cut changed it. Each finding is kept here with its severity, what was done about it, and the test
+or run that covers it. "Not built yet" names the later part that will cover a finding. Figures
+quoted below are from schematic-level runs; the runs that made them are named in the README's
+results table.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - DR-1
+     - blocking
+     - Series switches into the amplifier left the IF current no return but C_AC, about 14 dB lost.
+     - Shunt resistive-FET core: each switch pair shunts DP or DN to S, and the IF is taken from
+       DP and DN (core.sch).
+     - conversion bench at tt (gain of the tones from 10 to 560 MHz). The model test with C_AC of
+       10 pF against an infinite one is not built yet (model).
+   * - DR-2
+     - serious
+     - One L 0.15 inverter (open-loop gain about 5) split against the mixer's IF source impedance
+       costs 2.6 to 3.6 dB at ss.
+     - One cascoded inverter a side, gain about 30 dB inside the loop at 20 MHz, 16 dB closed
+       loop. The plan's 40 is missed, but the closed-loop gain moves only 0.6 dB over the five
+       corners in the block runs.
+     - conversion at ss_cold and ss_hot (cg_db), stability bench printing amp_loop_gain_20mhz_db
+       at every corner.
+   * - DR-3
+     - serious
+     - Replica current returned into IFP alone, and stopped at DONE, so the channels stepped.
+     - The replica shares S, held by the VCM buffer; the sensor load is always on, CMP_EN gates
+       only the comparator.
+     - calibration bench: duty of all four switches, s_before_done_v and s_after_done_v.
+   * - DR-4
+     - serious
+     - An unfiltered VT and two short RC sections left up to 1.5 % of duty of ripple at the fixed
+       strobe phase.
+     - VF and VT through identical three-section RC filters; the divider returns to S.
+     - Not built yet: the calibration run with CLK delayed by 0, 103, 206 and 310 ps.
+   * - DR-5
+     - serious
+     - Start-up and settle figures on raw nodes carrying the LO could never pass.
+     - Biases averaged over one LO period, gate swing peak to peak per period, finals from the
+       last 50 ns, start-up run 900 ns.
+     - startup and calibration benches (measurement code in bunsub/measure.py and its tests).
+   * - DR-6
+     - serious
+     - No probe point for the stability rows inside the leaf cells.
+     - Loop-break port pairs on if_amp and lo_buf, joined in bunsub.sch; the stability deck wires
+       the leaves with Middlebrook probes at each join.
+     - stability bench at every corner; tests/test_middlebrook.py checks the probe on an RC loop
+       of known margin.
+   * - DR-7
+     - serious
+     - DAC settling ignored the 2.6 pF of the bias tees.
+     - DAC source resistance at most 2 kohm at ss -40 C from code 15 up (6.7 kohm at code 0);
+       bits 3 and 2 get two clock periods.
+     - calibration bench printing VB at each strobe. The sar_bench case with a 12 ns lag is not
+       built yet.
+   * - DR-8
+     - serious
+     - A gate wave that goes flat on top at ff -40 C triples d(duty)/dVB.
+     - Fast last inverter with R_S and Cc rounding. The first cut does not meet the 3 to 5 V/ns
+       window at ff (see design notes).
+     - calibration bench printing the gate slope at the half-peak crossing and the duty step per
+       code.
+   * - DR-9
+     - minor
+     - gds is saved by instance name, which extraction renumbers.
+     - The calibration bench finds the switches by gate and channel nets, groups fingers and
+       leaves out dummies (bunsub/switches.py and its tests).
+     - Not built yet: the schematic against the extracted core within 0.3 % (drawn core).
+   * - DR-10
+     - blocking
+     - C_AC of 10 pF with 143 ohm through the switches limited the bandwidth to 54 to 93 MHz.
+     - C_AC of 5 pF (cap_mim_m3_1 50 by 50 um).
+     - conversion bench (bw_mhz) at every corner.
+   * - DR-11
+     - serious
+     - A model using V_IF = i_IF R_F misses the real transimpedance by 2 to 5 dB.
+     - Not built yet (model).
+     - model bench at ff_cold and ss_hot.
+   * - DR-12
+     - serious
+     - A resistor load on RX makes the crossing depend on beta R_P, about 2.6 % of duty.
+     - Not fixed. The reference nfet has no gate headroom, so the first cut uses a res_high_po
+       load and misses the 1.5 % line at three corners in block runs.
+     - calibration bench, duty_pct at every corner.
+   * - DR-13
+     - serious
+     - The CPU estimate left out the faults.
+     - CI is timed and the time is in the README.
+     - .ci/run prints its own time.
+
+Second review of the plan
+-------------------------
+
+Four cases from a second reading of the plan and the specification, each checked against the first
+cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - C-1
+     - serious
+     - Two inverters with R_F do not invert, so own-side R_F latches and crossed R_F makes the
+       common mode positive.
+     - Fixed: one inverting stage a side with own-side R_F (P1 below).
+     - stability bench: pm_dm_deg and pm_fb_cm_deg (common mode through R_F), startup bench from a
+       supply ramp.
+   * - C-2
+     - serious
+     - A sensor that trips at a fixed overdrive makes the duty follow the LO swing (53.3 % at
+       0.56 V, 46.6 % at 0.93 V), which alone uses most of the 4 % line.
+     - Still open. Block runs measured 52.9 % and 48.3 % at tt for 0.56 and 0.93 V. Listed in
+       signoff/pending.
+     - calibration bench, duty_pct at every corner and under mismatch.
+   * - C-3
+     - serious
+     - startup_ns passes when the circuit settles in a wrong state.
+     - Fixed: the startup bench fails unless S and the IF output CM end within 20 mV of VDD/2,
+       the gate swing ends between 1.12 and 1.86 V peak to peak, VB lies in the DAC range and
+       both LO stage inputs sit near their trip point.
+     - startup bench.
+   * - C-4
+     - serious
+     - No minimum reset time, so calibration can finish before the biases settle.
+     - Fixed: RST_N low for at least 500 ns after VDD, LO and CLK are valid, and at least 100 ns
+       for recalibration. The startup bench releases RST_N 500 ns after VDD reaches 90 % and runs
+       a calibration to DONE.
+     - startup bench (ramp_code, ramp_done_ns).
+
+Changes to the plan
+-------------------
+
+The first transistor cut changed the plan as follows.
+
+P1
+   Each side of the IF amplifier is one inverting stage (a cascoded inverter) with R_F from its own
+   output to its own summing node. R_in from INP (INN) sets the gain and keeps the input
+   high-impedance at RF. R_F ends at port FBP (FBN), which bunsub.sch joins to OUTP (OUTN), so the
+   differential loop break sits at the output end of R_F.
+P2
+   The startup bench checks absolute end values (C-3).
+P3
+   Minimum reset times (C-4).
+P4
+   DAC range 0.62 to 0.88 VDD in 31 steps of about 15 mV, because the switch threshold with its
+   source at VDD/2 is near 0.75 V above the source.
+P5
+   Conversion gain budget with R_on of about 22 ohm at the peak: about -9.5 dB in the core.
+P6
+   The duty budget carries a swing term, measured, and the swing-tracking load stays open (C-2).
+
+Review of the changes
+---------------------
+
+The changes were read against the specification and the plan by a reviewer with no part in them,
+working single-device runs and hand analysis. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - R-1
+     - blocking
+     - With calibration inside the start-up run, VB always leaves its window after RST_N, so
+       startup_ns would read 630 to 790 ns.
+     - Fixed: start-up finals are the 50 ns before RST_N rises, and the calibration result is
+       printed apart from startup_ns.
+     - startup bench.
+   * - R-2
+     - blocking
+     - A cascoded inverter trimmed by one starving device cannot meet bandwidth, power and margin
+       together, because the cold PMOS is in subthreshold at VDD/2.
+     - Fixed another way: the pfet gate is AC-coupled and biased from a replica, and a CMFB-driven
+       nfet trims the trip point. Block runs gave 114 to 179 MHz, 2.5 mA at tt and at least 67
+       degrees on every loop at all five corners.
+     - conversion (bw_mhz, power_mw) and stability benches at every corner.
+   * - R-3
+     - serious
+     - The swing term alone takes more than the 4 % duty line over 0.56 to 0.93 V of gate
+       amplitude (54.2 % to 45.2 %).
+     - Still open, with C-2.
+     - calibration bench at every corner.
+   * - R-4
+     - serious
+     - P4 halved the duty step twice: one LSB of 15 mV moves the duty by 0.73 % to 1.21 %, and
+       quantisation is +-0.70 %, not 0.55 %.
+     - Formula corrected: duty step = LSB / (slope x T_2LO). The quantisation line is 0.70 %.
+     - calibration bench printing duty_step_pct.
+   * - R-5
+     - minor
+     - With the real conductance curve VB for 50 % duty is 0.796 VDD at tt and up to 0.888 VDD at
+       ss -40 C with a small LO, above the DAC's top, and the gate peak reaches 2.3 V.
+     - Not changed yet: the delivered LO amplitude decides the range. The hazard is stated as
+       2.3 V in the design notes.
+     - calibration bench (code at every corner).

@@ -1,0 +1,36 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -100 100 -100 {}
+L 4 -100 100 100 100 {}
+L 4 -100 -100 -100 100 {}
+L 4 100 -100 100 100 {}
+L 4 -100 -60 -120 -60 {}
+L 4 -100 -20 -120 -20 {}
+L 4 -100 20 -120 20 {}
+L 4 100 -60 120 -60 {}
+L 4 100 -20 120 -20 {}
+L 4 100 20 120 20 {}
+L 4 100 60 120 60 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=VDD dir=inout}
+B 5 117.5 57.5 122.5 62.5 {name=VSS dir=inout}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=DA dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=DB dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=VB dir=in}
+B 5 117.5 -22.5 122.5 -17.5 {name=GLO dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=GLOB dir=out}
+T {@symname} -40 -10 0 0 0.3 0.3 {}
+T {@name} 60 -120 0 0 0.2 0.2 {}
+T {DA} -95 -66 0 0 0.15 0.15 {}
+T {DB} -95 -26 0 0 0.15 0.15 {}
+T {VB} -95 14 0 0 0.15 0.15 {}
+T {VDD} 59 -66 0 0 0.15 0.15 {}
+T {GLO} 59 -26 0 0 0.15 0.15 {}
+T {GLOB} 47 14 0 0 0.15 0.15 {}
+T {VSS} 59 54 0 0 0.15 0.15 {}

@@ -1,0 +1,90 @@
+# Design notes
+
+Each design failure met while building bunsub, with its cause and the fix. Figures are from
+schematic-level ngspice runs unless a note says otherwise.
+
+## Switch core
+
+**Switch threshold higher than planned.** An nfet_01v8 of W 90 um with its source at VDD/2 and its
+body at VSS measured 90 ohm at a 1.8 V gate, 26 ohm at 2.0 V and 20 ohm at 2.1 V (tt, DC sweep).
+The body effect puts the threshold near 0.75 V above the source, so VB for 50 % duty sits near
+0.80 VDD at tt, not the 0.69 VDD the plan assumed. We moved the DAC range to 0.62 to 0.88 VDD. The
+gate peak is then above 2 V (up to about 2.3 V at ff -40 C with a large LO), above the 1.8 V
+rating of the device. This is a known hazard of the first cut.
+
+## LO chain
+
+**A square through R_S and Cc gives a cusp, not a sine.** A strong last inverter with a large R_S
+produced a falling crossing right after the peak (rise about 2 V/ns, fall 5 to 27 V/ns). A
+numerical check of RC poles fed by a 0 to 1.8 V square found no filter that keeps a 0.7 V
+amplitude with both slopes inside 3 to 5 V/ns. The first cut limits the slew of the last
+inverter's input instead (a weak DA driver) and keeps only light R_S rounding. The slope then
+follows transistor speed, which is why ff -40 C and ff 85 C miss the slope window.
+
+**Flat-topped trapezoid.** A strong last inverter with a small R_S gave 2.0 and 3.5 V/ns at tt.
+Weakening the DA pull-down fixed it.
+
+**Unequal rise and fall slopes.** A DA that fell fast and rose slowly gave 2.8 and 4.8 V/ns.
+Slowing both DA edges balanced them.
+
+**VB kicked at power-up.** The Cc charge step pushes VB about 240 mV high, and it recovers with a
+time constant near 9 ns through the DAC's source resistance and decoupling. Benches that start
+from the operating point must give it 40 ns before they read VB.
+
+## IF amplifier
+
+**Cold PMOS cannot trip an inverter at VDD/2.** The pfet_01v8 carries about 0.1 uA/um with its gate
+at VDD/2 at ss -40 C, so a plain inverter whose input is pinned at VDD/2 by R_F and R_in cannot be
+trimmed there. The pfet gate is now AC-coupled from the summing node and DC-biased from a replica
+branch that sets its current 20 % above the input nfet's, and a CMFB-driven nfet in parallel with
+the input nfet takes up the difference.
+
+**Fingers with no current.** An nfet of W 6 um with nf 2 (3 um fingers) at L 0.15 carried 35 uA
+against 297 uA for nf 1. Every device in the amplifier uses 4 to 5 um fingers, which bin correctly.
+
+**Starved cascodes.** Cascode gates at VDD/2 left 25 uA in the stack. Diode and resistor biases near
+1.28 V and 0.24 V fixed it.
+
+**CMFB at the rail at ss -40 C.** A replica nfet with 2 um fingers against a main device with 4 um
+fingers gave a 30 % current error cold, and the output CM ended 64 mV off. Matching the finger width
+fixed it.
+
+**Slow start-up with ringing.** A 250 kohm pfet-gate bias resistor (0.2 us) let the output CM swing
+rail to rail for over 600 ns. The resistor is now about 30 kohm and the VDD/2 divider 25 k plus 25 k.
+
+## Duty sensor and DAC
+
+**The reference nfet has no headroom.** The plan's beta-tracking load needs a reference nfet with
+its source at S and a gate overdrive like the replica's. With its gate at most at VDD it gave
+20 uA at ss -40 C, 160 uA at tt and 444 uA at ff 85 C. The first cut uses a res_high_po load on RX
+and parks the reference device (RD and RG to S through 20 kohm). A working tracking load needs the
+reference gate referred to VB.
+
+**Temperature moves the trip point less than it moves the duty.** The VB at which the sensor trips
+moves 10 to 40 mV from -40 to 85 C while the VB for 50 % duty moves about 80 mV, so the sensor ends
+about 3 % of duty off at the ff corners. A PMOS triode load was no better.
+
+**Weak transmission gates at mid-rail.** A 10/20 um TG is 10 kohm at 1.06 V at ss -40 C. The tree
+is graded (widest at the MSB, pfets three times the nfets). Source resistance is still 6.7 kohm at
+code 0 at ss -40 C but at most 2 kohm from code 15 up, which covers the codes visited there.
+
+## Benches and logic
+
+**Two clock edges per period in the SAR.** The first bridge into the Icarus SAR had an undefined
+band between 0.3 and 0.7 VDD, so each clock edge passed through X. Verilog counts 0 to X and X to 1
+as two rising edges, and the SAR finished after four edges with code 17 where 19 was right. The
+input bridge now switches at VDD/2 with no undefined band.
+
+**Bits of the code reversed.** d_cosim maps a vector port MSB first, so the first cut of the bridge
+list (code0 first) read 10000 as 00001. The bridge list is now code4 to code0.
+
+**10 and 20 MHz cannot share a multi-tone set.** The second harmonic of 10 MHz lands on 20 MHz. The
+multi-tone window keeps 10 MHz and takes the 20 MHz gain at -40 dBm and at -15 dBm in two single-tone
+windows of its own.
+
+**Saved gds lost after reset.** ngspice dropped a `save` of device gds after `alterparam` and
+`reset`, so the saved gds came out constant. The save must follow the reset.
+
+**Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
+wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
+bench uses both injections (Middlebrook), which the RC-loop test checks.
