@@ -26,14 +26,18 @@ def main():
     t_ramp, rst_rise = deck.need(plan, "t_ramp", "rst_rise")
     t90 = t_ramp + 0.9 * 20e-9
 
-    t, c = spice.read_columns(run / "startup.txt", 15)
-    supply, lia, lib, vb, node_s, ifp, ifn, glo, glob = c[:9]
-    bits, done = c[9:14], c[14]
+    t, c = spice.read_columns(run / "startup.txt", 17)
+    supply, lia, lib, out_a, out_b, vb, node_s, ifp, ifn, glo, glob = c[:11]
+    bits, done = c[11:16], c[16]
 
     # the start-up ends where reset is released; finals are the 50 ns before it
     keep = t <= rst_rise
     t_s = t[keep]
     biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn)}
+    stage_out = {}
+    for name, wave in (("lia", out_a), ("lib", out_b)):
+        grid, mean = measure.period_average(t_s, wave[keep], T_LO)
+        stage_out[name] = measure.final_value(grid, mean, 50e-9)
     times, finals = {}, {}
     for name, wave in biases.items():
         grid, mean = measure.period_average(t_s, wave[keep], T_LO)
@@ -58,7 +62,10 @@ def main():
             faults.append(f"{name} swing ends at {finals[name]:.3f} V peak to peak")
     if not VB_RANGE[0] * vdd <= finals["vb"] <= VB_RANGE[1] * vdd:
         faults.append(f"vb ends at {finals['vb']:.3f} V, outside the DAC range")
-    faults.extend(self_bias_faults(run, plan, finals))
+    # the LO input stage must sit at its own trip point: input equal to output
+    for name in ("lia", "lib"):
+        if abs(finals[name] - stage_out[name]) > SELF_BIAS_TOLERANCE:
+            faults.append(f"LO stage {name} ends {finals[name] - stage_out[name]:+.3f} V from its output")
 
     for name in biases:
         print(f"final_{name}_v = {finals[name]:.4f}")
@@ -80,20 +87,6 @@ def main():
     code = sum(1 << (4 - k) for k, b in enumerate(bits) if b[-1] > vdd / 2)
     print(f"ramp_code = {code}")
     print(f"ramp_done_ns = {(t[high[0]] - rst_rise) * 1e9:.1f}")
-
-
-def self_bias_faults(run, plan, finals):
-    """The LO input stage must sit at its own trip point: its averaged input
-    equals its averaged output. The deck saves the output only if it can, so
-    this check reads the inputs of both phases against each other and VDD/2."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    faults = []
-    for name in ("lia", "lib"):
-        if not 0.25 * vdd < finals[name] < 0.75 * vdd:
-            faults.append(f"LO stage input {name} ends at {finals[name]:.3f} V, far from its trip point")
-    if abs(finals["lia"] - finals["lib"]) > SELF_BIAS_TOLERANCE:
-        faults.append("LO stage inputs of the two phases differ by more than 50 mV")
-    return faults
 
 
 if __name__ == "__main__":

@@ -235,62 +235,54 @@ def probe_loop_gain(v_run, i_run):
     return middlebrook(-vy / vx, -(1.0 + ivinj) / ivinj)
 
 
+def _loop_arrays(freqs, loop_gain):
+    freqs = np.asarray(freqs, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freqs.size < 2 or freqs.shape != loop_gain.shape:
+        raise MeasureError("need matching frequency and loop-gain arrays")
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain holds a NaN or infinity")
+    if abs(np.angle(loop_gain[0], deg=True)) > 45.0:
+        raise MeasureError("loop gain is not positive at low frequency: wrong sign or a positive loop")
+    return freqs, loop_gain, np.abs(loop_gain)
+
+
+def _margin_at(freqs, loop_gain, magnitude, k):
+    """Margin and frequency at the unity crossing between points k-1 and k,
+    interpolated in log magnitude against log frequency."""
+    phase = np.unwrap(np.angle(loop_gain))
+    x0, x1 = math.log(freqs[k - 1]), math.log(freqs[k])
+    m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = (0.0 - m0) / (m1 - m0)
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(phase_at), math.exp(x0 + share * (x1 - x0))
+
+
 def phase_margin(freqs, loop_gain):
     """Phase margin in degrees at the first unity crossing of |T|.
 
     T is the loop gain of a negative-feedback loop, positive and real at low
     frequency; its phase is unwrapped from there.
     """
-    freqs = np.asarray(freqs, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if freqs.size < 2 or freqs.shape != loop_gain.shape:
-        raise MeasureError("need matching frequency and loop-gain arrays")
-    if not np.all(np.isfinite(loop_gain)):
-        raise MeasureError("loop gain holds a NaN or infinity")
-    magnitude = np.abs(loop_gain)
+    freqs, loop_gain, magnitude = _loop_arrays(freqs, loop_gain)
     if magnitude[0] <= 1.0:
         raise MeasureError("loop gain is below unity at the lowest frequency")
-    if abs(np.angle(loop_gain[0], deg=True)) > 45.0:
-        raise MeasureError("loop gain is not positive at low frequency: wrong sign or a positive loop")
     crossing = np.nonzero(magnitude <= 1.0)[0]
     if crossing.size == 0:
         raise MeasureError("loop gain never falls to unity within the sweep")
-    k = crossing[0]
-    phase = np.unwrap(np.angle(loop_gain))
-    x0, x1 = math.log(freqs[k - 1]), math.log(freqs[k])
-    m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
-    share = (0.0 - m0) / (m1 - m0)
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + math.degrees(phase_at), math.exp(x0 + share * (x1 - x0))
+    return _margin_at(freqs, loop_gain, magnitude, crossing[0])
 
 
 def phase_margin_falling(freqs, loop_gain):
     """Phase margin at the last unity crossing where |T| falls, for a loop whose
-    gain may start below unity and rise above it (a band-pass loop).
-
-    T must be positive and real at the lowest frequency (negative feedback);
-    its phase is unwrapped from there."""
-    freqs = np.asarray(freqs, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if freqs.size < 2 or freqs.shape != loop_gain.shape:
-        raise MeasureError("need matching frequency and loop-gain arrays")
-    if not np.all(np.isfinite(loop_gain)):
-        raise MeasureError("loop gain holds a NaN or infinity")
-    if abs(np.angle(loop_gain[0], deg=True)) > 45.0:
-        raise MeasureError("loop gain is not positive at low frequency: wrong sign or a positive loop")
-    magnitude = np.abs(loop_gain)
+    gain may start below unity and rise above it (a band-pass loop)."""
+    freqs, loop_gain, magnitude = _loop_arrays(freqs, loop_gain)
     falling = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]
     if falling.size == 0:
         raise MeasureError("loop gain never falls through unity within the sweep")
     if magnitude[-1] > 1.0:
         raise MeasureError("loop gain is above unity at the highest frequency")
-    k = falling[-1] + 1
-    phase = np.unwrap(np.angle(loop_gain))
-    x0, x1 = math.log(freqs[k - 1]), math.log(freqs[k])
-    m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
-    share = (0.0 - m0) / (m1 - m0)
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + math.degrees(phase_at), math.exp(x0 + share * (x1 - x0))
+    return _margin_at(freqs, loop_gain, magnitude, falling[-1] + 1)
 
 
 def worst(values):
