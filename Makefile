@@ -16,7 +16,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym | build/netlist
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
-build/netlist/bunsub.spice: $(CELLS:%=xschem/%.sym)
+build/netlist/bunsub.spice: $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/%.sch)
 
 # the top level alone: the leaves come from the cells that signoff supplies
 build/netlist/bunsub_top.spice: build/netlist/bunsub.spice

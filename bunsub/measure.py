@@ -255,7 +255,9 @@ def _margin_at(freqs, loop_gain, magnitude, k):
     m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
     share = (0.0 - m0) / (m1 - m0)
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + math.degrees(phase_at), math.exp(x0 + share * (x1 - x0))
+    # a loop whose phase first rises can unwrap a whole turn away
+    margin = (180.0 + math.degrees(phase_at) + 180.0) % 360.0 - 180.0
+    return margin, math.exp(x0 + share * (x1 - x0))
 
 
 def phase_margin(freqs, loop_gain):

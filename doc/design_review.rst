@@ -70,8 +70,9 @@ Findings on the plan
    * - DR-8
      - serious
      - A gate wave that goes flat on top at ff -40 C triples d(duty)/dVB.
-     - Fast last inverter with R_S and Cc rounding. The first cut does not meet the 3 to 5 V/ns
-       window at ff (see design notes).
+     - Last inverter with R_S and Cc rounding, its input slew limited. Not met: the calibration
+       bench reads 2.3 to 3.0 V/ns rising and 1.7 to 4.3 V/ns falling over the corners, and one
+       code moves the duty by 1.2 % to 2.0 %.
      - calibration bench printing the gate slope at the half-peak crossing and the duty step per
        code.
    * - DR-9
@@ -128,8 +129,9 @@ cut.
      - serious
      - A sensor that trips at a fixed overdrive makes the duty follow the LO swing (53.3 % at
        0.56 V, 46.6 % at 0.93 V), which alone uses most of the 4 % line.
-     - Still open. Block runs measured 52.9 % and 48.3 % at tt for 0.56 and 0.93 V. Listed in
-       signoff/pending.
+     - Still open, listed in signoff/pending. Block runs measured 52.9 % and 48.3 % at tt for
+       0.56 and 0.93 V. The whole circuit calibrates to 51.0 % to 58.6 % at four corners and
+       37.8 % at ss 85 C, where the LO swing is lowest and the code saturates.
      - calibration bench, duty_pct at every corner and under mismatch.
    * - C-3
      - serious
@@ -202,7 +204,9 @@ working single-device runs and hand analysis. Its findings:
      - serious
      - The swing term alone takes more than the 4 % duty line over 0.56 to 0.93 V of gate
        amplitude (54.2 % to 45.2 %).
-     - Still open, with C-2.
+     - Still open, with C-2. A second LO chain with matched phases was tried. Its gate wave
+       changed shape over the corners, and with the sensor recentred the duty spread to 39.2 % to
+       59.6 %, so it was set aside (design notes).
      - calibration bench at every corner.
    * - R-4
      - serious
@@ -214,6 +218,6 @@ working single-device runs and hand analysis. Its findings:
      - minor
      - With the real conductance curve VB for 50 % duty is 0.796 VDD at tt and up to 0.888 VDD at
        ss -40 C with a small LO, above the DAC's top, and the gate peak reaches 2.3 V.
-     - Not changed yet: the delivered LO amplitude decides the range. The hazard is stated as
-       2.3 V in the design notes.
+     - Not changed. The code saturates at 31 at both ss corners, because the LO swing there is
+       lower than the reviewer assumed. The hazard is stated as 2.3 V in the design notes.
      - calibration bench (code at every corner).

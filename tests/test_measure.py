@@ -243,6 +243,17 @@ def test_phase_margin_falling_band_loop():
     assert crossover == pytest.approx(f, rel=0.01)
 
 
+def test_phase_margin_falling_a_turn_away():
+    # a 360 degree lead ahead of the crossing, as unwrapping a sparse sweep can give
+    freqs = np.logspace(3, 11, 800)
+    loop = band_loop(freqs, 50, 1e6, 300e6, 2e9)
+    turned = loop * np.exp(1j * 2 * np.pi * np.clip((np.log10(freqs) - 3) / 2, 0, 1))
+    expected, _ = measure.phase_margin_falling(freqs, loop)
+    margin, _ = measure.phase_margin_falling(freqs, turned)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert -180 < margin <= 180
+
+
 def test_phase_margin_falling_needs_a_falling_crossing():
     freqs = np.logspace(3, 6, 50)
     with pytest.raises(MeasureError):

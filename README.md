@@ -65,7 +65,58 @@ Calibration then ends 325 ns after RST_N with DONE high and the code held.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics (no block is drawn yet), made by `signoff run
+signoff/bunsub.toml`, run whole with every bench at every corner, on the design files of commit
+DESIGN_COMMIT (run R2 in the work tree, 16 min on 8 cores; the CI run in a fresh clone gave the same
+figures, see CI time below). Corners: tt 1.8 V 27 C; ss 1.71 V -40 C and 85 C; ff 1.89 V -40 C and
+85 C; mismatch is 10 fixed seeds at tt. Figures outside their limit are in bold and are open items
+in `signoff/pending`.
+
+| figure (bench) | limit | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C | mismatch, 10 seeds |
+|---|---|---|---|---|---|---|---|
+| least gain 10 to 100 MHz, band_gain_db (conversion) | >= 0 dB | 10.17 | 8.38 | 9.14 | 10.23 | 8.28 | |
+| conversion gain at 20 MHz, cg_db (conversion) | >= 3 dB, extracted core | 11.39 | 10.72 | 11.81 | 10.97 | 9.38 | |
+| IF bandwidth, bw_mhz (conversion) | >= 100 MHz | 155.5 | 106.5 | **99.7** | 198.0 | 161.5 | |
+| compression at -15 dBm, compression_db (conversion) | <= 1 dB | 0.05 | 0.11 | 0.18 | 0.10 | 0.13 | |
+| supply power, power_mw (conversion) | <= 20 mW at tt | 7.88 | 4.75 | 5.26 | 10.88 | 11.60 | |
+| calibration settle, settle_ns (calibration) | <= 400 ns | 335.5 | 326.6 | 326.6 | 326.6 | 329.1 | 326.6 to 335.9 |
+| duty, duty_pct (calibration) | 46 to 54 % | 52.1 | 51.0 | **37.8** | **57.3** | **58.6** | **45.5 to 57.7**, 7 outside |
+| final code (calibration) | | 24 | 31 | 31 | 15 | 16 | 23 or 24 |
+| IF amplifier phase margin, pm_dm_deg (stability) | >= 45 deg | 82.9 | 82.7 | 83.0 | 83.4 | 87.2 | |
+| CMFB phase margin, pm_cm_deg (stability) | >= 45 deg | 94.4 | 124.4 | 107.3 | 83.2 | 91.0 | |
+| VCM buffer phase margin, pm_vcm_deg (stability) | >= 45 deg | 82.2 | 84.7 | 82.5 | 80.9 | 78.4 | |
+| LO input stage phase margin, pm_lo_deg (stability) | >= 45 deg | 88.9 | 88.9 | 86.3 | 91.8 | 92.2 | |
+| start-up, startup_ns (startup) | <= 500 ns | 170.4 | **fails**: gate swing 0.97 V pp | **fails**: gate swing 0.64 V pp | 126.7 | 109.6 | |
+| DSB noise figure, nf_dsb_db (noise), stretch | <= 14 dB at tt | **28.5**, estimate | | | | | |
+| LO leakage at the RF pins, lo_leak_dbm (calibration), stretch | <= -50 dBm | -96 | | | | | **-72.1 to -49.3**, 2 outside |
+| model against transistors, cg_error_db (model) | <= 1 dB | not built | | | | | |
+| logic bench, reset test, flow slack and routing | 0 failures, slack >= 0 | not built | | | | | |
+
+Supply power is judged at tt only; the other corners are printed for reference. The conversion
+gain row asks for the extracted core, which is not drawn yet, so its figures are from the schematic
+and the row stays open (`conversion_gain_extracted`). The noise figure is an estimate from `.noise`
+with the switches held in each phase, because ngspice has no periodic noise analysis and its devices
+are silent in transient (`benches/noise.py` says how the converted source noise is formed).
+
+![Calibrated conversion gain against IF frequency at the five corners](doc/conversion_gain.png)
+
+The plot is made by `doc/plots.py` from the same run's conversion logs.
+
+### Where the first cut falls short
+
+The duty is the weak figure. The sensor compares the replica's mean current with a fixed threshold,
+so it trips at a fixed overdrive rather than at half the peak, and the duty it leaves depends on the
+gate swing and the shape of the gate wave. The LO chain gives too little swing at ss (the code
+saturates at 31 and the duty ends at 37.8 % at 85 C), and its small stages turn threshold mismatch
+into a different gate wave on each phase (up to 10 % of duty between GLO and GLOB). A second LO chain
+that fixed the phase mismatch was tried and set aside because its gate-wave shape moved the duty
+further at four corners (`doc/design_notes.md`). The start-up bench fails at both ss corners for the
+same low swing, which is what its end-value checks are for. The bandwidth at ss 85 C misses by
+0.3 MHz, where the duty is 37.8 % and the mixer's IF source impedance is high.
+
+### CI time
+
+CI_TIME
 
 ## Using it
 

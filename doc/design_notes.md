@@ -27,6 +27,22 @@ Weakening the DA pull-down fixed it.
 **Unequal rise and fall slopes.** A DA that fell fast and rose slowly gave 2.8 and 4.8 V/ns.
 Slowing both DA edges balanced them.
 
+**Duty-cycle error from the LO chain under mismatch.** With the first cut's small, slew-limited
+stages (n1/p2, n0.8/p2.4), threshold mismatch became a duty-cycle error of DA and DB, and the RC
+rounding turned it into a different gate wave on each phase. Over 10 mismatch seeds at tt the
+switches on GLO and GLOB differed by up to 10 % of duty at the same code (57.0 % against 47.2 %
+for seed 1), and 7 of 10 seeds failed the duty row. A second LO chain was tried: DA AC-coupled into
+a self-biased last inverter (so each phase switches at its own mean), with wider second and third
+stages. It cut the phase difference to at most 0.6 % in the whole-circuit run over the same seeds
+and brought the amplitude into 0.56 to 0.93 V at every corner. Its gate wave, however, has a much
+broader top than a sine, and how much broader changes with the corner (time within 50 mV of the
+peak: 34 % at ss -40 C, 47 % at tt, 58 % at ff). With the sensor's threshold and the DAC range
+recentred for it, the calibrated duty was 49.2 % at tt but 39.2 % to 59.6 % at the other corners,
+and one code moved the duty by 3.4 % to 4.1 %, because the half-peak crossing moved onto the flat
+top where the slope is 1.2 to 2 V/ns. This was worse than the first cut at four corners, so the
+first cut stays. The lesson is that this sensor, which compares the replica's mean current with a
+threshold, only works for a gate wave whose shape holds over the corners.
+
 **VB kicked at power-up.** The Cc charge step pushes VB about 240 mV high, and it recovers with a
 time constant near 9 ns through the DAC's source resistance and decoupling. Benches that start
 from the operating point must give it 40 ns before they read VB.
@@ -84,6 +100,12 @@ windows of its own.
 
 **Saved gds lost after reset.** ngspice dropped a `save` of device gds after `alterparam` and
 `reset`, so the saved gds came out constant. The save must follow the reset.
+
+**Block decks without the PDK's ngspice mode.** The sign-off runs use the PDK's
+`set ngbehavior=hsa`. Block decks run by hand without it treat multi-finger devices differently,
+and the switch's gds peak came out 13 % high and the duty about 2 % high. The first sensor tuning
+was done that way, which explains part of its offset in the whole circuit. Block decks now carry a
+`.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
