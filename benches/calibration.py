@@ -62,7 +62,18 @@ def main():
              "v(done)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
     flat_gds = [name for names in gds_names.values() for name in names]
     saves = nodes + flat_gds
-    drive = (ROOT / "benches" / "drive.inc").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowercases the d_cosim path, so the logic is linked into the run folder
+    logic = ROOT / "build" / "rtl" / "sar_cal.vvp"
+    if not logic.exists():
+        raise SystemExit(f"{logic} is missing: run make rtl")
+    link = run / "sar_cal.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(logic)
+    drive = (ROOT / "benches" / "drive.inc").read_text()
+    drive = drive.replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp")
+    if "$ROOT" in drive:
+        raise SystemExit("drive.inc names $ROOT in a way this bench does not resolve")
     (run / "calibration.sp").write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=netlist, top=top, rst_rise=RST_RISE,
         flo=F_LO, drive=drive, saves=" ".join(saves), t_end=T_END))

@@ -94,6 +94,11 @@ input bridge now switches at VDD/2 with no undefined band.
 **Bits of the code reversed.** d_cosim maps a vector port MSB first, so the first cut of the bridge
 list (code0 first) read 10000 as 00001. The bridge list is now code4 to code0.
 
+**ngspice lowercases the d_cosim path.** The calibration bench wrote the absolute path of
+sar_cal.vvp into its deck, and ngspice lowercased it. In the work tree the path happened to be
+lowercase, but a clone in a folder with capitals failed with DONE never rising. The bench now links
+the logic into its run folder and names it by a relative, lowercase path.
+
 **10 and 20 MHz cannot share a multi-tone set.** The second harmonic of 10 MHz lands on 20 MHz. The
 multi-tone window keeps 10 MHz and takes the 20 MHz gain at -40 dBm and at -15 dBm in two single-tone
 windows of its own.
