@@ -33,44 +33,13 @@ the specification, and the figures below say where it meets its rows and where n
  sar_cal (rtl/, 20 MHz CLK): DUTY_HI --> D[4:0], CMP_EN, DONE
 ```
 
-## Views
-
-| view | path |
-|---|---|
-| schematics and symbols (xschem), one a cell | `xschem/` (lo_buf, lo_drv, core, if_amp, bias_dac, duty_sensor, top bunsub) |
-| SPICE netlists, made by `make netlists` | `build/netlist/` (not committed) |
-| calibration logic | `rtl/sar_cal.sv` |
-| benches | `benches/` (ngspice decks, their post scripts, the calibration command) |
-| measurement code and its tests | `bunsub/`, `tests/` |
-| sign-off configuration, locked rows, open items | `signoff/bunsub.toml`, `signoff/bunsub.limits.toml`, `signoff/pending` |
-| design review, design notes | `doc/design_review.rst`, `doc/design_notes.md` |
-
-## Ports
-
-| signal | direction | domain | description |
-|---|---|---|---|
-| VDD, VSS | supply | | 1.71 to 1.89 V |
-| RFP, RFN | in | RF | differential 2.44 GHz input, AC-coupled inside, 100 ohm differential source |
-| LOP, LON | in | LO | 1.21 GHz antiphase sines, AC-coupled inside, 0 dBm available (works at -6 dBm) |
-| IFP, IFN | out | IF | differential IF at 20 MHz, mid-rail common mode, 1 pF load each |
-| CLK | in | logic | 20 MHz calibration clock; the comparator evaluates while CLK is low |
-| CMP_EN | in | logic | comparator enable, from sar_cal |
-| D0 to D4 | in | logic | gate-bias code, from sar_cal |
-| DUTY_HI | out | logic | high when the switch duty is above 50 % |
-
-sar_cal (`rtl/sar_cal.sv`) sits beside the analog top: it takes CLK, RST_N and DUTY_HI and gives
-D[4:0], CMP_EN and DONE. RST_N must stay low for at least 500 ns after VDD, LO and CLK are valid,
-and a recalibration pulse must be at least 100 ns long. RST_N should rise at a falling CLK edge.
-Calibration then ends 325 ns after RST_N with DONE high and the code held.
-
 ## Results
 
 Every figure below is from the schematics (no block is drawn yet), made by `signoff run
-signoff/bunsub.toml`, run whole with every bench at every corner, on the design files of commit
-DESIGN_COMMIT (run R2 in the work tree, 16 min on 8 cores; the CI run in a fresh clone gave the same
-figures, see CI time below). Corners: tt 1.8 V 27 C; ss 1.71 V -40 C and 85 C; ff 1.89 V -40 C and
-85 C; mismatch is 10 fixed seeds at tt. Figures outside their limit are in bold and are open items
-in `signoff/pending`.
+signoff/bunsub.toml`, run whole with every bench at every corner by `.ci/run` in a fresh clone of
+commit aa8587d. A whole run in the work tree before it gave the same figures to the last digit.
+Corners: tt 1.8 V 27 C; ss 1.71 V -40 C and 85 C; ff 1.89 V -40 C and 85 C; mismatch is 10 fixed
+seeds at tt. Figures outside their limit are in bold and are open items in `signoff/pending`.
 
 | figure (bench) | limit | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C | mismatch, 10 seeds |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +85,41 @@ same low swing, which is what its end-value checks are for. The bandwidth at ss 
 
 ### CI time
 
-CI_TIME
+`.ci/run` took 911 s (15.2 minutes) on 8 cores in a fresh clone of commit aa8587d with an empty
+HOME. Set-up, netlists, logic and tests take under a minute, and the sign-off run takes the rest:
+five conversion runs of 870 ns, fifteen calibration runs of 500 ns, five start-up runs of 900 ns
+(each about 3 to 6 minutes on one core, with a 20 ps step limit) and the small-signal benches. CI
+aims at 30 minutes, and past 25 the windows are to be shortened, never the corners or the seeds.
+
+## Views
+
+| view | path |
+|---|---|
+| schematics and symbols (xschem), one a cell | `xschem/` (lo_buf, lo_drv, core, if_amp, bias_dac, duty_sensor, top bunsub) |
+| SPICE netlists, made by `make netlists` | `build/netlist/` (not committed) |
+| calibration logic | `rtl/sar_cal.sv` |
+| benches | `benches/` (ngspice decks, their post scripts, the calibration command) |
+| measurement code and its tests | `bunsub/`, `tests/` |
+| sign-off configuration, locked rows, open items | `signoff/bunsub.toml`, `signoff/bunsub.limits.toml`, `signoff/pending` |
+| design review, design notes | `doc/design_review.rst`, `doc/design_notes.md` |
+
+## Ports
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.71 to 1.89 V |
+| RFP, RFN | in | RF | differential 2.44 GHz input, AC-coupled inside, 100 ohm differential source |
+| LOP, LON | in | LO | 1.21 GHz antiphase sines, AC-coupled inside, 0 dBm available (works at -6 dBm) |
+| IFP, IFN | out | IF | differential IF at 20 MHz, mid-rail common mode, 1 pF load each |
+| CLK | in | logic | 20 MHz calibration clock; the comparator evaluates while CLK is low |
+| CMP_EN | in | logic | comparator enable, from sar_cal |
+| D0 to D4 | in | logic | gate-bias code, from sar_cal |
+| DUTY_HI | out | logic | high when the switch duty is above 50 % |
+
+sar_cal (`rtl/sar_cal.sv`) sits beside the analog top: it takes CLK, RST_N and DUTY_HI and gives
+D[4:0], CMP_EN and DONE. RST_N must stay low for at least 500 ns after VDD, LO and CLK are valid,
+and a recalibration pulse must be at least 100 ns long. RST_N should rise at a falling CLK edge.
+Calibration then ends 325 ns after RST_N with DONE high and the code held.
 
 ## Using it
 
