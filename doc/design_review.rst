@@ -4,8 +4,9 @@ Design review
 The plan of bunsub was reviewed before design work, and reviewed again when the first transistor
 cut changed it. Each finding is kept here with its severity, what was done about it, and the test
 or run that covers it. "Not built yet" names the later part that will cover a finding. Figures
-quoted below are from schematic-level runs; the runs that made them are named in the README's
-results table.
+quoted below are from schematic-level runs: whole-circuit figures are from the sign-off run named
+in the README's results table, and "block runs" are decks run while each cell was designed, which
+are not kept in the repository.
 
 Findings on the plan
 --------------------

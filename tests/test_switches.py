@@ -26,7 +26,7 @@ def test_schematic_switches():
 
 
 def test_extracted_switches_group_fingers_and_skip_dummies():
-    groups = switches.find_switches((CASES / "core_extracted.spice").read_text())
+    groups = switches.find_switches((CASES / "core_renumbered.spice").read_text())
     assert groups[("DP", "GLO")] == ["X0", "X1"]
     assert groups[("DP", "GLOB")] == ["X2"]
     assert groups[("DN", "GLO")] == ["X3"]

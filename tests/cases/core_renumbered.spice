@@ -1,4 +1,4 @@
-* a core as Magic would give it: renumbered, fingers split, dummies at the ends
+* a core written as Magic would give it: renumbered, fingers split, dummies at the ends
 .subckt core DP DN S RX RD RG GLO GLOB VSS
 X0 S GLO DP VSS sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0 ps=0 w=45 l=0.15
 X1 DP GLO S VSS sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0 ps=0 w=45 l=0.15

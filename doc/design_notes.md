@@ -1,7 +1,9 @@
 # Design notes
 
-Each design failure met while building bunsub, with its cause and the fix. Figures are from
-schematic-level ngspice runs unless a note says otherwise.
+Each design failure met while building bunsub, with its cause and the fix. Every figure here is
+from schematic-level ngspice runs: block decks run while each cell was designed (kept out of the
+repository), or the whole-circuit benches (`signoff sim` of one bench, or the whole sign-off run)
+where a note says so.
 
 ## Switch core
 
