@@ -34,15 +34,13 @@ def main():
     keep = t <= rst_rise
     t_s = t[keep]
     biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn)}
-    stage_out = {}
-    for name, wave in (("lia", out_a), ("lib", out_b)):
-        grid, mean = measure.period_average(t_s, wave[keep], T_LO)
-        stage_out[name] = measure.final_value(grid, mean, 50e-9)
     times, finals = {}, {}
     for name, wave in biases.items():
         grid, mean = measure.period_average(t_s, wave[keep], T_LO)
         finals[name] = measure.final_value(grid, mean, 50e-9)
         times[name] = measure.last_entry(grid, mean, finals[name], 0.01 * vdd, t90)
+    stage_out = {name: measure.final_value(*measure.period_average(t_s, wave[keep], T_LO), 50e-9)
+                 for name, wave in (("lia", out_a), ("lib", out_b))}
 
     for name, wave in (("glo", glo), ("glob", glob)):
         count = int((rst_rise - t90) / T_LO)
