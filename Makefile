@@ -49,3 +49,6 @@ check: deps all
 
 clean:
 	rm -rf build
+
+# block runs, review runs and layout, one fragment each
+include $(wildcard mk/*.mk)
