@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunsub import measure, spice, switches  # noqa: E402
+from bunsub import measure, spice, switches, variant  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
@@ -46,11 +46,47 @@ wrdata calibration.txt {saves}
 """
 
 
+def knob(name, default):
+    """A review-run setting from signoff's --at, or its default."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", "")
+    if text == "":
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise SystemExit(f"{name} = {text!r} is not a number")
+
+
+def review_netlist(netlist, run, cc_scale, rp_scale):
+    """The simulated netlist, or a copy with Cc or the sensor loads scaled."""
+    if cc_scale == 1 and rp_scale == 1:
+        return netlist
+    text = netlist.read_text()
+    if cc_scale != 1:
+        # Cc is the MIM between a last stage's R_S end and its gate
+        text, count = variant.scale_devices(text, "lo_drv", "sky130_fd_pr__cap_mim_m3_1",
+                                            [("YA", "GLO"), ("YB", "GLOB")], "W", cc_scale)
+        print(f"cc_scaled_devices = {count}")
+    if rp_scale != 1:
+        text, count = variant.scale_devices(text, "duty_sensor", "sky130_fd_pr__res_high_po",
+                                            [("VDD", "RX"), ("VDD", "RR")], "L", rp_scale)
+        print(f"rp_scaled_devices = {count}")
+    copy = run / "cells_review.spice"
+    copy.write_text(text)
+    return copy
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     top = ROOT / "build" / "netlist" / "bunsub_top.spice"
+
+    # review-run settings: CLK delay (s), Cc and sensor-load scales
+    clk_delay = knob("clk_delay", 0.0)
+    if not 0 <= clk_delay < 1e-9:
+        raise SystemExit(f"clk_delay {clk_delay} s is outside 0 to 1 ns")
+    simulated = review_netlist(netlist, run, knob("cc_scale", 1.0), knob("rp_scale", 1.0))
 
     # switches by their nets in the netlist being simulated
     groups = switches.find_switches(netlist.read_text())
@@ -74,8 +110,12 @@ def main():
     drive = drive.replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp")
     if "$ROOT" in drive:
         raise SystemExit("drive.inc names $ROOT in a way this bench does not resolve")
+    clock = "pulse(0 {vdd} 0 1n 1n 24n 50n)"
+    if clock not in drive:
+        raise SystemExit("drive.inc has no CLK source of the form this bench delays")
+    drive = drive.replace(clock, f"pulse(0 {{vdd}} {clk_delay:.4g} 1n 1n 24n 50n)")
     (run / "calibration.sp").write_text(DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=netlist, top=top, rst_rise=RST_RISE,
+        header=os.environ["SIGNOFF_HEADER"], netlist=simulated, top=top, rst_rise=RST_RISE,
         flo=F_LO, drive=drive, saves=" ".join(saves), t_end=T_END))
     spice.run("calibration.sp", run)
 
@@ -94,8 +134,9 @@ def main():
     # VB averaged over an LO period, settled against the mean of the last 50 ns
     grid, vb_mean = measure.period_average(t, vb, T_LO)
     final = measure.final_value(grid, vb_mean, 50e-9)
-    strobe_vb = {bit: float(np.interp(at, grid, vb_mean)) for bit, at in STROBES.items()}
-    codes_tried = strobe_codes(t, wave, vdd)
+    strobes = {bit: at + clk_delay for bit, at in STROBES.items()}
+    strobe_vb = {bit: float(np.interp(at, grid, vb_mean)) for bit, at in strobes.items()}
+    codes_tried = strobe_codes(t, wave, vdd, strobes)
     lsb = dac_step(codes_tried, strobe_vb)
     settle = measure.last_entry(grid, vb_mean, final, lsb / 4, RST_RISE)
     if RST_RISE + settle < t_done:
@@ -115,6 +156,11 @@ def main():
     rise, fall, _, _ = measure.crossing_slope(t, glo, level, start, start + 10 * T_LO)
     slope = min(rise, fall)
     duty_step = lsb / (slope * T_LO / 2) * 100
+
+    # gate amplitude per phase over the duty window
+    window = (start, start + 10 * T_LO)
+    swing = {name: float(measure.cycle_swing(t, wave[f"v(xdut.{name})"], T_LO, *window).mean())
+             for name in ("glo", "glob")}
 
     # channel node around DONE, LO leakage at the RF pins
     s_grid, s_mean = measure.period_average(t, node_s, T_LO)
@@ -140,13 +186,20 @@ def main():
     print(f"gate_slope_rise_v_per_ns = {rise * 1e-9:.3f}")
     print(f"gate_slope_fall_v_per_ns = {fall * 1e-9:.3f}")
     print(f"duty_step_pct = {duty_step:.3f}")
+    for name, value in swing.items():
+        print(f"gate_pp_{name}_v = {value:.4f}")
+    # held gate levels for the noise bench: GLO's mean peak and trough
+    grid, values = measure.resample(t, glo, *window, T_LO / 400)
+    periods = values[:-1].reshape(10, -1)
+    print(f"gate_peak_glo_v = {periods.max(axis=1).mean():.4f}")
+    print(f"gate_trough_glo_v = {periods.min(axis=1).mean():.4f}")
     print(f"lo_leak_dbm = {10 * math.log10(leak_mw):.2f}")
 
 
-def strobe_codes(t, wave, vdd):
+def strobe_codes(t, wave, vdd, strobes):
     """Code applied at each strobe."""
     codes = {}
-    for bit, at in STROBES.items():
+    for bit, at in strobes.items():
         k = int(np.searchsorted(t, at))
         codes[bit] = sum(1 << (4 - j) for j, d in enumerate(range(4, -1, -1))
                          if wave[f"v(d{d})"][k] > vdd / 2)

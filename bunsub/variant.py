@@ -1,0 +1,74 @@
+"""Copies of a simulated netlist with chosen devices scaled, for the review runs.
+
+A device is picked by its cell, its kit model and the nets on its terminals, so
+the same call works on the schematic and on an extracted netlist, where devices
+are renumbered.
+"""
+
+import re
+
+
+class VariantError(ValueError):
+    """The devices to scale are not in the netlist, or the scale is wrong."""
+
+
+def _logical_lines(text):
+    """Lines with their continuations joined, as (first index, last index, text)."""
+    raw = text.splitlines()
+    out = []
+    for k, line in enumerate(raw):
+        if line.startswith("+") and out:
+            first, _, joined = out[-1]
+            out[-1] = (first, k, joined + " " + line[1:])
+        else:
+            out.append((k, k, line))
+    return raw, out
+
+
+def scale_devices(text, cell, model, nets, parameter, factor):
+    """Scale one numeric parameter of every device of model in .subckt cell
+    whose first two terminals are one of the net pairs in nets.
+
+    nets is a list of pairs of net names (order free); parameter is W or L.
+    Returns the new text and the count of devices scaled."""
+    if not factor > 0:
+        raise VariantError(f"scale must be positive, not {factor}")
+    pairs = [frozenset(n.upper() for n in pair) for pair in nets]
+    raw, lines = _logical_lines(text)
+    inside = False
+    replaced = {}
+    pattern = re.compile(rf"(\b{parameter}\s*=\s*)([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE)
+    for first, last, line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] not in "xc":
+            continue
+        fields = [w for w in words[1:] if "=" not in w]
+        if not any(f.lower() == model.lower() for f in fields):
+            continue
+        if frozenset(n.upper() for n in fields[:2]) not in pairs:
+            continue
+        new, count = pattern.subn(lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}", line)
+        if count != 1:
+            raise VariantError(f"{words[0]} in {cell} has {count} {parameter}= fields, expected one")
+        replaced[(first, last)] = new
+    if not replaced:
+        raise VariantError(f"no {model} between {nets} in .subckt {cell}")
+    out = []
+    skip = set()
+    for (first, last), new in replaced.items():
+        skip.update(range(first + 1, last + 1))
+    for k, line in enumerate(raw):
+        if k in skip:
+            continue
+        match = [new for (first, _), new in replaced.items() if first == k]
+        out.append(match[0] if match else line)
+    return "\n".join(out) + "\n", len(replaced)

@@ -1,0 +1,48 @@
+import pytest
+
+from bunsub.variant import VariantError, scale_devices
+
+NETLIST = """* two cells
+.subckt lo_drv VDD VSS DA DB VB GLO GLOB
+XC1 YA GLO sky130_fd_pr__cap_mim_m3_1 W=20 L=25 MF=1 m=1
+XC2 GLOB YB sky130_fd_pr__cap_mim_m3_1
++ W=20 L=25 MF=1 m=1
+XC3 DA IA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XR1 VB GLO VSS sky130_fd_pr__res_high_po W=0.69 L=10 mult=1 m=1
+.ends
+.subckt other A GLO
+XC9 YA GLO sky130_fd_pr__cap_mim_m3_1 W=20 L=25 MF=1 m=1
+.ends
+"""
+
+
+def test_scales_only_the_named_pairs_in_either_order():
+    text, count = scale_devices(NETLIST, "lo_drv", "sky130_fd_pr__cap_mim_m3_1",
+                                [("YA", "GLO"), ("YB", "GLOB")], "W", 0.5)
+    assert count == 2
+    assert "XC1 YA GLO sky130_fd_pr__cap_mim_m3_1 W=10 L=25" in text
+    assert "XC2 GLOB YB sky130_fd_pr__cap_mim_m3_1  W=10 L=25" in text
+    # untouched: the input cap, the resistor and the other cell's copy
+    assert "XC3 DA IA sky130_fd_pr__cap_mim_m3_1 W=10 L=10" in text
+    assert "XC9 YA GLO sky130_fd_pr__cap_mim_m3_1 W=20 L=25" in text
+    assert "L=10 mult=1" in text
+
+
+def test_scales_length_upward():
+    text, count = scale_devices(NETLIST, "lo_drv", "sky130_fd_pr__res_high_po", [("GLO", "VB")], "L", 1.15)
+    assert count == 1
+    assert "W=0.69 L=11.5 " in text
+
+
+def test_missing_devices_fail():
+    with pytest.raises(VariantError):
+        scale_devices(NETLIST, "lo_drv", "sky130_fd_pr__res_high_po", [("VDD", "RX")], "L", 1.15)
+    with pytest.raises(VariantError):
+        scale_devices(NETLIST, "duty_sensor", "sky130_fd_pr__cap_mim_m3_1", [("YA", "GLO")], "W", 2)
+
+
+def test_bad_scale_fails():
+    with pytest.raises(VariantError):
+        scale_devices(NETLIST, "lo_drv", "sky130_fd_pr__cap_mim_m3_1", [("YA", "GLO")], "W", 0)
+    with pytest.raises(VariantError):
+        scale_devices(NETLIST, "lo_drv", "sky130_fd_pr__cap_mim_m3_1", [("YA", "GLO")], "W", -1)
