@@ -14,6 +14,23 @@ The body effect puts the threshold near 0.75 V above the source, so VB for 50 % 
 gate peak is then above 2 V (up to about 2.3 V at ff -40 C with a large LO), above the 1.8 V
 rating of the device. This is a known hazard of the first cut.
 
+**Switch bodies in a deep n-well.** The revised drive shapes the gate wave with R_S, Cc and the
+gate capacitance into a near-triangle (omega tau 2.5), whose 25 % window sits at the very top of the
+wave, so VB for 50 % duty lies close to the switch threshold. A DC sweep of nfet_01v8 (W 8 um,
+L 0.15 um, source at VDD/2, 20 mV across it) and the duty of that wave at 0.75 V peak to peak gave
+the VB for 50 % duty below (`build/dev/lead/vt`, schematic devices).
+
+| body | tt 1.8 V 27 C | ss 1.71 V -40 C | ff 1.89 V 85 C |
+|---|---|---|---|
+| VSS | 1.704 V | 1.728 V | 1.694 V |
+| S, in an isolated p-well | 1.588 V | 1.602 V | 1.592 V |
+
+With the bodies at VSS the ss -40 C case needs VB above VDD, so every device whose threshold the
+sensor compares (switches, replica, reference pair, the RG diode and its copy in the DAC) has its
+body at S, and the drawn core puts them in one isolated p-well inside a deep n-well that is also
+tied to S. Gate to body then stays near 1.1 V at the wave's peak, where it reached 2.3 V in the
+first cut.
+
 ## LO chain
 
 **A square through R_S and Cc gives a cusp, not a sine.** A strong last inverter with a large R_S
