@@ -4,7 +4,9 @@ bunsub noise: .noise with the switches held in each conduction phase, an estimat
 * circuit's own noise at the IF is then set against the source noise that the
 * mixer converts from both sidebands (see benches/noise.py).
 
-.param von=2.06 voff=0.66 phase=1 src_ac=1 i_ac=0
+* Held gate levels: GLO's mean peak and trough after calibration at tt, as the
+* calibration bench prints them (gate_peak_glo_v, gate_trough_glo_v).
+.param von=1.856 voff=1.285 phase=1 src_ac=1 i_ac=0
 
 vdd vdd 0 {vdd}
 vsp ssp 0 dc 0 ac {src_ac}
@@ -21,9 +23,9 @@ vglob glob 0 {phase > 0 ? voff : von}
 vclk clk 0 0
 vcmp cmp_en 0 0
 
-xcore dp dn s rx rd rg glo glob 0 core
+xcore dp dn s rx rr glo glob 0 core
 xamp vdd 0 dp dn ifp ifn s ifp ifn cmc cmc s if_amp
-xsen vdd 0 rx s clk cmp_en duty_hi rd rg duty_sensor
+xsen vdd 0 rx s clk cmp_en duty_hi rr duty_sensor
 cifp ifp 0 1p
 cifn ifn 0 1p
 

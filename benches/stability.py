@@ -65,6 +65,14 @@ def main():
     print(f"pm_lo_cm_deg = {lo_cm_margin:.2f}")
     print(f"pm_lo_deg = {measure.worst([lo_dm_margin, lo_cm_margin]):.2f}")
 
+    freqs, drv_dm = pair_loop(run, "drv_dm", -1)
+    freqs, drv_cm = pair_loop(run, "drv_cm", +1)
+    drv_dm_margin, _ = measure.phase_margin(freqs, drv_dm)
+    drv_cm_margin, _ = measure.phase_margin(freqs, drv_cm)
+    print(f"pm_drv_dm_deg = {drv_dm_margin:.2f}")
+    print(f"pm_drv_cm_deg = {drv_cm_margin:.2f}")
+    print(f"pm_drv_deg = {measure.worst([drv_dm_margin, drv_cm_margin]):.2f}")
+
 
 if __name__ == "__main__":
     main()

@@ -5,6 +5,7 @@ bunsub stability: Middlebrook loop gains at the loop-break ports
 
 .param flo=1.21g
 .param a_vp=0 a_ip=0 a_vn=0 a_in=0 a_vc=0 a_ic=0 a_vs=0 a_is=0 a_va=0 a_ia=0 a_vb=0 a_ib=0
+.param a_vda=0 a_ida=0 a_vdb=0 a_idb=0
 
 vdd vdd 0 {vdd}
 
@@ -27,11 +28,11 @@ vclk clk 0 0
 cacp rfp dp 5p
 cacn rfn dn 5p
 xbuf vdd 0 lop lon da db lia lib lba lbb lo_buf
-xdrv vdd 0 da db vb glo glob lo_drv
-xcore dp dn s rx rd rg glo glob 0 core
+xdrv vdd 0 da db vb glo glob ia ib fa fb lo_drv
+xcore dp dn s rx rr glo glob 0 core
 xamp vdd 0 dp dn ifp ifn s fbp fbn cma cmb vbf if_amp
-xdac vdd 0 d0 d1 d2 d3 d4 vb bias_dac
-xsen vdd 0 rx s clk cmp_en duty_hi rd rg duty_sensor
+xdac vdd 0 d0 d1 d2 d3 d4 vb s bias_dac
+xsen vdd 0 rx s clk cmp_en duty_hi rr duty_sensor
 cifp ifp 0 1p
 cifn ifn 0 1p
 
@@ -51,6 +52,11 @@ vpra lia lba dc 0 ac {a_va}
 ipra 0 lba dc 0 ac {a_ia}
 vprb lib lbb dc 0 ac {a_vb}
 iprb 0 lbb dc 0 ac {a_ib}
+* LO last stages: the feedback resistor's end drives the inverter input
+vprda ia fa dc 0 ac {a_vda}
+iprda 0 fa dc 0 ac {a_ida}
+vprdb ib fb dc 0 ac {a_vdb}
+iprdb 0 fb dc 0 ac {a_idb}
 
 .control
 set num_threads=1
@@ -134,5 +140,34 @@ alterparam a_ib=0.5
 reset
 ac dec 20 1k 20g
 wrdata lo_cm_i.txt v(lia) v(lib) v(lba) v(lbb) i(vpra) i(vprb)
+* LO last stages, differential then common
+alterparam a_ia=0
+alterparam a_ib=0
+alterparam a_vda=0.5
+alterparam a_vdb=-0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_dm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+alterparam a_vda=0
+alterparam a_vdb=0
+alterparam a_ida=0.5
+alterparam a_idb=-0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_dm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+alterparam a_ida=0
+alterparam a_idb=0
+alterparam a_vda=0.5
+alterparam a_vdb=0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_cm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+alterparam a_vda=0
+alterparam a_vdb=0
+alterparam a_ida=0.5
+alterparam a_idb=0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_cm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
 .endc
 .end

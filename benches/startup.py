@@ -15,8 +15,9 @@ T_LO = 1 / 1.21e9
 # end values that a good start must reach, besides settling
 CM_TOLERANCE = 0.020
 SELF_BIAS_TOLERANCE = 0.050
-SWING_PP = (1.12, 1.86)
-VB_RANGE = (0.60, 0.90)
+SWING_PP = (0.40, 1.00)
+VB_RANGE = (0.75, 1.00)
+FOOT_RANGE = (0.45, 0.95)
 
 
 def main():
@@ -26,21 +27,26 @@ def main():
     t_ramp, rst_rise = deck.need(plan, "t_ramp", "rst_rise")
     t90 = t_ramp + 0.9 * 20e-9
 
-    t, c = spice.read_columns(run / "startup.txt", 17)
+    t, c = spice.read_columns(run / "startup.txt", 22)
     supply, lia, lib, out_a, out_b, vb, node_s, ifp, ifn, glo, glob = c[:11]
     bits, done = c[11:16], c[16]
+    drive_in = {"ia": c[17], "ib": c[18]}
+    drive_out = {"ia": c[19], "ib": c[20]}
+    dac_foot = c[21]
 
     # the start-up ends where reset is released; finals are the 50 ns before it
     keep = t <= rst_rise
     t_s = t[keep]
-    biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn)}
+    biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn),
+              "ia": drive_in["ia"], "ib": drive_in["ib"], "dac_foot": dac_foot}
     times, finals = {}, {}
     for name, wave in biases.items():
         grid, mean = measure.period_average(t_s, wave[keep], T_LO)
         finals[name] = measure.final_value(grid, mean, 50e-9)
         times[name] = measure.last_entry(grid, mean, finals[name], 0.01 * vdd, t90)
     stage_out = {name: measure.final_value(*measure.period_average(t_s, wave[keep], T_LO), 50e-9)
-                 for name, wave in (("lia", out_a), ("lib", out_b))}
+                 for name, wave in (("lia", out_a), ("lib", out_b), ("ia", drive_out["ia"]),
+                                    ("ib", drive_out["ib"]))}
 
     for name, wave in (("glo", glo), ("glob", glob)):
         count = int((rst_rise - t90) / T_LO)
@@ -60,13 +66,20 @@ def main():
             faults.append(f"{name} swing ends at {finals[name]:.3f} V peak to peak")
     if not VB_RANGE[0] * vdd <= finals["vb"] <= VB_RANGE[1] * vdd:
         faults.append(f"vb ends at {finals['vb']:.3f} V, outside the DAC range")
-    # the LO input stage must sit at its own trip point: input equal to output
-    for name in ("lia", "lib"):
+    # each self-biased LO stage must sit at its own trip point: input equal to output
+    for name in ("lia", "lib", "ia", "ib"):
         if abs(finals[name] - stage_out[name]) > SELF_BIAS_TOLERANCE:
             faults.append(f"LO stage {name} ends {finals[name] - stage_out[name]:+.3f} V from its output")
+    # the DAC's foot diode sits about one threshold above S
+    foot = finals["dac_foot"] - finals["s"]
+    if not FOOT_RANGE[0] <= foot <= FOOT_RANGE[1]:
+        faults.append(f"DAC foot ends {foot:.3f} V above S, outside {FOOT_RANGE}")
 
     for name in biases:
         print(f"final_{name}_v = {finals[name]:.4f}")
+    drift = max(abs(finals[name] - stage_out[name]) for name in ("ia", "ib"))
+    print(f"drv_self_bias_mv = {drift * 1e3:.2f}")
+    print(f"dac_foot_above_s_v = {foot:.4f}")
     for name in ("glo", "glob"):
         print(f"final_{name}_pp_v = {finals[name]:.4f}")
         print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")

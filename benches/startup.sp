@@ -14,12 +14,12 @@ cifn ifn 0 1p
 xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
 
 .save v(vdd) v(xdut.lia) v(xdut.lib) v(xdut.xbuf.x1a) v(xdut.xbuf.x1b) v(xdut.vb) v(xdut.s) v(ifp) v(ifn) v(xdut.glo) v(xdut.glob)
-+ v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
++ v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xdut.ia) v(xdut.ib) v(xdut.xdrv.xa) v(xdut.xdrv.xb) v(xdut.xdac.t0)
 .control
 set num_threads=1
 set wr_singlescale
 tran 20p 900n 0 20p uic
 wrdata startup.txt v(vdd) v(xdut.lia) v(xdut.lib) v(xdut.xbuf.x1a) v(xdut.xbuf.x1b) v(xdut.vb) v(xdut.s) v(ifp) v(ifn) v(xdut.glo) v(xdut.glob)
-+ v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
++ v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xdut.ia) v(xdut.ib) v(xdut.xdrv.xa) v(xdut.xdrv.xb) v(xdut.xdac.t0)
 .endc
 .end

@@ -14,7 +14,7 @@ CELLS = {"core": "doc/core_layout.png", "lo_drv": "doc/lo_drv_layout.png"}
 HIDDEN = {(64, 16), (64, 5), (122, 16), (81, 4), (93, 44), (94, 20), (95, 20), (81, 23), (235, 4), (236, 0)}
 
 
-def plot(gds, png, width=1100):
+def plot(gds, png, width=900):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
@@ -31,10 +31,9 @@ def plot(gds, png, width=1100):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
-    view.save_image_with_options(png, width, min(height, 1400), 0, 0, 0, db.DBox(), True)
+    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(png, width, height, 1, 1, 0, box, False)
 
 
 def main(names):

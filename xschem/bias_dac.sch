@@ -12,19 +12,30 @@ C {ipin.sym} -600 -240 0 0 {name=p5 lab=D2}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=D3}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=D4}
 C {opin.sym} -600 -120 0 0 {name=p8 lab=VB}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RB
-W=1.41
-L=9.6
-model=res_high_po
+C {iopin.sym} -600 -80 0 0 {name=p9 lab=S}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD
+L=0.15
+W=240
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-N 0 -30 0 -50 {lab=T0}
-C {lab_pin.sym} 0 -50 2 0 {name=l1 sig_type=std_logic lab=T0}
-N 0 30 0 50 {lab=VSS}
-C {lab_pin.sym} 0 50 2 0 {name=l2 sig_type=std_logic lab=VSS}
-N -20 0 -40 0 {lab=VSS}
-C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {bottom end, sets 0.62 VDD} -60 70 0 0 0.2 0.2 {}
+}
+N 20 -30 20 -50 {lab=T0}
+C {lab_pin.sym} 20 -50 2 0 {name=l1 sig_type=std_logic lab=T0}
+N -20 0 -40 0 {lab=T0}
+C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=T0}
+N 20 30 20 50 {lab=S}
+C {lab_pin.sym} 20 50 2 0 {name=l3 sig_type=std_logic lab=S}
+N 20 0 40 0 {lab=S}
+C {lab_pin.sym} 40 0 2 0 {name=l3a sig_type=std_logic lab=S}
+T {string foot near switch threshold, body at S as the switches} -60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=RU[30:0]
 W=5.73
 L=0.5
@@ -37,10 +48,10 @@ N 150 30 150 50 {lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16
 C {lab_pin.sym} 150 50 2 0 {name=l5 sig_type=std_logic lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
 N 130 0 110 0 {lab=VSS}
 C {lab_pin.sym} 110 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {one LSB, wide and short} 90 70 0 0 0.2 0.2 {}
+T {one LSB, three in parallel for 1 k source} 90 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RT
 W=1.41
-L=0.885
+L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -50,7 +61,7 @@ N 300 30 300 50 {lab=T31}
 C {lab_pin.sym} 300 50 2 0 {name=l8 sig_type=std_logic lab=T31}
 N 280 0 260 0 {lab=VSS}
 C {lab_pin.sym} 260 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {top end, sets 0.88 VDD} 240 70 0 0 0.2 0.2 {}
+T {sets string current, step 4 to 6 mV} 240 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MIP[4:0]
 L=0.15
 W=6

@@ -57,6 +57,14 @@ N 620 -20 640 -20 {lab=GLO}
 C {lab_pin.sym} 640 -20 2 0 {name=l16 sig_type=std_logic lab=GLO}
 N 620 20 640 20 {lab=GLOB}
 C {lab_pin.sym} 640 20 2 0 {name=l17 sig_type=std_logic lab=GLOB}
+N 380 60 360 60 {lab=IA}
+C {lab_pin.sym} 360 60 0 0 {name=l78 sig_type=std_logic lab=IA}
+N 380 100 360 100 {lab=IB}
+C {lab_pin.sym} 360 100 0 0 {name=l79 sig_type=std_logic lab=IB}
+N 380 140 360 140 {lab=IA}
+C {lab_pin.sym} 360 140 0 0 {name=l80 sig_type=std_logic lab=IA}
+N 380 180 360 180 {lab=IB}
+C {lab_pin.sym} 360 180 0 0 {name=l81 sig_type=std_logic lab=IB}
 T {LO last stage and bias tee} 400 -190 0 0 0.25 0.25 {}
 C {core.sym} 1000 0 0 0 {name=xcore}
 N 880 -100 860 -100 {lab=DP}
@@ -67,17 +75,15 @@ N 1120 -100 1140 -100 {lab=S}
 C {lab_pin.sym} 1140 -100 2 0 {name=l20 sig_type=std_logic lab=S}
 N 1120 -60 1140 -60 {lab=RX}
 C {lab_pin.sym} 1140 -60 2 0 {name=l21 sig_type=std_logic lab=RX}
-N 1120 -20 1140 -20 {lab=RD}
-C {lab_pin.sym} 1140 -20 2 0 {name=l22 sig_type=std_logic lab=RD}
-N 880 -20 860 -20 {lab=RG}
-C {lab_pin.sym} 860 -20 0 0 {name=l23 sig_type=std_logic lab=RG}
+N 1120 -20 1140 -20 {lab=RR}
+C {lab_pin.sym} 1140 -20 2 0 {name=l22 sig_type=std_logic lab=RR}
 N 880 20 860 20 {lab=GLO}
 C {lab_pin.sym} 860 20 0 0 {name=l24 sig_type=std_logic lab=GLO}
 N 880 60 860 60 {lab=GLOB}
 C {lab_pin.sym} 860 60 0 0 {name=l25 sig_type=std_logic lab=GLOB}
 N 1120 100 1140 100 {lab=VSS}
 C {lab_pin.sym} 1140 100 2 0 {name=l26 sig_type=std_logic lab=VSS}
-T {switch core with replica} 900 -190 0 0 0.25 0.25 {}
+T {switch core with replica and reference pairs} 900 -190 0 0 0.25 0.25 {}
 C {if_amp.sym} 1000 500 0 0 {name=xamp}
 N 880 400 860 400 {lab=VDD}
 C {lab_pin.sym} 860 400 0 0 {name=l27 sig_type=std_logic lab=VDD}
@@ -121,7 +127,9 @@ N -120 600 -140 600 {lab=D4}
 C {lab_pin.sym} -140 600 0 0 {name=l45 sig_type=std_logic lab=D4}
 N 120 360 140 360 {lab=VB}
 C {lab_pin.sym} 140 360 2 0 {name=l46 sig_type=std_logic lab=VB}
-T {gate-bias DAC} -100 310 0 0 0.25 0.25 {}
+N 120 400 140 400 {lab=S}
+C {lab_pin.sym} 140 400 2 0 {name=l46a sig_type=std_logic lab=S}
+T {gate-bias DAC, string foot referred to S} -100 310 0 0 0.25 0.25 {}
 C {duty_sensor.sym} 500 500 0 0 {name=xsen}
 N 380 400 360 400 {lab=VDD}
 C {lab_pin.sym} 360 400 0 0 {name=l47 sig_type=std_logic lab=VDD}
@@ -137,10 +145,8 @@ N 380 560 360 560 {lab=CMP_EN}
 C {lab_pin.sym} 360 560 0 0 {name=l52 sig_type=std_logic lab=CMP_EN}
 N 620 440 640 440 {lab=DUTY_HI}
 C {lab_pin.sym} 640 440 2 0 {name=l53 sig_type=std_logic lab=DUTY_HI}
-N 620 480 640 480 {lab=RD}
-C {lab_pin.sym} 640 480 2 0 {name=l54 sig_type=std_logic lab=RD}
-N 620 520 640 520 {lab=RG}
-C {lab_pin.sym} 640 520 2 0 {name=l55 sig_type=std_logic lab=RG}
+N 620 480 640 480 {lab=RR}
+C {lab_pin.sym} 640 480 2 0 {name=l54 sig_type=std_logic lab=RR}
 T {duty sensor and StrongARM} 400 310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CACP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 N 1500 -30 1520 -30 {lab=RFP}

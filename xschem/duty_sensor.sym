@@ -19,7 +19,6 @@ L 4 -120 20 -100 20 {}
 L 4 -120 60 -100 60 {}
 L 4 100 -60 120 -60 {}
 L 4 100 -20 120 -20 {}
-L 4 100 20 120 20 {}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=VDD dir=inout}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=VSS dir=inout}
 B 5 117.5 -102.5 122.5 -97.5 {name=RX dir=inout}
@@ -27,8 +26,7 @@ B 5 -122.5 -22.5 -117.5 -17.5 {name=S dir=inout}
 B 5 -122.5 17.5 -117.5 22.5 {name=CLK dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=CMP_EN dir=in}
 B 5 117.5 -62.5 122.5 -57.5 {name=DUTY_HI dir=out}
-B 5 117.5 -22.5 122.5 -17.5 {name=RD dir=inout}
-B 5 117.5 17.5 122.5 22.5 {name=RG dir=inout}
+B 5 117.5 -22.5 122.5 -17.5 {name=RR dir=inout}
 T {@symname} -40 -10 0 0 0.3 0.3 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}
 T {VDD} -95 -106 0 0 0.15 0.15 {}
@@ -38,5 +36,4 @@ T {S} -95 -26 0 0 0.15 0.15 {}
 T {CLK} -95 14 0 0 0.15 0.15 {}
 T {CMP_EN} -95 54 0 0 0.15 0.15 {}
 T {DUTY_HI} 39 -66 0 0 0.15 0.15 {}
-T {RD} 79 -26 0 0 0.15 0.15 {}
-T {RG} 79 14 0 0 0.15 0.15 {}
+T {RR} 79 -26 0 0 0.15 0.15 {}

@@ -1,0 +1,465 @@
+# core: the mixer switches, replica and reference pairs and S decoupling, drawn for sky130A
+
+set outdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "."}]
+
+# Placement and wiring helpers (coordinates in um)
+
+snap internal
+box values 0 0 1um 1um
+set scale [lindex [box values] 2]
+box values 0 0 0 0
+
+proc iu {v} {
+    return [expr {int(round($v * $::scale))}]
+}
+
+# contacts, painted after the wiring
+set contacts {}
+
+proc rect {layer x0 y0 x1 y1} {
+    set b [list [iu [expr {min($x0, $x1)}]] [iu [expr {min($y0, $y1)}]] \
+        [iu [expr {max($x0, $x1)}]] [iu [expr {max($y0, $y1)}]]]
+    if {$layer in {via1 via2 via3 viali nsc}} {
+        lappend ::contacts $layer $b
+        return
+    }
+    box values {*}$b
+    paint $layer
+}
+
+proc paint_contacts {} {
+    foreach {layer b} $::contacts {
+        box values {*}$b
+        paint $layer
+    }
+    set ::contacts {}
+}
+
+# move an instance so that its centre lands on x y
+proc put {name x y {mirror 0}} {
+    select cell $name
+    if {$mirror} {sideways}
+    set b [box values]
+    set dx [expr {[iu $x] - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {[iu $y] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+    select clear
+}
+
+proc device {kind name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$args
+    put $name $x $y
+}
+
+# contact regions with their metal pads, centred on x y
+set viaspec {
+    via1  {metal1 metal2 0.03 0.03}
+    via2  {metal2 metal3 0.05 0.07}
+    via3  {metal3 metal4 0.07 0.07}
+}
+
+proc via {type x y w h} {
+    lassign [dict get $::viaspec $type] lower upper grow_lower grow_upper
+    set hw [expr {$w / 2.0}]
+    set hh [expr {$h / 2.0}]
+    set gl [expr {$grow_lower + 0.06}]
+    set gu [expr {$grow_upper + 0.06}]
+    rect $lower [expr {$x - $hw - $gl}] [expr {$y - $hh - $gl}] [expr {$x + $hw + $gl}] [expr {$y + $hh + $gl}]
+    rect $upper [expr {$x - $hw - $gu}] [expr {$y - $hh - $gu}] [expr {$x + $hw + $gu}] [expr {$y + $hh + $gu}]
+    rect $type [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+# m2 to m4 stack
+proc stack24 {x y} {
+    via via2 $x $y 0.6 0.6
+    via via3 $x $y 0.6 0.6
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box values [iu [expr {min($x0, $x1)}]] [iu [expr {min($y0, $y1)}]] \
+        [iu [expr {max($x0, $x1)}]] [iu [expr {max($y0, $y1)}]]
+    label $name center $layer
+    port make
+}
+
+# a name for an inner net that the benches probe, on metal it already has
+proc netname {name layer x y} {
+    box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
+    label $name center $layer
+}
+
+# MOS geometry of the kit's PCell at L 0.15 (finger pitch 0.48 um)
+set pitch 0.48
+
+proc strip_x {cx nf k} {
+    return [expr {$cx + ($k - $nf / 2.0) * $::pitch}]
+}
+
+proc gate_x {cx nf g} {
+    return [expr {$cx + ($g + 0.5 - $nf / 2.0) * $::pitch}]
+}
+
+proc half_width {nf} {
+    return [expr {$nf * $::pitch / 2.0 + 0.78}]
+}
+
+# Gate pads alternate between top and bottom at L 0.15, so both pad rows are
+# strapped in m1 and joined by a link beside the outer strip. side (+1 or -1)
+# places the link, pad is the pad's distance from the diffusion (nfet 0.16,
+# pfet 0.205), and topodd is 0 for a mirrored device with an even finger count.
+proc gate_straps {cx cy w nf side {pad 0.16} {topodd 1}} {
+    set half [expr {$nf * $::pitch / 2.0}]
+    set link0 [expr {$cx + $side * ($half + 0.30)}]
+    set link1 [expr {$cx + $side * ($half + 0.44)}]
+    set lo [expr {min($link0, $link1)}]
+    set hi [expr {max($link0, $link1)}]
+    set top {}
+    set bottom {}
+    for {set g 0} {$g < $nf} {incr g} {
+        if {$g % 2 == $topodd} {lappend top [gate_x $cx $nf $g]} else {lappend bottom [gate_x $cx $nf $g]}
+    }
+    set top0 [expr {$cy + $w / 2.0 + $pad}]
+    set bot1 [expr {$cy - $w / 2.0 - $pad}]
+    foreach xs [list $top $bottom] y0 [list $top0 [expr {$bot1 - 0.23}]] {
+        if {[llength $xs] == 0} continue
+        rect metal1 [expr {min([lindex $xs 0] - 0.145, $lo)}] $y0 \
+            [expr {max([lindex $xs end] + 0.145, $hi)}] [expr {$y0 + 0.23}]
+    }
+    rect metal1 $lo [expr {$bot1 - 0.23}] $hi [expr {$top0 + 0.23}]
+}
+
+# m2 strap over the strips of one parity, with a via on every strip
+proc sd_strap {cx cy w nf parity y0 y1} {
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == $parity} {lappend xs [strip_x $cx $nf $k]}
+    }
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] $y0 [expr {[lindex $xs end] + 0.16}] $y1
+    foreach x $xs {
+        rect metal1 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1
+        rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    }
+}
+
+# Sizes (finger width w, fingers per instance); each switch is drawn as two halves
+set w 5.0
+set sw_nf 9
+set rep_nf 3
+set ref_nf 6
+set dum_nf 2
+set dec_side 30.0
+set cr_side 12.0
+set ck_side 7.0
+set rb_l 40.0
+
+set gap 0.3
+set rail 1.0
+set rail_pitch 1.5
+
+# Row, left to right: name, gate, drain, fingers, mirrored. Halves a and b of
+# each switch sit at equal distances from the centre, with GLO and GLOB taps
+# at equal summed distances, so both gate feeds carry the same load.
+set row [list \
+    D0  S    S   $dum_nf 0 \
+    M1a GLO  DP  $sw_nf  0 \
+    M2a GLOB DP  $sw_nf  0 \
+    M4a GLOB DN  $sw_nf  0 \
+    M3a GLO  DN  $sw_nf  0 \
+    M5  GLO  RX  $rep_nf 0 \
+    M7  RGA  RR  $ref_nf 0 \
+    M8  RGB  RR  $ref_nf 1 \
+    M6  GLOB RX  $rep_nf 1 \
+    M3b GLO  DN  $sw_nf  1 \
+    M4b GLOB DN  $sw_nf  1 \
+    M2b GLOB DP  $sw_nf  1 \
+    M1b GLO  DP  $sw_nf  1 \
+    D1  S    S   $dum_nf 1 \
+]
+
+load core -silent
+drc off
+
+# x positions, row centred on 0
+set total [expr {-$gap}]
+foreach {name gate drain nf flip} $row {
+    set total [expr {$total + 2 * [half_width $nf] + $gap}]
+}
+set x [expr {-$total / 2.0}]
+set placed {}
+foreach {name gate drain nf flip} $row {
+    set hw [half_width $nf]
+    lappend placed [list $name $gate $drain $nf $flip [expr {$x + $hw}]]
+    set x [expr {$x + 2 * $hw + $gap}]
+}
+set row_right [expr {$total / 2.0}]
+set cy [expr {$w / 2.0}]
+
+# Isolated p-well: deep n-well under the row, closed by an n-well ring whose
+# tap is tied to S along the bottom, where it merges with the p-well tap rail
+set dnw_x [expr {$row_right + 2.2}]
+set dnw_bottom -3.1
+set dnw_top [expr {$w + 2.6}]
+set s_tap {-3.6 -0.67}
+
+# Rails: S (m2) under the row, then DP DN RX RR. Over the row the gate rails lie
+# between two more S rails, ordered so that each reference gate rail sees its
+# own wave and S as neighbours, the same for both phases.
+set below {S DP DN RX RR}
+set above {S1 RGA GLO GLOB RGB S2}
+set rail_y [dict create S {-2.8 -1.8}]
+set i 0
+foreach net [lrange $below 1 end] {
+    set top [expr {$dnw_bottom - 1.0 - $i * $rail_pitch}]
+    dict set rail_y $net [list [expr {$top - $rail}] $top]
+    incr i
+}
+set i 0
+foreach net $above {
+    set bottom [expr {$dnw_top + 1.0 + $i * $rail_pitch}]
+    dict set rail_y $net [list $bottom [expr {$bottom + $rail}]]
+    incr i
+}
+proc rail_mid {net} {
+    lassign [dict get $::rail_y $net] y0 y1
+    return [expr {($y0 + $y1) / 2.0}]
+}
+
+# Devices
+foreach dev $placed {
+    lassign $dev name gate drain nf flip cx
+    device sky130_fd_pr__nfet_01v8 $name $cx $cy w $w l 0.15 nf $nf \
+        guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
+}
+
+# Device wiring
+set spans {}
+foreach dev $placed {
+    lassign $dev name gate drain nf flip cx
+    set side [expr {$flip ? -1 : 1}]
+    gate_straps $cx $cy $w $nf $side
+    set half [expr {$nf * $pitch / 2.0}]
+    if {$gate eq "S"} {
+        # shorted dummy: strips, gates and p-well tap joined in m1
+        rect metal1 [expr {$cx - $half - 0.115}] [expr {$cy - $w / 2.0 - 0.9}] \
+            [expr {$cx + $half + 0.115}] [expr {$cy - $w / 2.0 + 0.3}]
+        continue
+    }
+
+    # source strips on one parity, drain strips on the other; mirrored halves swap them
+    set src_parity [expr {($flip && $nf % 2) ? 1 : 0}]
+    set dy0 [expr {$cy + 0.15}]
+    set dy1 [expr {$cy + $w / 2.0 - 0.05}]
+    set sy0 [expr {$cy - $w / 2.0 + 0.05}]
+    set sy1 [expr {$cy - 0.15}]
+    sd_strap $cx $cy $w $nf [expr {1 - $src_parity}] $dy0 $dy1
+    sd_strap $cx $cy $w $nf $src_parity $sy0 $sy1
+
+    # exits: drain and source down in m3, gate up in m1
+    set ew [expr {$nf > 4 ? 1.0 : 0.6}]
+    set off [expr {$nf > 4 ? 1.0 : 0.5}]
+    set dx [expr {$cx - $side * $off}]
+    set sx [expr {$cx + $side * $off}]
+    set vh [expr {min($dy1 - $dy0 - 0.1, 0.8)}]
+    foreach {x y0 y1 net} [list $dx $dy0 $dy1 $drain $sx $sy0 $sy1 S] {
+        set ym [expr {($y0 + $y1) / 2.0}]
+        rect metal2 [expr {$x - $ew / 2.0 - 0.1}] $y0 [expr {$x + $ew / 2.0 + 0.1}] $y1
+        rect metal3 [expr {$x - $ew / 2.0}] [expr {$ym - $vh / 2.0 - 0.07}] [expr {$x + $ew / 2.0}] [expr {$ym + $vh / 2.0 + 0.07}]
+        rect via2 [expr {$x - $ew / 2.0 + 0.1}] [expr {$ym - $vh / 2.0}] [expr {$x + $ew / 2.0 - 0.1}] [expr {$ym + $vh / 2.0}]
+        set yr [rail_mid $net]
+        rect metal3 [expr {$x - $ew / 2.0}] $yr [expr {$x + $ew / 2.0}] $ym
+        via via2 $x $yr [expr {$ew - 0.2}] 0.6
+        dict lappend spans $net $x
+    }
+    set gy [rail_mid $gate]
+    rect metal1 [expr {$cx - 0.2}] [expr {$cy + $w / 2.0 + 0.16}] [expr {$cx + 0.2}] [expr {$gy + 0.3}]
+    via via1 $cx $gy 0.26 0.6
+    dict lappend spans $gate $cx
+
+    # p-well tap rail onto the S rail
+    via via1 $cx [rail_mid S] 0.26 0.6
+}
+
+# Deep n-well, n-well ring and its tap
+rect dnwell [expr {-$dnw_x}] $dnw_bottom $dnw_x $dnw_top
+foreach {x0 y0 x1 y1} [list \
+    [expr {-$dnw_x - 0.5}] [expr {$dnw_bottom - 0.5}] [expr {$dnw_x + 0.5}] [expr {$dnw_bottom + 1.1}] \
+    [expr {-$dnw_x - 0.5}] [expr {$dnw_top - 1.1}] [expr {$dnw_x + 0.5}] [expr {$dnw_top + 0.5}] \
+    [expr {-$dnw_x - 0.5}] [expr {$dnw_bottom - 0.5}] [expr {-$dnw_x + 1.1}] [expr {$dnw_top + 0.5}] \
+    [expr {$dnw_x - 1.1}] [expr {$dnw_bottom - 0.5}] [expr {$dnw_x + 0.5}] [expr {$dnw_top + 0.5}]] {
+    rect nwell $x0 $y0 $x1 $y1
+}
+set t0 [expr {$dnw_x - 0.585}]
+set t1 [expr {$dnw_x - 0.015}]
+set tb0 [expr {$dnw_bottom + 0.015}]
+set tb1 [expr {$dnw_bottom + 0.585}]
+set tt0 [expr {$dnw_top - 0.585}]
+set tt1 [expr {$dnw_top - 0.015}]
+foreach {x0 y0 x1 y1} [list [expr {-$t1}] $tb0 $t1 $tb1  [expr {-$t1}] $tt0 $t1 $tt1 \
+        [expr {-$t1}] $tb0 [expr {-$t0}] $tt1  $t0 $tb0 $t1 $tt1] {
+    rect nsd $x0 $y0 $x1 $y1
+    set xm0 [expr {$x0 + 0.2}]
+    set xm1 [expr {$x1 - 0.2}]
+    set ym0 [expr {$y0 + 0.2}]
+    set ym1 [expr {$y1 - 0.2}]
+    rect locali [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect nsc $xm0 $ym0 $xm1 $ym1
+}
+rect metal1 [expr {-$t1 + 0.2}] [lindex $s_tap 0] [expr {$t1 - 0.2}] [lindex $s_tap 1]
+rect viali [expr {-$t1 + 0.5}] [expr {$tb0 + 0.2}] [expr {$t1 - 0.5}] [expr {$tb1 - 0.2}]
+
+# Reference gate networks over the rails, phase A left and B right: C_r from
+# the wave (top plate) to the reference gate, C_k from that gate to S, and R_b
+# from the gate to the wave, drawn as two halves joined at their heads
+set top_rail [lindex [dict get $rail_y S2] 1]
+set ck_half [expr {$ck_side / 2.0 + 0.93}]
+set cr_half [expr {$cr_side / 2.0 + 0.93}]
+set base [expr {$top_rail + 1.5}]
+set rb_half [expr {$rb_l / 4.0 + 2.855}]
+foreach {tag s wave gnet} {A -1 GLO RGA B 1 GLOB RGB} {
+    set mirror [expr {$s < 0}]
+    set xk [expr {$s * (1.0 + $ck_half)}]
+    set xr [expr {$s * (1.0 + 2 * $ck_half + 1.5 + $cr_half)}]
+    set xb1 [expr {$s * (abs($xr) + $cr_half + 1.5 + 0.95)}]
+    set xb2 [expr {$s * (abs($xb1) + 1.9 + 1.0)}]
+    set yk [expr {$base + $ck_side / 2.0 + 0.2}]
+    set yr [expr {$base + $cr_side / 2.0 + 0.2}]
+    set yb [expr {$base + $rb_half}]
+    device sky130_fd_pr__cap_mim_m3_1 Ck$tag $xk $yk w $ck_side l $ck_side
+    device sky130_fd_pr__cap_mim_m3_1 Cr$tag $xr $yr w $cr_side l $cr_side
+    device sky130_fd_pr__res_high_po_0p35 Rb1$tag $xb1 $yb l [expr {$rb_l / 2.0}]
+    device sky130_fd_pr__res_high_po_0p35 Rb2$tag $xb2 $yb l [expr {$rb_l / 2.0}] \
+        viagl [expr {$mirror ? 100 : 0}] viagr [expr {$mirror ? 0 : 100}]
+    if {$mirror} {
+        foreach cell [list Ck$tag Cr$tag] {
+            select cell $cell
+            sideways
+        }
+        select clear
+    }
+
+    # C_k: bottom plate to the upper S rail, top plate to the gate rail
+    rect metal3 [expr {$xk - 0.5}] [rail_mid S2] [expr {$xk + 0.5}] [expr {$base + 0.5}]
+    via via2 $xk [rail_mid S2] 0.6 0.6
+    dict lappend spans S2 $xk
+    set xt [expr {$xk + $s * 1.5}]
+    rect metal4 [expr {$xt - 0.5}] [expr {[rail_mid $gnet] - 0.4}] [expr {$xt + 0.5}] $yk
+    stack24 $xt [rail_mid $gnet]
+    dict lappend spans $gnet $xt
+
+    # C_r: bottom plate to the gate rail, top plate to the wave rail
+    rect metal3 [expr {$xr - 0.5}] [rail_mid $gnet] [expr {$xr + 0.5}] [expr {$base + 0.5}]
+    via via2 $xr [rail_mid $gnet] 0.6 0.6
+    dict lappend spans $gnet $xr
+    set xw [expr {$xr + $s * 3.0}]
+    rect metal4 [expr {$xw - 0.5}] [expr {[rail_mid $wave] - 0.4}] [expr {$xw + 0.5}] $yr
+    stack24 $xw [rail_mid $wave]
+    dict lappend spans $wave $xw
+
+    # R_b halves: feet to the gate and wave rails, heads joined
+    set foot [expr {$yb - $rb_l / 4.0 - 1.0}]
+    set head [expr {$yb + $rb_l / 4.0 + 1.0}]
+    foreach {x net} [list $xb1 $gnet $xb2 $wave] {
+        rect metal1 [expr {$x - 0.2}] [expr {[rail_mid $net] - 0.3}] [expr {$x + 0.2}] $foot
+        via via1 $x [rail_mid $net] 0.26 0.6
+        dict lappend spans $net $x
+    }
+    rect metal1 [expr {$xb1 - 0.125}] [expr {$head - 0.3}] [expr {$xb2 + 0.125 * $s}] [expr {$head + 0.3}]
+    foreach x [list $xb1 $xb2] {
+        rect metal1 [expr {$x - 0.125}] [expr {$head - 0.3}] [expr {$x + 0.125}] [expr {$head + 0.3}]
+    }
+    set xring [expr {$xb2 + $s * 0.865}]
+    dict set substrate_tie $tag [list $xring $yb]
+}
+
+# S decoupling, 2 x 2 under the rails, bottom-plate strips facing the centre
+set dec_half [expr {$dec_side / 2.0 + 0.93}]
+set dec_hy [expr {$dec_side / 2.0 + 0.2}]
+set dec_top [expr {[lindex [dict get $rail_y RR] 0] - 2.0}]
+set dec_x [expr {$dec_half + 0.6}]
+set dec_y0 [expr {$dec_top - $dec_hy}]
+set dec_y1 [expr {$dec_y0 - 2 * $dec_hy - 1.2}]
+set i 0
+foreach y [list $dec_y0 $dec_y1] {
+    foreach s {-1 1} {
+        device sky130_fd_pr__cap_mim_m3_1 Cs$i [expr {$s * $dec_x}] $y w $dec_side l $dec_side
+        if {$s > 0} {put Cs$i [expr {$s * $dec_x}] $y 1}
+        incr i
+    }
+}
+
+# plates joined across the gaps: top plates in m4 within a column (S), bottom
+# plates in m3 (VSS)
+set mid_y [expr {($dec_y0 + $dec_y1) / 2.0}]
+foreach s {-1 1} {
+    rect metal4 [expr {$s * $dec_x - 8.0}] [expr {$mid_y - 3.0}] [expr {$s * $dec_x + 8.0}] [expr {$mid_y + 3.0}]
+}
+rect metal3 -1.0 [expr {$dec_y1 - 8.0}] 1.0 [expr {$dec_y1 + 8.0}]
+rect metal3 -1.0 [expr {$dec_y0 - 8.0}] 1.0 [expr {$dec_y0 + 8.0}]
+rect metal3 [expr {-$dec_x - 8.0}] [expr {$mid_y - 1.0}] [expr {-$dec_x + 8.0}] [expr {$mid_y + 1.0}]
+rect metal3 [expr {$dec_x - 8.0}] [expr {$mid_y - 1.0}] [expr {$dec_x + 8.0}] [expr {$mid_y + 1.0}]
+pin VSS metal3 -1.0 [expr {$mid_y - 1.0}] 1.0 [expr {$mid_y + 1.0}]
+
+set s_end [expr {$dnw_x + 1.8}]
+set vss_end [expr {$dnw_x + 4.5}]
+foreach {s tag} {-1 A 1 B} {
+    # lower S rail down to the top plates in m4, up to the S rails over the row in m3
+    set xs [expr {$s * $s_end}]
+    set ys [rail_mid S]
+    stack24 $xs $ys
+    dict lappend spans S $xs
+    set plate_y [expr {$dec_y0 + $dec_hy - 3.0}]
+    rect metal4 [expr {$xs - 0.6}] $plate_y [expr {$xs + 0.6}] [expr {$ys + 0.4}]
+    rect metal4 [expr {$s * ($dec_x - 6.0)}] [expr {$plate_y - 1.0}] [expr {$xs + 0.6 * $s}] [expr {$plate_y + 1.0}]
+    rect metal3 [expr {$xs - 0.5}] $ys [expr {$xs + 0.5}] [rail_mid S2]
+    foreach net {S1 S2} {
+        via via2 $xs [rail_mid $net] 0.6 0.6
+        dict lappend spans $net $xs
+    }
+
+    # bottom plates out and up to the substrate tie on the outer R_b ring
+    set xv [expr {$s * $vss_end}]
+    lassign [dict get $substrate_tie $tag] xring yring
+    set xv [expr {$s * max(abs($xv), abs($xring) + 2.0)}]
+    rect metal3 [expr {$s * ($dec_x + 10.0)}] [expr {$dec_y0 - 1.0}] [expr {$xv + 0.5 * $s}] [expr {$dec_y0 + 1.0}]
+    rect metal3 [expr {$xv - 0.5}] [expr {$dec_y0 - 1.0}] [expr {$xv + 0.5}] [expr {$yring + 0.5}]
+    rect metal3 $xring [expr {$yring - 0.5}] [expr {$xv + 0.5 * $s}] [expr {$yring + 0.5}]
+    rect metal2 [expr {$xring - 0.3}] [expr {$yring - 0.5}] [expr {$xring + 0.3}] [expr {$yring + 0.5}]
+    via via2 $xring $yring 0.4 0.6
+    via via1 $xring $yring 0.26 0.6
+}
+
+# Rails over the span of their taps, ports at the centre. Both rails of a
+# pair get the same span, so the pair sees the same wiring load.
+set pairs {DP DN DN DP GLO GLOB GLOB GLO RGA RGB RGB RGA}
+foreach net [concat $below $above] {
+    set xs [dict get $spans $net]
+    if {[dict exists $pairs $net]} {lappend xs {*}[dict get $spans [dict get $pairs $net]]}
+    set xs [lsort -real $xs]
+    lassign [dict get $rail_y $net] y0 y1
+    set x0 [expr {[lindex $xs 0] - 0.6}]
+    set x1 [expr {[lindex $xs end] + 0.6}]
+    rect metal2 $x0 $y0 $x1 $y1
+    set xm [expr {($x0 + $x1) / 2.0}]
+    if {$net in {RGA RGB}} {netname $net metal2 $xm [rail_mid $net]}
+    if {$net in {RGA RGB S1 S2}} continue
+    pin $net metal2 [expr {$xm - 0.5}] $y0 [expr {$xm + 0.5}] $y1
+}
+
+# Write out and report
+paint_contacts
+select top cell
+drc on
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    puts "core: DRC [llength $boxes] x $why, first at [lindex $boxes 0]"
+    incr errors [llength $boxes]
+}
+puts "core: DRC errors $errors"
+file mkdir $outdir
+gds write $outdir/core.gds
+quit -noprompt
