@@ -57,16 +57,16 @@ def knob(name, default):
         raise SystemExit(f"{name} = {text!r} is not a number")
 
 
-def review_netlist(netlist, run, cc_scale, rp_scale):
-    """The simulated netlist, or a copy with Cc or the sensor loads scaled."""
-    if cc_scale == 1 and rp_scale == 1:
+def review_netlist(netlist, run, rs_scale, rp_scale):
+    """The simulated netlist, or a copy with R_S or the sensor loads scaled."""
+    if rs_scale == 1 and rp_scale == 1:
         return netlist
     text = netlist.read_text()
-    if cc_scale != 1:
-        # Cc is the MIM between a last stage's R_S end and its gate
-        text, count = variant.scale_devices(text, "lo_drv", "sky130_fd_pr__cap_mim_m3_1",
-                                            [("YA", "GLO"), ("YB", "GLOB")], "W", cc_scale)
-        print(f"cc_scaled_devices = {count}")
+    if rs_scale != 1:
+        # R_S runs from a last stage's output to its Cc; its length sets the wave's tau and amplitude
+        text, count = variant.scale_devices(text, "lo_drv", "sky130_fd_pr__res_high_po",
+                                            [("XA", "YA"), ("XB", "YB")], "L", rs_scale)
+        print(f"rs_scaled_devices = {count}")
     if rp_scale != 1:
         text, count = variant.scale_devices(text, "duty_sensor", "sky130_fd_pr__res_high_po",
                                             [("VDD", "RX"), ("VDD", "RR")], "L", rp_scale)
@@ -82,11 +82,11 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     top = ROOT / "build" / "netlist" / "bunsub_top.spice"
 
-    # review-run settings: CLK delay (s), Cc and sensor-load scales
+    # review-run settings: CLK delay (s), R_S and sensor-load scales
     clk_delay = knob("clk_delay", 0.0)
     if not 0 <= clk_delay < 1e-9:
         raise SystemExit(f"clk_delay {clk_delay} s is outside 0 to 1 ns")
-    simulated = review_netlist(netlist, run, knob("cc_scale", 1.0), knob("rp_scale", 1.0))
+    simulated = review_netlist(netlist, run, knob("rs_scale", 1.0), knob("rp_scale", 1.0))
 
     # switches by their nets in the netlist being simulated
     groups = switches.find_switches(netlist.read_text())

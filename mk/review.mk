@@ -2,9 +2,10 @@
 
 .PHONY: review-swing review-strobe review-load review-extracted
 
-# gate amplitude moved by about -20 % and +20 % through Cc
+# gate amplitude and tau moved together through R_S: x0.8 and x1.25 move the
+# amplitude by about +20 % and -20 %, x0.7 and x1.3 move tau by -30 % and +30 %
 review-swing: deps all
-	$(PYTHON) benches/review.py swing --at cc_scale=$(SWING_SCALES)
+	$(PYTHON) benches/review.py swing --at rs_scale=0.7,0.8,1.25,1.3
 
 # CLK delayed against the fixed 2LO phase
 review-strobe: deps all

@@ -27,7 +27,7 @@ C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {replica load, G R_P about 13 at trip} -60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RPR
 W=1.41
-L=18
+L=19.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -37,7 +37,7 @@ N 200 30 200 50 {lab=RR}
 C {lab_pin.sym} 200 50 2 0 {name=l5 sig_type=std_logic lab=RR}
 N 180 0 160 0 {lab=VSS}
 C {lab_pin.sym} 160 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {reference load, same as RPX} 140 70 0 0 0.2 0.2 {}
+T {reference load, 8 % over RPX, centres the extracted trip} 140 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 400 -30 400 -50 {lab=RX}
 C {lab_pin.sym} 400 -50 2 0 {name=l7 sig_type=std_logic lab=RX}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 600 50 2 0 {name=l10 sig_type=std_logic lab=S}
 T {same as CX} 540 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RDA
 W=0.69
-L=3
+L=2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1000 350 2 0 {name=l31 sig_type=std_logic lab=VSS}
 T {holds kickback of large pair} 940 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RRS
 W=0.69
-L=2.6
+L=1.818
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -355,8 +355,8 @@ C {lab_pin.sym} 40 1200 2 0 {name=l77 sig_type=std_logic lab=VSS}
 T {tail, fast decision} -60 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MI1
 L=1
-W=32
-nf=4
+W=128
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -375,11 +375,11 @@ N 220 1230 220 1250 {lab=TL}
 C {lab_pin.sym} 220 1250 2 0 {name=l80 sig_type=std_logic lab=TL}
 N 220 1200 240 1200 {lab=VSS}
 C {lab_pin.sym} 240 1200 2 0 {name=l81 sig_type=std_logic lab=VSS}
-T {input pair, area for 1.5 mV 3 sigma} 140 1270 0 0 0.2 0.2 {}
+T {input pair, 0.9 mV 3 sigma} 140 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MI2
 L=1
-W=32
-nf=4
+W=128
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,8 +401,8 @@ C {lab_pin.sym} 440 1200 2 0 {name=l85 sig_type=std_logic lab=VSS}
 T {matched to MI1} 340 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=ML1
 L=0.5
-W=4
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -421,11 +421,11 @@ N 620 1230 620 1250 {lab=X1}
 C {lab_pin.sym} 620 1250 2 0 {name=l88 sig_type=std_logic lab=X1}
 N 620 1200 640 1200 {lab=VSS}
 C {lab_pin.sym} 640 1200 2 0 {name=l89 sig_type=std_logic lab=VSS}
-T {latch n side, long for matching} 540 1270 0 0 0.2 0.2 {}
+T {latch n, wide so its offset is under the pair's} 540 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=ML2
 L=0.5
-W=4
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -446,8 +446,8 @@ N 820 1200 840 1200 {lab=VSS}
 C {lab_pin.sym} 840 1200 2 0 {name=l93 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=ML3
 L=0.5
-W=4
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -466,11 +466,11 @@ N 1020 1230 1020 1250 {lab=QN}
 C {lab_pin.sym} 1020 1250 2 0 {name=l96 sig_type=std_logic lab=QN}
 N 1020 1200 1040 1200 {lab=VDD}
 C {lab_pin.sym} 1040 1200 2 0 {name=l97 sig_type=std_logic lab=VDD}
-T {latch p side} 940 1270 0 0 0.2 0.2 {}
+T {latch p, same area as latch n} 940 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=ML4
 L=0.5
-W=4
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

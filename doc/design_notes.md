@@ -66,6 +66,39 @@ threshold, only works for a gate wave whose shape holds over the corners.
 time constant near 9 ns through the DAC's source resistance and decoupling. Benches that start
 from the operating point must give it 40 ns before they read VB.
 
+### Revised drive
+
+The entries below are from the revised drive's block decks (lo_buf, lo_drv and a frozen copy of the
+core, schematic, kept out of the repository) unless they name another run.
+
+**Self-bias too slow.** With a 37 kohm R_fb in lo_drv, R_fb times C_d was about 26 ns. At ss -40 C and
+VB 1.70 V the last stage's output was high 55.2 % of the time after 30 ns and 52.1 % after 60 ns, and the
+switch duty moved from 46.2 % to 43.1 % between the two. R_fb is now about 10 kohm, and the block decks
+run 80 ns. The last stage's output is then high 49.2 % to 50.0 % of the time at every corner.
+
+**Duty-cycle error of the last stage reaches the switches one for one.** The RC wave is not a true
+triangle, so a 3 % change of the last stage's output duty moved the switch duty by 3 %. The first taper
+had its second stage at a p to n ratio of 2.5 with 1.2 um fingers against 2 and 1 um in the first, so
+the stages tripped at different points. Every lo_buf stage now has the same ratio (2) and finger widths
+(n 1 um, p 2 um).
+
+**Too little amplitude with Cc of 1 pF.** Cc of 1 pF and R_S of 1.42 kohm gave 0.52 V peak to peak at
+tt, and the R_S that omega tau 2.5 at ff -40 C needs would have lowered it further. Cc is 1.5 pF, which
+raises the divider from 0.72 to 0.79, and R_B is 2.9 kohm so that the tee stays within 7 ns at ss 85 C.
+
+**Taper over fan-out 4.** A DA driver of n 8, p 16 um gave a fan-out of 4.2 once the keeper gates were
+counted. It is n 7, p 14 um (3.7).
+
+**Amplitude spread over the corners.** R_S moves by -16 % to +16 % over the corners (the resistor
+corner and 0.05 %/K) and VDD by 5 %, and the amplitude goes nearly as 1/R_S once omega tau is above
+about 1.5. The wave's amplitude therefore moves by -17 % (ss 85 C) to +21 % (ff -40 C) around tt in the
+block decks, outside the plan's +-15 %, and the sensor has to divide it out. Holding omega tau at 2.5 or
+more at ff -40 C sets this spread.
+
+**Resistor widths the PCell cannot draw.** R_S was drawn W 2 um and R_B W 1 um in the schematic, but the
+kit's res_high_po PCell draws only 0.35, 0.69, 1.41, 2.85 and 5.73 um, and LVS compares widths within
+1 %. R_S is 2.85 by 10 um and R_B 1.41 by 11 um, at nearly the same resistance.
+
 ## IF amplifier
 
 **Cold PMOS cannot trip an inverter at VDD/2.** The pfet_01v8 carries about 0.1 uA/um with its gate
@@ -102,6 +135,87 @@ about 3 % of duty off at the ff corners. A PMOS triode load was no better.
 **Weak transmission gates at mid-rail.** A 10/20 um TG is 10 kohm at 1.06 V at ss -40 C. The tree
 is graded (widest at the MSB, pfets three times the nfets). Source resistance is still 6.7 kohm at
 code 0 at ss -40 C but at most 2 kohm from code 15 up, which covers the codes visited there.
+
+### Reference-pair sensor
+
+The entries below are from the block run of the drive with the sensor (`make drive-sensor-run`, its
+earlier iterations) and from `signoff sim` of the calibration bench, schematic, unless they say
+otherwise.
+
+**Reference pair biased one threshold above S not taken.** With the bodies at S, RG would sit about
+1.63 V at ss -40 C, 80 mV under the supply, and a diode at a fixed current moved its overdrive by 50 to
+80 mV over the corners against the +-4 mV the plan asks for. A waveform model on the kit's gds(VGS)
+tables gave both of the plan's options a similar corner spread. The reference pair is therefore biased
+at VB, like the replica, and driven by the gate wave through a capacitive divider (k about 0.67), which
+has no threshold term. Its cost is that the trip follows the gate amplitude: from 0.47 to 0.72 V peak to
+peak the calibrated duty rises by about 5 %.
+
+**Logic cannot run twice in one deck.** A `dc` before the `tran` in one deck left the d_cosim logic
+unable to run again, so DONE never rose. The threshold sweep has a deck of its own.
+
+**Sensor polarity.** With the reference at VB, the replica-to-reference conductance ratio falls as VB
+rises, the opposite of the first cut. The comparator's inputs are swapped.
+
+**Pairs out of triode.** With R_P about 2 kohm, RX stood 0.13 to 0.51 V above S, and at tau +30 % the
+code ran to 0 with the duty at 38.3 %. R_P is about 4 kohm, so both pairs stay under about 0.14 V.
+
+**Kickback offset.** The divider's source resistance (about 3.7 kohm) was far above RX's (0.4 kohm),
+so the comparator's kickback moved VF and VT by different amounts, and three cases ended at code 31 with
+60 % to 61.5 % duty. A series resistor on the undivided side now equals the divider's source
+resistance.
+
+**SAR run to code 0 with the divider on RR.** When both pairs are weakly on, the comparison read as
+duty high, so ss 85 C ran to code 0 at 38.5 %. The divider is on the RX side, so that VF is under VT
+when both pairs are off.
+
+**Comparator hysteresis.** The NAND SR latch loaded QN and QP differently in its two states, which gave
+about 15 mV of hysteresis (+9.3 mV on an up ramp, -5.8 mV on a down ramp). Equal-load buffers and a NOR
+latch bring the trip within +-0.03 mV of the same point either way.
+
+**Glitches on DUTY_HI.** The common-mode dip of QN and QP at each strobe toggled the buffers. They are
+now low-trip buffers.
+
+**Slow DAC.** With single string units and a 12 um top resistor, VB settled with a time constant of
+about 20 ns. The units are three in parallel and the top resistor is 4 um long.
+
+## Drawn cells
+
+From `make layout` and `signoff run` of signoff/core.toml and signoff/lo_drv.toml.
+
+**PCell cells read from a stale folder.** Magic read generated device cells left as .mag files in its
+working folder in place of new ones, which gave empty devices. `make layout` runs Magic in an empty
+folder and writes GDS only.
+
+**Gate contacts on both ends.** At L 0.15 um the PCell puts gate contacts alternately at the top and the
+bottom. Both rows are strapped in metal 1 and joined beside the device.
+
+**Narrow metal 1 strips.** The PCell's 0.23 um metal 1 strips cannot take a via 1, so every via gets a
+0.32 um pad.
+
+**Magic DRC.** Small via 2, metal 2 not covering via 2 (via2.4a), via 2 under a MIM (capm.8) and
+wide-metal spacing (met1.3b) were each fixed in the geometry.
+
+**Shorts and opens in lo_drv.** The VSS rail overlapped the nfet's bottom gate strap, so LVS saw IA and
+IB shorted to VSS, and the drain extensions in metal 2 stopped 0.32 um short of their straps. Both are
+fixed.
+
+**S shorted to VSS in the core.** The S feed in metal 4 crossed the decoupling MIM's bottom-plate strip.
+The strips now face the centre and each column has its own S feed.
+
+**Dummies in the isolated p-well.** Dummies tied to VSS would forward-bias their n+ by 0.9 V against the
+p-well at S, so the dummies are tied to S.
+
+**Extracted on-resistance reads low.** Magic's extraction leaves out the nrd and nrs diffusion resistance
+that the schematic adds (0.29/W squares), about 1.5 ohm on a 90 um switch at tt.
+
+**Drawn wiring lowers the gate swing.** With both cells drawn, the swing into the gates is 16 % to 18 %
+under the schematic's (0.543 V against 0.657 V at tt in lo_drv's own bench), about 4 % more than the
+wire-load estimates gave. Most of the difference is 16 fF from GLO to the substrate under Cc's metal 3
+plate, which the kit's capacitor model leaves out, and the core's gate feeds (57 fF on each gate).
+
+**Reference gates unequal in the drawn core.** Every switch's gate feed runs under the RGA rail and none
+under RGB, so RGA carries 44.1 fF against RGB's 41.7 fF, and GLOB couples 1.54 fF into RGA against 0.34 fF
+from GLO into RGB. The two gate swings differ by 1 mV at tt.
 
 ## Benches and logic
 
