@@ -45,6 +45,8 @@ sim: deps all
 	signoff sim signoff/bunsub.toml conversion --corner tt
 
 check: deps all
+	signoff run signoff/core.toml
+	signoff run signoff/lo_drv.toml
 	signoff run signoff/bunsub.toml
 
 clean:

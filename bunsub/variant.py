@@ -26,8 +26,9 @@ def _logical_lines(text):
 
 
 def scale_devices(text, cell, model, nets, parameter, factor):
-    """Scale one numeric parameter of every device of model in .subckt cell
-    whose first two terminals are one of the net pairs in nets.
+    """Scale one numeric parameter of every device of model (or of its
+    width-named variants) in .subckt cell whose first two terminals are one of
+    the net pairs in nets.
 
     nets is a list of pairs of net names (order free); parameter is W or L.
     Returns the new text and the count of devices scaled."""
@@ -52,7 +53,8 @@ def scale_devices(text, cell, model, nets, parameter, factor):
         if not inside or head[0] not in "xc":
             continue
         fields = [w for w in words[1:] if "=" not in w]
-        if not any(f.lower() == model.lower() for f in fields):
+        # an extracted resistor names its width in the model (res_high_po_2p85)
+        if not any(f.lower() == model.lower() or f.lower().startswith(model.lower() + "_") for f in fields):
             continue
         if frozenset(n.upper() for n in fields[:2]) not in pairs:
             continue

@@ -46,3 +46,20 @@ def test_bad_scale_fails():
         scale_devices(NETLIST, "lo_drv", "sky130_fd_pr__cap_mim_m3_1", [("YA", "GLO")], "W", 0)
     with pytest.raises(VariantError):
         scale_devices(NETLIST, "lo_drv", "sky130_fd_pr__cap_mim_m3_1", [("YA", "GLO")], "W", -1)
+
+
+EXTRACTED = """.subckt lo_drv VDD VSS DA DB VB GLO GLOB IA IB FA FB
+X12 FA xa VSS sky130_fd_pr__res_high_po_0p35 l=10
+X13 ya xa VSS sky130_fd_pr__res_high_po_2p85 l=10
+X14 xb yb VSS sky130_fd_pr__res_high_po_2p85 l=10
+.ends
+"""
+
+
+def test_scales_extracted_width_named_resistors():
+    text, count = scale_devices(EXTRACTED, "lo_drv", "sky130_fd_pr__res_high_po",
+                                [("XA", "YA"), ("XB", "YB")], "L", 0.7)
+    assert count == 2
+    assert "X13 ya xa VSS sky130_fd_pr__res_high_po_2p85 l=7" in text
+    assert "X14 xb yb VSS sky130_fd_pr__res_high_po_2p85 l=7" in text
+    assert "X12 FA xa VSS sky130_fd_pr__res_high_po_0p35 l=10" in text

@@ -51,7 +51,7 @@ C {lab_pin.sym} 110 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {one LSB, three in parallel for 1 k source} 90 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RT
 W=1.41
-L=4
+L=4.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -61,7 +61,7 @@ N 300 30 300 50 {lab=T31}
 C {lab_pin.sym} 300 50 2 0 {name=l8 sig_type=std_logic lab=T31}
 N 280 0 260 0 {lab=VSS}
 C {lab_pin.sym} 260 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {sets string current, step 4 to 6 mV} 240 70 0 0 0.2 0.2 {}
+T {sets string current, step under 1.2 % of duty} 240 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MIP[4:0]
 L=0.15
 W=6

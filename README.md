@@ -10,25 +10,36 @@ Wireless Communication*, sect. 2.2.2). The 20 MHz IF is taken from the RF nodes 
 amplifier. At start-up a replica switch pair, a StrongARM comparator, a 5-bit resistor-string DAC
 and a SystemVerilog SAR set the gate bias so that the switch duty is 50 %.
 
-This is the first transistor cut. Every analog block is a schematic with sizes and reasons; nothing
-is drawn yet. The whole circuit calibrates from reset and converts in ngspice at every corner of
-the specification, and the figures below say where it meets its rows and where not.
+The switch core and the LO last stages are drawn in Magic and signed off as blocks (DRC, LVS and
+capacitance extraction), and every whole-circuit bench simulates their extracted netlists. The other
+blocks are schematics with sizes, reasons, junction areas and estimated wire loads. The whole circuit
+calibrates from reset and converts in ngspice at every corner of the specification.
+
+The gate wave is shaped by passives: each phase's last inverter is AC-coupled and self-biased, and a
+series resistor R_S, the coupling capacitor Cc and the gate capacitance round its square into a
+near-triangle (omega tau 2.6 to 3.8), so the wave moves only with the resistor and capacitor corners.
+The duty sensor compares the replica pair's mean conductance with that of a reference pair at the same
+VB, driven by the same wave through a capacitive divider (k about 0.67), so the switch threshold and beta
+divide out. The switches, replica and reference pair sit in an isolated p-well in a deep n-well with
+their bodies at S. The DAC's string hangs from a diode-connected nfet at S, so its taps follow the
+switch threshold.
 
 ## Block diagram
 
 ```
-                 C_AC 5 pF        core
+                 C_AC 5 pF        core (drawn; isolated p-well at S)
  RFP o---||---+---- DP ----+--[M1, gate GLO ]--+
               |            +--[M2, gate GLOB]--+-- S <-- VCM buffer (if_amp)
  RFN o---||---+---- DN ----+--[M3, gate GLO ]--+
               |            +--[M4, gate GLOB]--+
               |            replica M5 (GLO), M6 (GLOB): RX -- S
+              |            reference M7, M8 (2x): RR -- S, gates from GLO, GLOB through C_r/C_k, DC at VB
               +--> DP, DN --R_in--> if_amp (cascoded inverter a side, R_F, CMFB) --> IFP, IFN
 
- LOP, LON --> lo_buf (C_in, self-biased inverter, taper) --> DA, DB
- DA, DB --> lo_drv (last inverter, R_S, Cc, bias tee R_B from VB) --> GLO, GLOB
- bias_dac (5-bit res_high_po string, TG tree) --> VB
- duty_sensor: VDD --R_P--> RX --3 RC--> VF ; VDD..S divider --3 RC--> VT
+ LOP, LON --> lo_buf (C_in, self-biased inverter, taper at fan-out 3.7) --> DA, DB
+ DA, DB --> lo_drv (drawn; C_d, self-biased last inverter, R_S, Cc, bias tee R_B from VB) --> GLO, GLOB
+ bias_dac (diode foot at S, 31-step res_high_po string, top resistor to VDD, TG tree) --> VB
+ duty_sensor: VDD --R_P--> RX --divider--3 RC--> VF ; VDD --R_P--> RR --3 RC--> VT
               StrongARM (VF, VT) while CLK low and CMP_EN high --> SR latch --> DUTY_HI
  sar_cal (rtl/, 20 MHz CLK): DUTY_HI --> D[4:0], CMP_EN, DONE
 ```
