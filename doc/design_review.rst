@@ -47,7 +47,8 @@ Findings on the plan
      - An unfiltered VT and two short RC sections left up to 1.5 % of duty of ripple at the fixed
        strobe phase.
      - VF and VT through identical three-section RC filters; the divider returns to S.
-     - Not built yet: the calibration run with CLK delayed by 0, 103, 206 and 310 ps.
+     - make review-strobe (calibration at tt, extracted core and lo_drv, CLK delayed by 0, 103,
+       206 and 310 ps): code 16 and duty 49.40 % to 49.42 % in all four.
    * - DR-5
      - serious
      - Start-up and settle figures on raw nodes carrying the LO could never pass.
@@ -71,17 +72,21 @@ Findings on the plan
    * - DR-8
      - serious
      - A gate wave that goes flat on top at ff -40 C triples d(duty)/dVB.
-     - Last inverter with R_S and Cc rounding, its input slew limited. Not met: the calibration
-       bench reads 2.3 to 3.0 V/ns rising and 1.7 to 4.3 V/ns falling over the corners, and one
-       code moves the duty by 1.2 % to 2.0 %.
+     - A strong last inverter and passive shaping (R_S, Cc, gate) give a near-triangle whose
+       slope at the crossing is 0.9 to 2.5 V/ns, under the first plan's 3 to 5 V/ns window, which
+       the changed plan replaced by the duty step per code (at most 1.2 %).
      - calibration bench printing the gate slope at the half-peak crossing and the duty step per
-       code.
+       code (row duty_step).
    * - DR-9
      - minor
      - gds is saved by instance name, which extraction renumbers.
      - The calibration bench finds the switches by gate and channel nets, groups fingers and
        leaves out dummies (bunsub/switches.py and its tests).
-     - Not built yet: the schematic against the extracted core within 0.3 % (drawn core).
+     - make review-extracted (calibration at tt, drawn core and lo_drv against their schematics):
+       49.40 % extracted against 51.70 % with the schematics, both at code 16. The 2.3 % gap misses
+       the 0.3 % this finding asks for: the drawn wiring lowers the gate swing from 0.66 V to
+       0.55 V peak to peak, and the calibrated duty follows the swing. It stays open in
+       signoff/pending.
    * - DR-10
      - blocking
      - C_AC of 10 pF with 143 ohm through the switches limited the bandwidth to 54 to 93 MHz.
@@ -95,9 +100,10 @@ Findings on the plan
    * - DR-12
      - serious
      - A resistor load on RX makes the crossing depend on beta R_P, about 2.6 % of duty.
-     - Not fixed. The reference nfet has no gate headroom, so the first cut uses a res_high_po
-       load and misses the 1.5 % line at three corners in block runs.
-     - calibration bench, duty_pct at every corner.
+     - The sensor compares two pairs loaded by equal res_high_po R_P (the reference's 8 % over),
+       so beta and R_P divide out of the ratio.
+     - calibration at every corner; make review-load (R_P scaled by 0.85 and 1.15 at tt): 49.38 %
+       and 49.42 %, both code 16.
    * - DR-13
      - serious
      - The CPU estimate left out the faults.

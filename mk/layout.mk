@@ -9,7 +9,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # A stale PCell .mag in the run folder would be read in place of the generated
 # device, so every run starts from an empty folder.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$*.run $@
 	mkdir -p build/layout/$*.run
 	cd build/layout/$*.run && LAYOUT_OUT=.. $(MAGIC) ../../../$< > ../$*.log 2>&1 < /dev/null

@@ -108,11 +108,25 @@ aims at 30 minutes, and past 25 the windows are to be shortened, never the corne
 |---|---|
 | schematics and symbols (xschem), one a cell | `xschem/` (lo_buf, lo_drv, core, if_amp, bias_dac, duty_sensor, top bunsub) |
 | SPICE netlists, made by `make netlists` | `build/netlist/` (not committed) |
+| layout of core and lo_drv, one Magic script a cell, made by `make layout` | `layout/`, GDS in `build/layout/` (not committed) |
+| layout pictures, made by `make layout-plots` | `doc/core_layout.png`, `doc/lo_drv_layout.png` |
 | calibration logic | `rtl/sar_cal.sv` |
-| benches | `benches/` (ngspice decks, their post scripts, the calibration command) |
+| benches | `benches/` (ngspice decks, their post scripts, the calibration command, the block run and review runs) |
 | measurement code and its tests | `bunsub/`, `tests/` |
-| sign-off configuration, locked rows, open items | `signoff/bunsub.toml`, `signoff/bunsub.limits.toml`, `signoff/pending` |
+| sign-off configurations, locked rows, open items | `signoff/bunsub.toml`, `signoff/core.toml`, `signoff/lo_drv.toml`, `signoff/bunsub.limits.toml`, `signoff/pending` |
+| planted faults | `tests/faults/` |
 | design review, design notes | `doc/design_review.rst`, `doc/design_notes.md` |
+
+![Drawn switch core](doc/core_layout.png)
+
+The core is one row, D0 M1a M2a M4a M3a, M5 M7 M8 M6, M3b M4b M2b M1b D1, in an isolated p-well
+tied to S. Each switch is two 9-finger halves at equal distances from the centre, the replica and
+reference pairs sit in the middle, and GLO and GLOB reach their switches through feeds of equal
+length. The reference network (C_r, C_k, R_b) is above the row and the S decoupling (3.6 pF) below.
+
+![Drawn LO last stages](doc/lo_drv_layout.png)
+
+lo_drv's two phases are mirror images about the centre line.
 
 ## Ports
 
@@ -135,14 +149,19 @@ Calibration then ends 325 ns after RST_N with DONE high and the code held.
 ## Using it
 
 The project needs these tools, all on this machine: `signoff` (the sign-off command), ngspice 45
-with XSPICE and d_cosim, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` (sky130A) and
-Python 3.11 with the packages in `requirements.txt`, which the make targets install.
+with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, the SKY130 PDK under
+`$PDK_ROOT` (sky130A) and Python 3.11 with the packages in `requirements.txt`, which the make
+targets install.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the netlists and the logic, and runs the conversion bench at tt, printing its figures |
+| `make sim` | builds the netlists, the layout and the logic, and runs the conversion bench at tt, printing its figures |
 | `make test` | builds everything and runs the tests of the measurement code |
-| `make check` | `signoff run signoff/bunsub.toml`, every bench at every corner and mismatch sample |
+| `make check` | `signoff run` of signoff/core.toml, signoff/lo_drv.toml and signoff/bunsub.toml, every bench at every corner and mismatch sample |
+| `make layout` | draws core and lo_drv into `build/layout/` |
+| `make drive-sensor-run` | block run of the LO drive with the duty sensor and the SAR, five corners and tau moved by -30 % and +30 % |
+| `make review-swing`, `review-strobe`, `review-load`, `review-extracted` | calibration at tt with R_S scaled, CLK delayed, the sensor loads scaled, and the drawn cells against their schematics |
+| `make crossed` | each block's shortest bench at the crossed corners (ss -40 C with res and cap low, ff 85 C at 1.71 V, ff -40 C with res and cap high) |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list in `signoff/pending`, which CI prints on every run.

@@ -178,6 +178,37 @@ now low-trip buffers.
 **Slow DAC.** With single string units and a 12 um top resistor, VB settled with a time constant of
 about 20 ns. The units are three in parallel and the top resistor is 4 um long.
 
+**Comparator offset.** The StrongARM with a W 32 L 1 pair and W 4 L 0.5 latch devices measured
++0.44 mV mean and 1.15 mV sigma over 20 seeds at tt (3.9 mV at 3 sigma, comparator block deck),
+against 1.5 mV. The latch devices set most of it. With the pair at W 128 L 1 and the latch at W 64
+L 0.5 it is +0.06 mV and 0.29 mV (0.93 mV at 3 sigma). A latch at L 1 decided too slowly (14.2 ns at
+0.1 mV at ss -40 C); at L 0.5 it takes 5.3 ns.
+
+**Comparator kickback.** The larger pair draws more channel charge from VF and VT at each evaluation,
+and the last filter node does not settle within the precharge, so VF and VT sit 54 to 57 mV above
+their quiet values while the comparator strobes (pair W 128, tt, sensor block deck). The two networks
+differ in time, so about 2.3 mV of it appears between VF and VT. This is systematic, and the trip
+was centred with it in place (next note). A topology that isolates the pair (a preamplifier, or
+switches on the pair's gates) would remove it and was not tried.
+
+**The drawn cells moved the trip.** With core and lo_drv extracted, the calibrated duty rose by 1.8 %
+at tt and 4.5 % at ss 85 C over the schematic (`signoff sim` of the calibration bench, old comparator):
+tt 52.0 %, ss 85 C 52.5 %, ff -40 C 55.3 %, ff 85 C 54.2 %, and ss -40 C ran to code 31 at 53.2 %.
+The reference gates carry 44 fF of drawn wiring against 5 fF estimated, and the gate swing fell by
+about 5 %. The trip was centred on the extracted cells: the divider's top resistor went from 3 to 2 um
+(ratio 0.909, with the series resistor on RR matched to it) and the reference load from 18 to 19.5 um
+(8 % over the replica's). Runs at tt with the divider alone gave 50.7 % at ratios 0.909 and 0.930.
+With both changes and the W 128 comparator the five corners calibrate to 47.4 % to 53.4 %
+(`signoff run` in the work tree, extracted core and lo_drv).
+
+**Duty step over 1.2 % at ff 85 C.** With a 4 um top resistor the DAC step at ff 85 C was 5.83 mV,
+1.207 % of duty a code. The top resistor is 4.4 um, which lowers the string current and every step by
+a few percent.
+
+**Residual spread from the gate amplitude.** The calibrated duty follows the gate amplitude: 47.4 % at
+ss 85 C (0.44 V peak to peak) and 53.4 % at ff 85 C (0.63 V). This uses most of the 4 % line before
+mismatch. Holding the amplitude within +-10 %, or a reference that scales with it, would recover it.
+
 ## Drawn cells
 
 From `make layout` and `signoff run` of signoff/core.toml and signoff/lo_drv.toml.
