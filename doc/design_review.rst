@@ -228,3 +228,119 @@ working single-device runs and hand analysis. Its findings:
      - Not changed. The code saturates at 31 at both ss corners, because the LO swing there is
        lower than the reviewer assumed. The hazard is stated as 2.3 V in the design notes.
      - calibration bench (code at every corner).
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut's whole sign-off run and the gate waves and gds of its calibration runs were read as at a
+design review, and the plan was changed where a run showed that the design could not meet its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - FC-1
+     - blocking
+     - The gate wave followed transistor speed (GLO 0.59 V peak to peak at ss 85 C against 1.32 V at
+       ff -40 C), and a sensor that tripped at a fixed mean conductance left the duty at 37.8 % to
+       58.6 %.
+     - lo_buf tapers at fan-out 3.7. Each lo_drv phase is AC-coupled into a strong self-biased last
+       inverter (output resistance 0.09 of R_S at ss 85 C), and R_S, Cc and the gate capacitance shape
+       a near-triangle with omega tau 2.6 to 3.8. The sensor compares the replica with a reference pair
+       driven by the same wave through a capacitive divider. The amplitude still moves by -17 % to
+       +21 % around tt, and the sensor only partly divides it out (design notes).
+     - calibration at every corner (README); review-swing: R_S scaled by 0.7, 0.8, 1.25 and 1.3 at tt moved the gate swing to 0.69, 0.64, 0.46 and 0.45 V peak to peak (0.55 V unscaled) and the calibrated duty to 52.91, 51.44, 48.00 and 47.90 %, all within the row (extracted core and lo_drv)
+   * - FC-2
+     - blocking
+     - Threshold mismatch in the small LO stages gave up to 10 % of duty between the GLO and GLOB
+       switches, and 7 of 10 seeds failed.
+     - Each last stage switches at its own mid-point behind C_d. In the drive's block decks the GLO and
+       GLOB switch pairs differ by -0.45 % to +0.51 % over 10 seeds at tt.
+     - duty_mismatch, 10 seeds at tt, printing the four switch duties: the README's results table (duty_mismatch row)
+   * - FC-3
+     - serious
+     - The DAC ran out of range (code 31 at both ss corners) because VB for 50 % sat near 0.88 VDD.
+     - Switch bodies at S in a deep n-well (about 0.11 V lower threshold), and the DAC string hangs
+       from a diode-connected nfet at S, so its taps follow the switch threshold.
+     - rows dac_range and dac_range_mismatch (code 2 to 29 at every corner and seed)
+   * - FC-4
+     - serious (stretch row)
+     - The DSB noise figure estimate is 28.5 dB against 14 dB.
+     - Not changed. It comes with the model, which splits the output noise by contributor.
+     - noise bench at tt (29.3 dB with the revised drive's held levels)
+   * - FC-5
+     - minor
+     - The noise bench held the gates at levels from the first cut's drive.
+     - The held levels are GLO's mean peak and trough after calibration at tt (1.856 V and 1.285 V),
+       which the calibration bench prints as gate_peak_glo_v and gate_trough_glo_v.
+     - noise bench at tt
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - RC-1
+     - blocking
+     - A 1 kohm bias tee shunts the gate, so omega tau can never exceed 1.9 and the wave's shape moves
+       with the resistor corner.
+     - R_B is 2.9 kohm with Cc of 1.5 pF (tee 5.5 ns at tt, 7.0 ns at ss 85 C), and omega R_B C_g is 8.6
+       or more. R_S gives omega tau of 2.6 to 3.8 over the corners.
+     - make drive-sensor-run (tau moved by -30 % and +30 %): 50.2 % at tt, 53.9 % at tau -30 % and 49.2 % at tau +30 % (schematic, before the trip was centred on the drawn cells); review-swing in the whole
+       circuit: R_S scaled by 0.7, 0.8, 1.25 and 1.3 at tt moved the gate swing to 0.69, 0.64, 0.46 and 0.45 V peak to peak (0.55 V unscaled) and the calibrated duty to 52.91, 51.44, 48.00 and 47.90 %, all within the row (extracted core and lo_drv)
+   * - RC-2
+     - serious
+     - Pairs in saturation gave RX only 2.5 mV per 1 % of duty against a 5 mV comparator offset.
+     - R_P about 4 kohm, so G R_P is about 13 at the trip and both pairs sit 50 to 140 mV above S. The
+       StrongARM's offset is 0.93 mV at 3 sigma (20 seeds at tt, comparator block deck). The sensor's
+       gain is still only about 1 to 6 mV per % of duty, so 1 mV of offset is worth up to 1 % of duty.
+     - duty_mismatch: the README's results table (duty_mismatch row)
+   * - RC-3
+     - serious
+     - With a deep n-well, an RG diode left with its body at VSS keeps a body effect that the pairs lose.
+     - The deep n-well is taken and there is no RG: the reference pair sits at VB. Every device whose
+       threshold matters (switches, replica, reference pair, the DAC's foot diode) has its body at S.
+     - dac_range at every corner
+   * - RC-4
+     - serious
+     - Five bits referred to VDD cannot give both range and step.
+     - The string hangs from a threshold-tracking diode foot. Steps are 2.8 to 5.8 mV, and the codes
+       end at 16 to 24 (README results table) over the corners.
+     - dac_range, dac_range_mismatch and duty_step (README results table)
+   * - RC-5
+     - serious
+     - The sensor's systematic budget was spent at ff -40 C by saturated pairs, a beta-multiplier RG
+       and the drain gap.
+     - Pairs in triode and no RG. The remaining systematic term is the gate amplitude, which the
+       divider does not remove: the calibrated duty rises with amplitude.
+     - make drive-sensor-run prints VB less the switch threshold at each corner: VB sits 35 to 56 mV below the switch's extrapolated threshold at the calibrated point over the five corners (schematic block run)
+
+Decisions on the changed plan
+-----------------------------
+
+Three choices that the changed plan left open were taken on figures.
+
+Deep n-well
+   Taken. With the bodies at VSS a near-triangle at omega tau 2.5 needs VB of 1.73 V at ss -40 C,
+   above VDD (design notes). The switches, replica, reference pair and the DAC's foot diode have their
+   bodies at S, and the drawn core puts its devices in one isolated p-well whose deep n-well is also
+   tied to S, so the core needs no supply port.
+Reference pair
+   Biased at VB with its wave through a capacitive divider (k about 0.67), not one threshold above S.
+   RG would sit 80 mV under the supply at ss -40 C, and a diode at a fixed current moved its overdrive
+   by 50 to 80 mV over the corners, against the +-4 mV asked for.
+DAC
+   The string hangs from a diode-connected nfet at S (W 240 um), fed from VDD through a top resistor,
+   so there is no buffer loop to stabilise. Its taps follow the switch threshold as the foot does.
