@@ -33,7 +33,7 @@ def main():
     axis.axhline(0, color="grey", linewidth=0.8)
     axis.set_xlabel("IF frequency (MHz)")
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Calibrated conversion gain, schematic, -40 dBm a tone", fontsize=9)
+    axis.set_title("Calibrated conversion gain, core and lo_drv extracted, -40 dBm a tone", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

@@ -46,61 +46,78 @@ switch threshold.
 
 ## Results
 
-Every figure below is from the schematics (no block is drawn yet), made by `signoff run
-signoff/bunsub.toml`, run whole with every bench at every corner by `.ci/run` in a fresh clone of
-commit aa8587d. A whole run in the work tree before it gave the same figures to the last digit.
-Corners: tt 1.8 V 27 C; ss 1.71 V -40 C and 85 C; ff 1.89 V -40 C and 85 C; mismatch is 10 fixed
-seeds at tt. Figures outside their limit are in bold and are open items in `signoff/pending`.
+Every figure below comes from `.ci/run` in a fresh clone of commit 6f45cf7 with an empty HOME
+(`signoff run` of signoff/bunsub.toml, every bench at every corner). The core and lo_drv are their
+extracted layouts (capacitance only) and every other block is its schematic. Corners: tt 1.8 V 27 C;
+ss 1.71 V -40 C and 85 C with res and cap high; ff 1.89 V -40 C and 85 C with res and cap low;
+mismatch is 10 fixed seeds at tt. All rows that are built are met; the two stretch rows are printed and
+the noise figure estimate misses its row.
 
 | figure (bench) | limit | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C | mismatch, 10 seeds |
 |---|---|---|---|---|---|---|---|
-| least gain 10 to 100 MHz, band_gain_db (conversion) | >= 0 dB | 10.17 | 8.38 | 9.14 | 10.23 | 8.28 | |
-| conversion gain at 20 MHz, cg_db (conversion) | >= 3 dB, extracted core | 11.39 | 10.72 | 11.81 | 10.97 | 9.38 | |
-| IF bandwidth, bw_mhz (conversion) | >= 100 MHz | 155.5 | 106.5 | **99.7** | 198.0 | 161.5 | |
-| compression at -15 dBm, compression_db (conversion) | <= 1 dB | 0.05 | 0.11 | 0.18 | 0.10 | 0.13 | |
-| supply power, power_mw (conversion) | <= 20 mW at tt | 7.88 | 4.75 | 5.26 | 10.88 | 11.60 | |
-| calibration settle, settle_ns (calibration) | <= 400 ns | 335.5 | 326.6 | 326.6 | 326.6 | 329.1 | 326.6 to 335.9 |
-| duty, duty_pct (calibration) | 46 to 54 % | 52.1 | 51.0 | **37.8** | **57.3** | **58.6** | **45.5 to 57.7**, 7 outside |
-| final code (calibration) | | 24 | 31 | 31 | 15 | 16 | 23 or 24 |
-| IF amplifier phase margin, pm_dm_deg (stability) | >= 45 deg | 82.9 | 82.7 | 83.0 | 83.4 | 87.2 | |
-| CMFB phase margin, pm_cm_deg (stability) | >= 45 deg | 94.4 | 124.4 | 107.3 | 83.2 | 91.0 | |
-| VCM buffer phase margin, pm_vcm_deg (stability) | >= 45 deg | 82.2 | 84.7 | 82.5 | 80.9 | 78.4 | |
-| LO input stage phase margin, pm_lo_deg (stability) | >= 45 deg | 88.9 | 88.9 | 86.3 | 91.8 | 92.2 | |
-| start-up, startup_ns (startup) | <= 500 ns | 170.4 | **fails**: gate swing 0.97 V pp | **fails**: gate swing 0.64 V pp | 126.7 | 109.6 | |
-| DSB noise figure, nf_dsb_db (noise), stretch | <= 14 dB at tt | **28.5**, estimate | | | | | |
-| LO leakage at the RF pins, lo_leak_dbm (calibration), stretch | <= -50 dBm | -96 | | | | | **-72.1 to -49.3**, 2 outside |
+| least gain 10 to 100 MHz, band_gain_db (conversion) | >= 0 dB | 5.50 | 4.68 | 3.43 | 6.37 | 4.31 |  |
+| conversion gain at 20 MHz, cg_db (conversion) | >= 3 dB, extracted core | 6.83 | 6.96 | 5.86 | 7.05 | 5.46 |  |
+| IF bandwidth, bw_mhz (conversion) | >= 100 MHz | 148.5 | 108.0 | 103.9 | 208.5 | 160.0 |  |
+| compression at -15 dBm, compression_db (conversion) | <= 1 dB | 0.04 | 0.10 | 0.05 | 0.03 | 0.17 |  |
+| supply power, power_mw (conversion) | <= 20 mW at tt | 7.75 | 5.02 | 5.83 | 10.51 | 11.12 |  |
+| calibration settle, settle_ns (calibration) | <= 400 ns | 334.2 | 337.5 | 344.3 | 332.2 | 340.6 | 334.1 to 344.5 |
+| duty, duty_pct (calibration) | 46 to 54 % | 49.40 | 49.19 | 47.50 | 52.30 | 52.76 | 49.12 to 51.81 |
+| final code, code (calibration) | 2 to 29 | 16 | 24 | 17 | 16 | 16 | 16 to 19 |
+| duty step per code, duty_step_pct (calibration) | <= 1.2 % | 0.99 | 0.73 | 1.04 | 0.94 | 1.17 | 0.98 to 1.05 |
+| gate swing, gate_pp_glo_v (calibration) |  | 0.545 | 0.459 | 0.441 | 0.675 | 0.635 |  |
+| LO leakage at the RF pins, lo_leak_dbm (calibration), stretch | <= -50 dBm | -89.9 | -92.2 | -91.8 | -85.0 | -86.9 | -82.2 to -62.1 |
+| IF amplifier phase margin, pm_dm_deg (stability) | >= 45 deg | 87.3 | 87.3 | 87.8 | 87.3 | 92.5 |  |
+| CMFB phase margin, pm_cm_deg (stability) | >= 45 deg | 72.8 | 75.2 | 74.4 | 70.5 | 71.9 |  |
+| VCM buffer phase margin, pm_vcm_deg (stability) | >= 45 deg | 82.8 | 89.3 | 81.2 | 84.2 | 78.4 |  |
+| LO input stage phase margin, pm_lo_deg (stability) | >= 45 deg | 87.6 | 88.2 | 85.3 | 90.3 | 90.8 |  |
+| LO last stage phase margin, pm_drv_deg (stability) | >= 45 deg | 105.6 | 92.0 | 96.7 | 121.8 | 127.2 |  |
+| start-up, startup_ns (startup) | <= 500 ns | 174.7 | 282.8 | 230.7 | 129.0 | 495.6 |  |
+| LO last stage self-bias error, drv_self_bias_mv (startup) | <= 50 mV | 0.08 | 0.30 | 0.22 | 0.24 | 0.07 |  |
+| DAC foot above S, dac_foot_above_s_v (startup) | 0.45 to 0.95 V | 0.605 | 0.670 | 0.583 | 0.613 | 0.544 |  |
+| DSB noise figure, nf_dsb_db (noise), stretch, estimate | <= 14 dB at tt | 29.1 |  |  |  |  |  |
 | model against transistors, cg_error_db (model) | <= 1 dB | not built | | | | | |
 | logic bench, reset test, flow slack and routing | 0 failures, slack >= 0 | not built | | | | | |
 
-Supply power is judged at tt only; the other corners are printed for reference. The conversion
-gain row asks for the extracted core, which is not drawn yet, so its figures are from the schematic
-and the row stays open (`conversion_gain_extracted`). The noise figure is an estimate from `.noise`
-with the switches held in each phase, because ngspice has no periodic noise analysis and its devices
-are silent in transient (`benches/noise.py` says how the converted source noise is formed).
+Supply power is judged at tt only; the other corners are printed for reference. The noise figure is an
+estimate from `.noise` with the switches held at GLO's calibrated peak and trough in each phase,
+because ngspice has no periodic noise analysis and its devices are silent in transient
+(`benches/noise.py` says how the converted source noise is formed). The gate swing, duty step,
+self-bias error and DAC foot are rows of the project's own (signoff/bunsub.toml).
+
+The drawn cells' own rows, from the same CI run (`signoff run` of signoff/core.toml and
+signoff/lo_drv.toml, extracted): switch on-resistance 14.6, 17.3 and 11.6 ohm at tt, ss 85 C and
+ff -40 C (at most 22 ohm), and gate swing 0.54, 0.44 and 0.68 V peak to peak (0.42 to 0.90 V), each with
+zero DRC errors and an LVS match. The review runs at tt (`make review-*`, work tree at commit 6f45cf7's
+circuits) gave duty 49.40 % to 49.42 % with CLK delayed by up to 310 ps, 49.38 % and 49.42 % with R_P
+scaled by 0.85 and 1.15, and 47.90 % to 52.91 % with R_S scaled by 0.7 to 1.3 (gate swing 0.45 to
+0.69 V), all at or near code 16.
 
 ![Calibrated conversion gain against IF frequency at the five corners](doc/conversion_gain.png)
 
-The plot is made by `doc/plots.py` from the same run's conversion logs.
+The plot is made by `doc/plots.py` from the same CI run's conversion logs.
 
-### Where the first cut falls short
+### Where it falls short
 
-The duty is the weak figure. The sensor compares the replica's mean current with a fixed threshold,
-so it trips at a fixed overdrive rather than at half the peak, and the duty it leaves depends on the
-gate swing and the shape of the gate wave. The LO chain gives too little swing at ss (the code
-saturates at 31 and the duty ends at 37.8 % at 85 C), and its small stages turn threshold mismatch
-into a different gate wave on each phase (up to 10 % of duty between GLO and GLOB). A second LO chain
-that fixed the phase mismatch was tried and set aside because its gate-wave shape moved the duty
-further at four corners (`doc/design_notes.md`). The start-up bench fails at both ss corners for the
-same low swing, which is what its end-value checks are for. The bandwidth at ss 85 C misses by
-0.3 MHz, where the duty is 37.8 % and the mixer's IF source impedance is high.
+The duty meets its row at every locked corner and mismatch seed, but with little to spare at the
+hot corners. The reference pair divides out the threshold, beta and R_P, not the gate amplitude:
+the calibrated duty follows the swing, which moves from 0.44 V peak to peak at ss 85 C to 0.67 V at
+ff -40 C because R_S moves with the resistor corner. The crossed corner ss -40 C with res and cap low
+gives the largest swing that slow devices see and calibrates to 54.41 %, just over the row; it is
+listed in `signoff/pending`. The drawn wiring lowers the swing by about 17 % against the
+schematics, so the drawn cells and their schematics calibrate 2.3 % apart at tt (49.40 % against
+51.70 %), where the design review asked for 0.3 %. The noise figure estimate (stretch row) is still
+near 29 dB, and the model and the logic's bench, reset test and flow are not built yet.
 
 ### CI time
 
-`.ci/run` took 911 s (15.2 minutes) on 8 cores in a fresh clone of commit aa8587d with an empty
-HOME. Set-up, netlists, logic and tests take under a minute, and the sign-off run takes the rest:
-five conversion runs of 870 ns, fifteen calibration runs of 500 ns, five start-up runs of 900 ns
-(each about 3 to 6 minutes on one core, with a 20 ps step limit) and the small-signal benches. CI
-aims at 30 minutes, and past 25 the windows are to be shortened, never the corners or the seeds.
+`.ci/run` took 1893 s (31.6 minutes) and 199 CPU-minutes on 8 cores in the fresh clone of commit
+6f45cf7. Set-up, netlists, layout, logic and tests take about a minute, the two drawn cells' sign-off
+runs under a minute each, and the whole-circuit run the rest: five conversion runs of 750 ns, fifteen
+calibration runs of 500 ns and five start-up runs of 900 ns (5 to 11 minutes each on one core with a
+20 ps step limit, extracted core and lo_drv), the small-signal benches and the planted fault's
+stability reruns. The CPU time sits at the 200 CPU-minute line, so a 2-core machine needs about 100
+minutes. The wall time misses the 25 minutes aimed at on 8 cores, because the five start-up runs are
+scheduled last; the windows are to be shortened next, never the corners or the seeds.
 
 ## Views
 

@@ -198,15 +198,16 @@ The reference gates carry 44 fF of drawn wiring against 5 fF estimated, and the 
 about 5 %. The trip was centred on the extracted cells: the divider's top resistor went from 3 to 2 um
 (ratio 0.909, with the series resistor on RR matched to it) and the reference load from 18 to 19.5 um
 (8 % over the replica's). Runs at tt with the divider alone gave 50.7 % at ratios 0.909 and 0.930.
-With both changes and the W 128 comparator the five corners calibrate to 47.4 % to 53.4 %
-(`signoff run` in the work tree, extracted core and lo_drv).
+With both changes and the W 128 comparator the five corners calibrated to 47.4 % to 53.4 %
+(`signoff run` in the work tree, extracted core and lo_drv, DAC top resistor 4 um), and to 47.5 % to
+52.8 % in the CI run of commit 6f45cf7 (top resistor 4.4 um).
 
 **Duty step over 1.2 % at ff 85 C.** With a 4 um top resistor the DAC step at ff 85 C was 5.83 mV,
 1.207 % of duty a code. The top resistor is 4.4 um, which lowers the string current and every step by
 a few percent.
 
-**Residual spread from the gate amplitude.** The calibrated duty follows the gate amplitude: 47.4 % at
-ss 85 C (0.44 V peak to peak) and 53.4 % at ff 85 C (0.63 V). This uses most of the 4 % line before
+**Residual spread from the gate amplitude.** The calibrated duty follows the gate amplitude: 47.5 % at
+ss 85 C (0.44 V peak to peak) and 52.8 % at ff 85 C (0.64 V) in the CI run of commit 6f45cf7. This uses most of the 4 % line before
 mismatch. Holding the amplitude within +-10 %, or a reference that scales with it, would recover it.
 
 ## Drawn cells
@@ -247,6 +248,33 @@ plate, which the kit's capacitor model leaves out, and the core's gate feeds (57
 **Reference gates unequal in the drawn core.** Every switch's gate feed runs under the RGA rail and none
 under RGB, so RGA carries 44.1 fF against RGB's 41.7 fF, and GLOB couples 1.54 fF into RGA against 0.34 fF
 from GLO into RGB. The two gate swings differ by 1 mV at tt.
+
+## Crossed corners
+
+Each block's shortest bench was run once, outside CI, at three crossings of the specification's ranges
+that the locked corners leave out (`make crossed`, extracted core and lo_drv, the rest schematic):
+ss -40 C 1.71 V with res and cap low, ff 85 C at 1.71 V with res and cap low, and ff -40 C 1.89 V with
+res and cap high. The phase margins cover lo_buf, lo_drv and if_amp, the calibration covers the sensor,
+DAC and SAR, and the drawn cells ran their own rows.
+
+| figure (bench) | ss -40 C, rc low | ff 85 C, 1.71 V | ff -40 C, rc high |
+|---|---|---|---|
+| duty_pct (calibration) | **54.41** | 52.36 | 46.65 |
+| code (calibration) | 24 | 22 | 16 |
+| gate swing, V pp (calibration) | 0.583 | 0.566 | 0.527 |
+| duty_step_pct (calibration) | 0.57 | 1.05 | 1.19 |
+| settle_ns (calibration) | 335.8 | 342.1 | 340.1 |
+| startup_ns (startup) | 178.8 | 485.2 | 216.0 |
+| least phase margin, deg (stability) | 70.8 | 73.7 | 75.6 |
+| switch on-resistance, ohm (core's own bench) | 12.9 | 16.4 | 11.6 |
+| gate swing, V pp (lo_drv's own bench) | 0.600 | 0.558 | 0.524 |
+
+Every block works at all three. One row is missed: at ss -40 C with res and cap low the calibrated
+duty is 54.41 %, 0.41 % over the row. The passives low give the largest gate swing that slow devices
+see, and the calibrated duty follows the swing (see the residual-spread note above). The case is
+listed in signoff/pending. At ff 85 C with 1.71 V the IF amplifier's output common mode takes 485 ns
+to settle, inside the 500 ns start-up limit with little to spare, and ff -40 C with res and cap high
+sits 0.65 % above the row's lower end.
 
 ## Benches and logic
 
