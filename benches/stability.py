@@ -30,6 +30,17 @@ def single_loop(run, name):
     return freqs, measure.probe_loop_gain(v, i)
 
 
+def self_bias_margins(run, name):
+    """Margins of a pair of self-biased LO stages, differential and common, and the worse."""
+    freqs, dm = pair_loop(run, f"{name}_dm", -1)
+    freqs, cm = pair_loop(run, f"{name}_cm", +1)
+    dm_margin, _ = measure.phase_margin(freqs, dm)
+    cm_margin, _ = measure.phase_margin(freqs, cm)
+    print(f"pm_{name}_dm_deg = {dm_margin:.2f}")
+    print(f"pm_{name}_cm_deg = {cm_margin:.2f}")
+    print(f"pm_{name}_deg = {measure.worst([dm_margin, cm_margin]):.2f}")
+
+
 def report(name, freqs, loop):
     margin, crossover = measure.phase_margin(freqs, loop)
     print(f"{name} = {margin:.2f}")
@@ -57,22 +68,9 @@ def main():
     report("pm_cm_deg", *single_loop(run, "cmfb"))
     report("pm_vcm_deg", *single_loop(run, "vcm"))
 
-    freqs, lo_dm = pair_loop(run, "lo_dm", -1)
-    freqs, lo_cm = pair_loop(run, "lo_cm", +1)
-    lo_dm_margin, _ = measure.phase_margin(freqs, lo_dm)
-    lo_cm_margin, _ = measure.phase_margin(freqs, lo_cm)
-    print(f"pm_lo_dm_deg = {lo_dm_margin:.2f}")
-    print(f"pm_lo_cm_deg = {lo_cm_margin:.2f}")
-    print(f"pm_lo_deg = {measure.worst([lo_dm_margin, lo_cm_margin]):.2f}")
-
-    freqs, drv_dm = pair_loop(run, "drv_dm", -1)
-    freqs, drv_cm = pair_loop(run, "drv_cm", +1)
-    drv_dm_margin, _ = measure.phase_margin(freqs, drv_dm)
-    drv_cm_margin, _ = measure.phase_margin(freqs, drv_cm)
-    print(f"pm_drv_dm_deg = {drv_dm_margin:.2f}")
-    print(f"pm_drv_cm_deg = {drv_cm_margin:.2f}")
-    print(f"pm_drv_deg = {measure.worst([drv_dm_margin, drv_cm_margin]):.2f}")
-
+    # LO input stages, then LO last stages
+    self_bias_margins(run, "lo")
+    self_bias_margins(run, "drv")
 
 if __name__ == "__main__":
     main()
