@@ -3,10 +3,12 @@ Design review
 
 The plan of bunsub was reviewed before design work, and reviewed again when the first transistor
 cut changed it. Each finding is kept here with its severity, what was done about it, and the test
-or run that covers it. "Not built yet" names the later part that will cover a finding. Figures
-quoted below are from schematic-level runs: whole-circuit figures are from the sign-off run named
-in the README's results table, and "block runs" are decks run while each cell was designed, which
-are not kept in the repository.
+or run that covers it. "Not built yet" names the later part that will cover a finding. Figures in
+the first two tables are from the first cut's schematics. Later whole-circuit figures simulate the
+drawn core and lo_drv extracted and the other blocks as schematics: the README's results table names
+the CI run, and the review runs (`make review-*`) were run in the work tree on the same circuits.
+"Block runs" are decks run while each cell was designed, on schematics, and are not kept in the
+repository unless a make target is named.
 
 Findings on the plan
 --------------------
