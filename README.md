@@ -111,12 +111,13 @@ near 29 dB, and the model and the logic's bench, reset test and flow are not bui
 ### CI time
 
 `.ci/run` took 1893 s (31.6 minutes) and 199 CPU-minutes on 8 cores in the fresh clone of commit
-6f45cf7. Set-up, netlists, layout, logic and tests take about a minute, the two drawn cells' sign-off
+6f45cf7, and 1906 s and 206 CPU-minutes in a fresh clone of commit 78d5469 (same circuits, same
+figures). The second run is over the 200 CPU-minute limit. Set-up, netlists, layout, logic and tests take about a minute, the two drawn cells' sign-off
 runs under a minute each, and the whole-circuit run the rest: five conversion runs of 750 ns, fifteen
 calibration runs of 500 ns and five start-up runs of 900 ns (5 to 11 minutes each on one core with a
 20 ps step limit, extracted core and lo_drv), the small-signal benches and the planted fault's
-stability reruns. The CPU time sits at the 200 CPU-minute line, so a 2-core machine needs about 100
-minutes. The wall time misses the 25 minutes aimed at on 8 cores, because the five start-up runs are
+stability reruns. The CPU time sits at or just over the 200 CPU-minute limit, so a 2-core machine needs
+about 100 to 105 minutes of the two hours. The wall time misses the 25 minutes aimed at on 8 cores, because the five start-up runs are
 scheduled last; the windows are to be shortened next, never the corners or the seeds.
 
 ## Views
