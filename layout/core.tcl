@@ -307,17 +307,4 @@ foreach net [concat $below $above] {
 }
 
 # Write out and report
-paint_contacts
-select top cell
-drc on
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts "core: DRC [llength $boxes] x $why, first at [lindex $boxes 0]"
-    incr errors [llength $boxes]
-}
-puts "core: DRC errors $errors"
-file mkdir $outdir
-gds write $outdir/core.gds
-quit -noprompt
+finish core

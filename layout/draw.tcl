@@ -142,3 +142,21 @@ proc sd_strap {cx cy w nf parity y0 y1} {
         rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
     }
 }
+
+# paint the contacts, run Magic's DRC, report it and write the GDS
+proc finish {cell} {
+    paint_contacts
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set errors 0
+    foreach {why boxes} [drc listall why] {
+        puts "$cell: DRC [llength $boxes] x $why, first at [lindex $boxes 0]"
+        incr errors [llength $boxes]
+    }
+    puts "$cell: DRC errors $errors"
+    file mkdir $::outdir
+    gds write $::outdir/$cell.gds
+    quit -noprompt
+}

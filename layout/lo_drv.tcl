@@ -162,17 +162,4 @@ rect metal2 [expr {-$xb - 0.3}] [expr {$b_head - 0.3}] [expr {$xb + 0.3}] [expr 
 pin VB metal2 -0.5 [expr {$b_head - 0.3}] 0.5 [expr {$b_head + 0.3}]
 
 # Write out and report
-paint_contacts
-select top cell
-drc on
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts "lo_drv: DRC [llength $boxes] x $why, first at [lindex $boxes 0]"
-    incr errors [llength $boxes]
-}
-puts "lo_drv: DRC errors $errors"
-file mkdir $outdir
-gds write $outdir/lo_drv.gds
-quit -noprompt
+finish lo_drv
