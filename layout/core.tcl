@@ -16,6 +16,8 @@ set rb_l 40.0
 set gap 0.3
 set rail 1.0
 set rail_pitch 1.5
+set gate_rail 0.8
+set gate_gap 2.0
 
 # Row, left to right: name, gate, drain, fingers, mirrored. Halves a and b of
 # each switch sit at equal distances from the centre, with GLO and GLOB taps
@@ -62,11 +64,14 @@ set dnw_bottom -3.1
 set dnw_top [expr {$w + 2.6}]
 set s_tap {-3.6 -0.67}
 
-# Rails: S (m2) under the row, then DP DN RX RR. Over the row the gate rails lie
-# between two more S rails, ordered so that each reference gate rail sees its
-# own wave and S as neighbours, the same for both phases.
+# Rails: S (m2) under the row, then DP DN RX RR. Over the row only the two gate
+# rails, narrow and 2 um apart to keep the coupling between phases low. They
+# cross over at the centre, GLO lower on the left and GLOB lower on
+# the right, so both phases get the same riser lengths and the same exposed
+# rail edge. RGA and RGB get no rail: each reference gate rises straight into
+# the plate of its C_r, which sits over the reference pair.
 set below {S DP DN RX RR}
-set above {S1 RGA GLO GLOB RGB S2}
+set above {GLO GLOB}
 set rail_y [dict create S {-2.8 -1.8}]
 set i 0
 foreach net [lrange $below 1 end] {
@@ -76,12 +81,19 @@ foreach net [lrange $below 1 end] {
 }
 set i 0
 foreach net $above {
-    set bottom [expr {$dnw_top + 1.0 + $i * $rail_pitch}]
-    dict set rail_y $net [list $bottom [expr {$bottom + $rail}]]
+    set bottom [expr {$dnw_top + 1.0 + $i * ($gate_rail + $gate_gap)}]
+    dict set rail_y $net [list $bottom [expr {$bottom + $gate_rail}]]
     incr i
 }
-proc rail_mid {net} {
-    lassign [dict get $::rail_y $net] y0 y1
+set base [expr {[lindex [dict get $rail_y GLOB] 1] + 1.5}]
+set ref_y [expr {$base - 0.8}]
+proc rail_at {net x} {
+    set pair {GLO GLOB GLOB GLO}
+    if {$x > 0 && [dict exists $pair $net]} {set net [dict get $pair $net]}
+    return [dict get $::rail_y $net]
+}
+proc rail_mid {net {x 0}} {
+    lassign [rail_at $net $x] y0 y1
     return [expr {($y0 + $y1) / 2.0}]
 }
 
@@ -131,10 +143,15 @@ foreach dev $placed {
         via via2 $x $yr [expr {$ew - 0.2}] 0.6
         dict lappend spans $net $x
     }
-    set gy [rail_mid $gate]
-    rect metal1 [expr {$cx - 0.2}] [expr {$cy + $w / 2.0 + 0.16}] [expr {$cx + 0.2}] [expr {$gy + 0.3}]
+    set gy [expr {$gate in {RGA RGB} ? $ref_y : [rail_mid $gate $cx]}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy + $w / 2.0 + 0.16}] [expr {$cx + 0.15}] [expr {$gy + 0.3}]
     via via1 $cx $gy 0.26 0.6
     dict lappend spans $gate $cx
+    if {$gate in {RGA RGB}} {
+        via via2 $cx $gy 0.6 0.6
+        rect metal3 [expr {$cx - 0.5}] $gy [expr {$cx + 0.5}] [expr {$base + 0.5}]
+        netname $gate metal3 $cx $gy
+    }
 
     # p-well tap rail onto the S rail
     via via1 $cx [rail_mid S] 0.26 0.6
@@ -168,62 +185,60 @@ foreach {x0 y0 x1 y1} [list [expr {-$t1}] $tb0 $t1 $tb1  [expr {-$t1}] $tt0 $t1 
 rect metal1 [expr {-$t1 + 0.2}] [lindex $s_tap 0] [expr {$t1 - 0.2}] [lindex $s_tap 1]
 rect viali [expr {-$t1 + 0.5}] [expr {$tb0 + 0.2}] [expr {$t1 - 0.5}] [expr {$tb1 - 0.2}]
 
-# Reference gate networks over the rails, phase A left and B right: C_r from
-# the wave (top plate) to the reference gate, C_k from that gate to S, and R_b
-# from the gate to the wave, drawn as two halves joined at their heads
-set top_rail [lindex [dict get $rail_y S2] 1]
+# Reference gate networks over the rails, phase A left and B right, from the
+# centre out: C_r, R_b and C_k. C_r's bottom plate is the reference gate and
+# lies over its reference device. R_b is drawn as two halves joined at their
+# heads, and C_k's top plate is reached in m4 from C_r's bottom-plate strip.
 set ck_half [expr {$ck_side / 2.0 + 0.93}]
 set cr_half [expr {$cr_side / 2.0 + 0.93}]
-set base [expr {$top_rail + 1.5}]
 set rb_half [expr {$rb_l / 4.0 + 2.855}]
 foreach {tag s wave gnet} {A -1 GLO RGA B 1 GLOB RGB} {
     set mirror [expr {$s < 0}]
-    set xk [expr {$s * (1.0 + $ck_half)}]
-    set xr [expr {$s * (1.0 + 2 * $ck_half + 1.5 + $cr_half)}]
+    set xr [expr {$s * (1.0 + $cr_half)}]
     set xb1 [expr {$s * (abs($xr) + $cr_half + 1.5 + 0.95)}]
     set xb2 [expr {$s * (abs($xb1) + 1.9 + 1.0)}]
-    set yk [expr {$base + $ck_side / 2.0 + 0.2}]
+    set xk [expr {$s * (abs($xb2) + 1.9 + 1.5 + $ck_half)}]
     set yr [expr {$base + $cr_side / 2.0 + 0.2}]
+    set yk [expr {$base + $ck_side / 2.0 + 0.2}]
     set yb [expr {$base + $rb_half}]
-    device sky130_fd_pr__cap_mim_m3_1 Ck$tag $xk $yk w $ck_side l $ck_side
     device sky130_fd_pr__cap_mim_m3_1 Cr$tag $xr $yr w $cr_side l $cr_side
+    device sky130_fd_pr__cap_mim_m3_1 Ck$tag $xk $yk w $ck_side l $ck_side
     device sky130_fd_pr__res_high_po_0p35 Rb1$tag $xb1 $yb l [expr {$rb_l / 2.0}]
     device sky130_fd_pr__res_high_po_0p35 Rb2$tag $xb2 $yb l [expr {$rb_l / 2.0}] \
         viagl [expr {$mirror ? 100 : 0}] viagr [expr {$mirror ? 0 : 100}]
     if {$mirror} {
-        foreach cell [list Ck$tag Cr$tag] {
+        foreach cell [list Cr$tag Ck$tag] {
             select cell $cell
             sideways
         }
         select clear
     }
 
-    # C_k: bottom plate to the upper S rail, top plate to the gate rail
-    rect metal3 [expr {$xk - 0.5}] [rail_mid S2] [expr {$xk + 0.5}] [expr {$base + 0.5}]
-    via via2 $xk [rail_mid S2] 0.6 0.6
-    dict lappend spans S2 $xk
-    set xt [expr {$xk + $s * 1.5}]
-    rect metal4 [expr {$xt - 0.5}] [expr {[rail_mid $gnet] - 0.4}] [expr {$xt + 0.5}] $yk
-    stack24 $xt [rail_mid $gnet]
-    dict lappend spans $gnet $xt
-
-    # C_r: bottom plate to the gate rail, top plate to the wave rail
-    rect metal3 [expr {$xr - 0.5}] [rail_mid $gnet] [expr {$xr + 0.5}] [expr {$base + 0.5}]
-    via via2 $xr [rail_mid $gnet] 0.6 0.6
-    dict lappend spans $gnet $xr
-    set xw [expr {$xr + $s * 3.0}]
-    rect metal4 [expr {$xw - 0.5}] [expr {[rail_mid $wave] - 0.4}] [expr {$xw + 0.5}] $yr
-    stack24 $xw [rail_mid $wave]
+    # C_r: top plate down to the wave rail in m4
+    set xw [expr {$xr - $s * 3.0}]
+    rect metal4 [expr {$xw - 0.5}] [expr {[rail_mid $wave $xw] - 0.4}] [expr {$xw + 0.5}] $yr
+    stack24 $xw [rail_mid $wave $xw]
     dict lappend spans $wave $xw
 
-    # R_b halves: feet to the gate and wave rails, heads joined
+    # C_k: top plate from C_r's bottom-plate strip, bottom plate out to S
+    set strip [expr {$xr + $s * 6.67}]
+    set ck_top [expr {$xk - $s * 3.0}]
+    rect metal4 $strip [expr {$yk - 0.5}] $ck_top [expr {$yk + 0.5}]
+    rect metal3 [expr {$xk + $s * 4.0}] [expr {$yk - 0.5}] [expr {$s * ($dnw_x + 1.8)}] [expr {$yk + 0.5}]
+    dict set ck_feed $tag $yk
+
+    # R_b halves: gate foot to C_r's bottom plate, wave foot to the wave rail,
+    # heads joined
     set foot [expr {$yb - $rb_l / 4.0 - 1.0}]
     set head [expr {$yb + $rb_l / 4.0 + 1.0}]
-    foreach {x net} [list $xb1 $gnet $xb2 $wave] {
-        rect metal1 [expr {$x - 0.2}] [expr {[rail_mid $net] - 0.3}] [expr {$x + 0.2}] $foot
-        via via1 $x [rail_mid $net] 0.26 0.6
-        dict lappend spans $net $x
-    }
+    set ytab [expr {$base + 1.0}]
+    rect metal1 [expr {$xb1 - 0.2}] [expr {$ytab - 0.3}] [expr {$xb1 + 0.2}] $foot
+    via via1 $xb1 $ytab 0.26 0.6
+    via via2 $xb1 $ytab 0.6 0.6
+    rect metal3 [expr {$xr + $s * $cr_half - $s * 0.5}] [expr {$ytab - 0.5}] $xb1 [expr {$ytab + 0.5}]
+    rect metal1 [expr {$xb2 - 0.2}] [expr {[rail_mid $wave $xb2] - 0.3}] [expr {$xb2 + 0.2}] $foot
+    via via1 $xb2 [rail_mid $wave $xb2] 0.26 0.6
+    dict lappend spans $wave $xb2
     rect metal1 [expr {$xb1 - 0.125}] [expr {$head - 0.3}] [expr {$xb2 + 0.125 * $s}] [expr {$head + 0.3}]
     foreach x [list $xb1 $xb2] {
         rect metal1 [expr {$x - 0.125}] [expr {$head - 0.3}] [expr {$x + 0.125}] [expr {$head + 0.3}]
@@ -263,7 +278,7 @@ pin VSS metal3 -1.0 [expr {$mid_y - 1.0}] 1.0 [expr {$mid_y + 1.0}]
 set s_end [expr {$dnw_x + 1.8}]
 set vss_end [expr {$dnw_x + 4.5}]
 foreach {s tag} {-1 A 1 B} {
-    # lower S rail down to the top plates in m4, up to the S rails over the row in m3
+    # lower S rail down to the top plates in m4, up to C_k's bottom plate in m3
     set xs [expr {$s * $s_end}]
     set ys [rail_mid S]
     stack24 $xs $ys
@@ -271,11 +286,7 @@ foreach {s tag} {-1 A 1 B} {
     set plate_y [expr {$dec_y0 + $dec_hy - 3.0}]
     rect metal4 [expr {$xs - 0.6}] $plate_y [expr {$xs + 0.6}] [expr {$ys + 0.4}]
     rect metal4 [expr {$s * ($dec_x - 6.0)}] [expr {$plate_y - 1.0}] [expr {$xs + 0.6 * $s}] [expr {$plate_y + 1.0}]
-    rect metal3 [expr {$xs - 0.5}] $ys [expr {$xs + 0.5}] [rail_mid S2]
-    foreach net {S1 S2} {
-        via via2 $xs [rail_mid $net] 0.6 0.6
-        dict lappend spans $net $xs
-    }
+    rect metal3 [expr {$xs - 0.5}] $ys [expr {$xs + 0.5}] [expr {[dict get $ck_feed $tag] + 0.5}]
 
     # bottom plates out and up to the substrate tie on the outer R_b ring
     set xv [expr {$s * $vss_end}]
@@ -291,8 +302,8 @@ foreach {s tag} {-1 A 1 B} {
 
 # Rails over the span of their taps, ports at the centre. Both rails of a
 # pair get the same span, so the pair sees the same wiring load.
-set pairs {DP DN DN DP GLO GLOB GLOB GLO RGA RGB RGB RGA}
-foreach net [concat $below $above] {
+set pairs {DP DN DN DP GLO GLOB GLOB GLO}
+foreach net $below {
     set xs [dict get $spans $net]
     if {[dict exists $pairs $net]} {lappend xs {*}[dict get $spans [dict get $pairs $net]]}
     set xs [lsort -real $xs]
@@ -301,10 +312,32 @@ foreach net [concat $below $above] {
     set x1 [expr {[lindex $xs end] + 0.6}]
     rect metal2 $x0 $y0 $x1 $y1
     set xm [expr {($x0 + $x1) / 2.0}]
-    if {$net in {RGA RGB}} {netname $net metal2 $xm [rail_mid $net]}
-    if {$net in {RGA RGB S1 S2}} continue
     pin $net metal2 [expr {$xm - 0.5}] $y0 [expr {$xm + 0.5}] $y1
 }
+
+# Gate rails out to the outermost tap of either phase, ports on the lower halves
+set reach 0
+foreach x [concat [dict get $spans GLO] [dict get $spans GLOB]] {
+    set reach [expr {max($reach, abs($x) + 0.6)}]
+}
+lassign [dict get $rail_y GLO] lo0 lo1
+lassign [dict get $rail_y GLOB] hi0 hi1
+set lo [expr {($lo0 + $lo1) / 2.0}]
+set hi [expr {($hi0 + $hi1) / 2.0}]
+rect metal2 [expr {-$reach}] $lo0 0.4 $lo1
+rect metal2 -0.4 $lo0 0.4 $hi1
+rect metal2 -0.4 $hi0 $reach $hi1
+rect metal2 [expr {-$reach}] $hi0 -1.0 $hi1
+rect metal2 1.0 $lo0 $reach $lo1
+
+# GLOB crosses under the GLO jog in m3
+via via2 -1.0 $hi 0.6 0.6
+via via2 1.0 $lo 0.6 0.6
+rect metal3 -1.5 $lo -0.5 $hi
+rect metal3 -1.5 [expr {$lo - 0.4}] 1.5 [expr {$lo + 0.4}]
+set xp [expr {$reach / 2.0}]
+pin GLO metal2 [expr {-$xp - 0.5}] $lo0 [expr {-$xp + 0.5}] $lo1
+pin GLOB metal2 [expr {$xp - 0.5}] $lo0 [expr {$xp + 0.5}] $lo1
 
 # Write out and report
 finish core

@@ -249,6 +249,30 @@ plate, which the kit's capacitor model leaves out, and the core's gate feeds (57
 under RGB, so RGA carries 44.1 fF against RGB's 41.7 fF, and GLOB couples 1.54 fF into RGA against 0.34 fF
 from GLO into RGB. The two gate swings differ by 1 mV at tt.
 
+**Gate and reference feeds redrawn in the core.** The S1, RGA, RGB and S2 rails over the row are gone. GLO and
+GLOB run as two 0.8 um rails 2 um apart and cross over at the centre, so each phase has the same riser lengths
+and the same exposed rail edge. C_r now sits over its reference device, whose gate rises straight into C_r's
+bottom plate, and C_k's top plate is reached in metal 4 from C_r's bottom-plate strip. C_r keeps its top plate
+on the wave because LVS compares a MIM's plates in order. The table gives the extracted capacitance from
+`signoff extract signoff/core.toml core`, before and after, and the swing from
+`signoff sim signoff/lo_drv.toml lo_drv_swing --corner tt`.
+
+| Net | Before (fF) | After (fF) | After, split by the other net (fF) |
+|---|---|---|---|
+| GLO | 57.0 | 50.7 | S 17.1, RGA 13.9, VSS 6.9, GLOB 3.9, DP 3.7, DN 3.7, RX 1.1 |
+| GLOB | 57.7 | 50.7 | S 17.1, RGB 13.9, VSS 6.9, GLO 3.9, DN 3.7, DP 3.6, RX 1.0 |
+| RGA | 44.1 | 31.3 | GLO 13.9, S 8.2, VSS 7.2, RR 0.8, RGB 0.7, GLOB 0.6 |
+| RGB | 41.7 | 31.2 | GLOB 13.9, S 8.1, VSS 7.2, RR 0.8, RGA 0.7, GLO 0.5 |
+| S | 634.3 | 616.9 | VSS 446.5, DP 49.2, DN 45.2, GLO 17.1, GLOB 17.1, RR 15.6 |
+| RX | 16.6 | 16.6 | S 10.0, DN 1.7, RR 1.5 |
+| RR | 20.7 | 20.7 | S 15.6, RX 1.5 |
+| Gate swing at tt | 0.542 V | 0.552 V | |
+
+Most of what is left is fixed by the devices. About 16 fF of GLO to S is the gate poly and pads over the
+isolated p-well, and 13.4 fF of GLO to RGA is C_r's own plate overlap as Magic extracts it. The grounded load
+on GLO (S and VSS) fell only from 24.2 to 24.0 fF, because rails without neighbours lose to VSS what they no
+longer give to each other. The core's area went from 10053 to 9635 um2.
+
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, at three crossings of the specification's ranges
