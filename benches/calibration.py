@@ -17,7 +17,7 @@ from bunsub import measure, spice, switches, variant  # noqa: E402
 F_LO = 1.21e9
 T_LO = 1 / F_LO
 RST_RISE = 75e-9
-T_END = 500e-9
+T_END = 470e-9
 # comparator decisions that the SAR keeps: falling CLK edges ahead of the
 # rising edges that take bits 4, 3, 2, 1 and 0
 STROBES = {4: 75e-9, 3: 175e-9, 2: 275e-9, 1: 325e-9, 0: 375e-9}
@@ -144,6 +144,8 @@ def main():
 
     # duty of each switch from gds, 10 LO periods from 50 ns after DONE
     start = t_done + 50e-9
+    if start + 10 * T_LO > t[-1]:
+        raise SystemExit(f"run ends at {t[-1] * 1e9:.1f} ns, inside the duty window")
     duties = {}
     for key, names in gds_names.items():
         total = sum(wave[n] for n in names)
