@@ -85,10 +85,10 @@ Findings on the plan
      - The calibration bench finds the switches by gate and channel nets, groups fingers and
        leaves out dummies (bunsub/switches.py and its tests).
      - make review-extracted (calibration at tt, drawn core and lo_drv against their schematics):
-       49.40 % extracted against 51.70 % with the schematics, both at code 16. The 2.3 % gap misses
-       the 0.3 % this finding asks for: the drawn wiring lowers the gate swing from 0.66 V to
-       0.55 V peak to peak, and the calibrated duty follows the swing. It stays open in
-       signoff/pending.
+       49.65 % extracted against 51.70 % with the schematics, both at code 16, after three recorded
+       attempts (design notes, Drawn cells). The 2.05 % gap misses the 0.3 % this finding asks for:
+       the drawn wiring lowers the gate swing from 0.66 V to 0.55 V peak to peak, and the calibrated
+       duty follows the swing. It stays open in signoff/pending with this figure.
    * - DR-10
      - blocking
      - C_AC of 10 pF with 143 ohm through the switches limited the bandwidth to 54 to 93 MHz.

@@ -247,7 +247,7 @@ plate, which the kit's capacitor model leaves out, and the core's gate feeds (57
 
 **Reference gates unequal in the drawn core.** Every switch's gate feed runs under the RGA rail and none
 under RGB, so RGA carries 44.1 fF against RGB's 41.7 fF, and GLOB couples 1.54 fF into RGA against 0.34 fF
-from GLO into RGB. The two gate swings differ by 1 mV at tt.
+from GLO into RGB. The two gate swings differ by 1 mV at tt. The redraw in the next note removes this.
 
 **Gate and reference feeds redrawn in the core.** The S1, RGA, RGB and S2 rails over the row are gone. GLO and
 GLOB run as two 0.8 um rails 2 um apart and cross over at the centre, so each phase has the same riser lengths
@@ -272,6 +272,28 @@ Most of what is left is fixed by the devices. About 16 fF of GLO to S is the gat
 isolated p-well, and 13.4 fF of GLO to RGA is C_r's own plate overlap as Magic extracts it. The grounded load
 on GLO (S and VSS) fell only from 24.2 to 24.0 fF, because rails without neighbours lose to VSS what they no
 longer give to each other. The core's area went from 10053 to 9635 um2.
+
+**Drawn cells and their schematics calibrate apart.** At tt the drawn core and lo_drv should calibrate within
+0.3 % of their schematics. Three attempts were made, each measured by `make review-extracted` (calibration at
+tt, extracted against schematic) unless it says otherwise.
+
+| attempt | extracted | schematic | apart | gate swing, extracted against schematic |
+|---|---|---|---|---|
+| 1. trip centred on the drawn cells (divider top resistor 3 to 2 um, reference load 18 to 19.5 um); circuits of commit 6f45cf7, calibration run of 500 ns | 49.40 % | 51.70 % | 2.30 % | 0.545 against 0.662 V |
+| 2. core gate and reference feeds redrawn (note above); calibration run of 470 ns | 49.65 % | 51.70 % | 2.05 % | 0.554 against 0.662 V |
+| 3. lo_drv's Cc and C_d with their bottom plates on the driven side, with the core before its redraw | not run | not run | not run | 0.539 V, against 0.542 V before the change and 0.657 V on the schematics (lo_drv_swing, tt) |
+
+Both sides end at code 16 in every attempt, so the sensor does not move its trip for the lost swing, and the
+duty follows the swing at about 20 % per volt (review-swing). Attempt 3 lowered the swing, because Cc's
+16 fF bottom plate behind R_S costs more than it does at GLO against 1.48 pF, so it was not kept and the
+calibration was not run. It also needs the capacitors' terminals swapped in the schematic, because LVS tells
+a MIM's plates apart. Decks made by hand from the lo_drv_swing run folder at tt (kept out of the repository) split the loss: 0.613 V with
+lo_drv drawn and the core's schematic, 0.575 V with the core drawn and lo_drv's schematic, 0.539 V with both
+drawn, against 0.657 V with both schematics. About 16 fF a phase is the core's gate poly over the isolated
+p-well, which no routing removes. The gap closes only with a sensor that divides out the gate amplitude. A
+waveform model (a script kept out of the repository) on the extracted switch's gds(VGS) at tt (the calibration run of attempt 2) gave a duty slope of
+13 % per volt of swing at the present divider (k 0.67) and still 11 % per volt at k 0.92, so the divider ratio
+alone does not remove it. The best figure, 2.05 %, stays in signoff/pending.
 
 ## Crossed corners
 
@@ -327,6 +349,20 @@ windows of its own.
 and the switch's gds peak came out 13 % high and the duty about 2 % high. The first sensor tuning
 was done that way, which explains part of its offset in the whole circuit. Block decks now carry a
 `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`.
+
+**CI over its time.** Two CI runs took 31.6 and 31.8 minutes on 8 cores and 199 and 206 CPU-minutes,
+against 25 minutes and 200 CPU-minutes. The windows are shorter now, with the corners and seeds unchanged.
+The conversion bench's multi-tone window is one 10 MHz period (100 ns, was 200 ns): its tones lie on a
+10 MHz grid (10, 30, 80, 100, 140, 230, 400 and 520 MHz), chosen by a search over that grid so that no
+second-order product lands on a tone, and the run ends at 650 ns (was 750 ns). The calibration bench ends at
+470 ns (was 500 ns), and its LO leakage window of 121 LO periods now spans DONE. The start-up bench ends
+at 870 ns (was 900 ns), still 18 ns after its calibration from the ramp is done. At tt, extracted, with
+`signoff sim` of one bench, the conversion run fell from 642 s to 510 s (the second run with the redrawn
+core as well) with cg_db 6.83 and 6.85 dB and
+bw_mhz 148.5 and 148.3 MHz (band_gain_db moved from 5.50 to 5.38 dB because its highest in-band tone is
+100 MHz now, not 95 MHz). A larger step limit was tried on the calibration bench and dropped: 30 ps and
+40 ps saved only 10 % and 7 % (the error control sets most steps) and moved the duty by 0.06 % and 0.29 %.
+The three sign-off configurations now run side by side in CI.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
