@@ -16,11 +16,14 @@ from bunsub import measure, spice, switches, variant  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
-RST_RISE = 75e-9
-T_END = 470e-9
+# Reset is released after the LO, the clock and the comparator have run for
+# 175 ns. An earlier release lets the first decision see the comparator's
+# kickback and the reference gates still settling from the LO's start.
+RST_RISE = 175e-9
+T_END = 570e-9
 # comparator decisions that the SAR keeps: falling CLK edges ahead of the
 # rising edges that take bits 4, 3, 2, 1 and 0
-STROBES = {4: 75e-9, 3: 175e-9, 2: 275e-9, 1: 325e-9, 0: 375e-9}
+STROBES = {4: 175e-9, 3: 275e-9, 2: 375e-9, 1: 425e-9, 0: 475e-9}
 
 DECK = """bunsub calibration
 .include {header}

@@ -1,11 +1,11 @@
 bunsub conversion: calibration from reset, then multi-tone, -40 dBm and -15 dBm windows
 .include $ROOT/build/netlist/bunsub_top.spice
 
-* timing (s)
-.param rst_rise=75n
+* timing (s); reset is released after 175 ns of LO and clock, as in the calibration bench
+.param rst_rise=175n
 * The multi-tone window is one 10 MHz period; each single-tone window holds one
 * 20 MHz period after 20 ns of settling.
-.param ta=410n tb=510n tc=580n tend=650n
+.param ta=510n tb=610n tc=680n tend=750n
 .param flo=1.21g f2lo=2.42g lo_amp=0.6325
 
 * RF: 100 ohm differential source, tones at 2.42 GHz + f_IF
@@ -35,7 +35,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
 .control
 set num_threads=1
 set wr_singlescale
-tran 20p 650n 0 20p
+tran 20p 750n 0 20p
 wrdata conversion.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 .endc
 .end

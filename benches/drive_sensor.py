@@ -19,9 +19,9 @@ from bunsub import measure, spice  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
-RST_RISE = 75e-9
-T_END = 470e-9
-STROBES = {4: 75e-9, 3: 175e-9, 2: 275e-9, 1: 325e-9, 0: 375e-9}
+RST_RISE = 175e-9
+T_END = 570e-9
+STROBES = {4: 175e-9, 3: 275e-9, 2: 375e-9, 1: 425e-9, 0: 475e-9}
 CELLS = ["lo_buf", "lo_drv", "core", "duty_sensor", "bias_dac"]
 
 # name: process, vdd, temp, res and cap corner

@@ -6,7 +6,7 @@ bunsub noise: .noise with the switches held in each conduction phase, an estimat
 
 * Held gate levels: GLO's mean peak and trough after calibration at tt, as the
 * calibration bench prints them (gate_peak_glo_v, gate_trough_glo_v).
-.param von=1.856 voff=1.285 phase=1 src_ac=1 i_ac=0
+.param von=1.840 voff=1.285 phase=1 src_ac=1 i_ac=0
 
 vdd vdd 0 {vdd}
 vsp ssp 0 dc 0 ac {src_ac}
