@@ -50,7 +50,7 @@ Findings on the plan
        strobe phase.
      - VF and VT through identical three-section RC filters; the divider returns to S.
      - make review-strobe (calibration at tt, extracted core and lo_drv, CLK delayed by 0, 103,
-       206 and 310 ps): code 16 and duty 49.40 % to 49.42 % in all four.
+       206 and 310 ps): code 15 and duty 49.00 % to 49.03 % in all four.
    * - DR-5
      - serious
      - Start-up and settle figures on raw nodes carrying the LO could never pass.
@@ -85,10 +85,10 @@ Findings on the plan
      - The calibration bench finds the switches by gate and channel nets, groups fingers and
        leaves out dummies (bunsub/switches.py and its tests).
      - make review-extracted (calibration at tt, drawn core and lo_drv against their schematics):
-       49.65 % extracted against 51.70 % with the schematics, both at code 16, after three recorded
-       attempts (design notes, Drawn cells). The 2.05 % gap misses the 0.3 % this finding asks for:
-       the drawn wiring lowers the gate swing from 0.66 V to 0.55 V peak to peak, and the calibrated
-       duty follows the swing. It stays open in signoff/pending with this figure.
+       49.03 % extracted at code 15 against 49.60 % with the schematics at code 12, after three
+       recorded attempts (design notes, Drawn cells). The 0.57 % gap misses the 0.3 % this finding
+       asks for: the drawn wiring lowers the gate swing from 0.67 V to 0.56 V peak to peak, and the
+       calibrated duty follows the swing in part. It stays open in signoff/pending with this figure.
    * - DR-10
      - blocking
      - C_AC of 10 pF with 143 ohm through the switches limited the bandwidth to 54 to 93 MHz.
@@ -104,8 +104,8 @@ Findings on the plan
      - A resistor load on RX makes the crossing depend on beta R_P, about 2.6 % of duty.
      - The sensor compares two pairs loaded by equal res_high_po R_P (the reference's 8 % over),
        so beta and R_P divide out of the ratio.
-     - calibration at every corner; make review-load (R_P scaled by 0.85 and 1.15 at tt): 49.38 %
-       and 49.42 %, both code 16.
+     - calibration at every corner; make review-load (R_P scaled by 0.85 and 1.15 at tt): 49.61 %
+       at code 16 and 49.02 % at code 15.
    * - DR-13
      - serious
      - The CPU estimate left out the faults.
@@ -138,9 +138,10 @@ cut.
      - serious
      - A sensor that trips at a fixed overdrive makes the duty follow the LO swing (53.3 % at
        0.56 V, 46.6 % at 0.93 V), which alone uses most of the 4 % line.
-     - Still open, listed in signoff/pending. Block runs measured 52.9 % and 48.3 % at tt for
-       0.56 and 0.93 V. The whole circuit calibrates to 51.0 % to 58.6 % at four corners and
-       37.8 % at ss 85 C, where the LO swing is lowest and the code saturates.
+     - Taken over by FC-1 (the revised drive and the reference-pair sensor). Block runs of the
+       first cut measured 52.9 % and 48.3 % at tt for 0.56 and 0.93 V, and its whole circuit
+       calibrated to 51.0 % to 58.6 % at four corners and 37.8 % at ss 85 C. What is left of the
+       swing dependence is under FC-1.
      - calibration bench, duty_pct at every corner and under mismatch.
    * - C-3
      - serious
@@ -152,9 +153,11 @@ cut.
    * - C-4
      - serious
      - No minimum reset time, so calibration can finish before the biases settle.
-     - Fixed: RST_N low for at least 500 ns after VDD, LO and CLK are valid, and at least 100 ns
-       for recalibration. The startup bench releases RST_N 500 ns after VDD reaches 90 % and runs
-       a calibration to DONE.
+     - Fixed: RST_N low for at least 500 ns after VDD, LO and CLK are valid, and at least 200 ns
+       for recalibration (the comparator's kickback needs a few strobes to settle, design notes,
+       Reference-pair sensor). The startup bench releases RST_N 500 ns after VDD reaches 90 % and
+       runs a calibration to DONE; the calibration and conversion benches release it after 175 ns
+       of LO and CLK from the operating point.
      - startup bench (ramp_code, ramp_done_ns).
 
 Changes to the plan
@@ -256,7 +259,7 @@ design review, and the plan was changed where a run showed that the design could
        a near-triangle with omega tau 2.6 to 3.8. The sensor compares the replica with a reference pair
        driven by the same wave through a capacitive divider. The amplitude still moves by -17 % to
        +21 % around tt, and the sensor only partly divides it out (design notes).
-     - calibration at every corner (README); review-swing: R_S scaled by 0.7, 0.8, 1.25 and 1.3 at tt moved the gate swing to 0.69, 0.64, 0.46 and 0.45 V peak to peak (0.55 V unscaled) and the calibrated duty to 52.91, 51.44, 48.00 and 47.90 %, all within the row (extracted core and lo_drv)
+     - calibration at every corner (README); review-swing: R_S scaled by 0.7, 0.8, 1.25 and 1.3 at tt moved the gate swing to 0.70, 0.65, 0.47 and 0.45 V peak to peak (0.56 V unscaled) and the calibrated duty to 52.68, 51.21, 48.10 and 48.00 % at codes 15, 15, 16 and 16, all within the row (extracted core and lo_drv). The code hardly moves, so the sensor divides out little of the swing.
    * - FC-2
      - blocking
      - Threshold mismatch in the small LO stages gave up to 10 % of duty between the GLO and GLOB
@@ -300,8 +303,8 @@ Review of the changed plan
        with the resistor corner.
      - R_B is 2.9 kohm with Cc of 1.5 pF (tee 5.5 ns at tt, 7.0 ns at ss 85 C), and omega R_B C_g is 8.6
        or more. R_S gives omega tau of 2.6 to 3.8 over the corners.
-     - make drive-sensor-run (tau moved by -30 % and +30 %): 50.2 % at tt, 53.9 % at tau -30 % and 49.2 % at tau +30 % (schematic, before the trip was centred on the drawn cells); review-swing in the whole
-       circuit: R_S scaled by 0.7, 0.8, 1.25 and 1.3 at tt moved the gate swing to 0.69, 0.64, 0.46 and 0.45 V peak to peak (0.55 V unscaled) and the calibrated duty to 52.91, 51.44, 48.00 and 47.90 %, all within the row (extracted core and lo_drv)
+     - make drive-sensor-run (schematic block run, reset after 175 ns of LO): 49.60 % at tt (code 12), 52.20 % at tau -30 % (code 7) and 47.97 % at tau +30 % (code 14), and 47.00 % to 52.20 % over the five corners, all within the row; the sensor's gain is 0.3 to 14 mV per % of duty. review-swing in the whole
+       circuit (FC-1 above) moved the duty from 48.00 % to 52.68 % for 0.45 to 0.70 V of swing.
    * - RC-2
      - serious
      - Pairs in saturation gave RX only 2.5 mV per 1 % of duty against a 5 mV comparator offset.
@@ -327,7 +330,7 @@ Review of the changed plan
        and the drain gap.
      - Pairs in triode and no RG. The remaining systematic term is the gate amplitude, which the
        divider does not remove: the calibrated duty rises with amplitude.
-     - make drive-sensor-run prints VB less the switch threshold at each corner: VB sits 35 to 56 mV below the switch's extrapolated threshold at the calibrated point over the five corners (schematic block run)
+     - make drive-sensor-run prints VB less the switch threshold at each corner: VB sits 62 to 77 mV below the switch's extrapolated threshold at the calibrated point over the five corners (schematic block run, reset after 175 ns of LO)
 
 Decisions on the changed plan
 -----------------------------

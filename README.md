@@ -87,10 +87,11 @@ self-bias error and DAC foot are rows of the project's own (signoff/bunsub.toml)
 The drawn cells' own rows, from the same CI run (`signoff run` of signoff/core.toml and
 signoff/lo_drv.toml, extracted): switch on-resistance 14.6, 17.3 and 11.6 ohm at tt, ss 85 C and
 ff -40 C (at most 22 ohm), and gate swing 0.54, 0.44 and 0.68 V peak to peak (0.42 to 0.90 V), each with
-zero DRC errors and an LVS match. The review runs at tt (`make review-*`, work tree at commit 6f45cf7's
-circuits) gave duty 49.40 % to 49.42 % with CLK delayed by up to 310 ps, 49.38 % and 49.42 % with R_P
-scaled by 0.85 and 1.15, and 47.90 % to 52.91 % with R_S scaled by 0.7 to 1.3 (gate swing 0.45 to
-0.69 V), all at or near code 16.
+zero DRC errors and an LVS match. The review runs at tt (`make review-*`, work tree at the circuits of
+this CI run) gave duty 49.00 % to 49.03 % with CLK delayed by up to 310 ps, 49.61 % and 49.02 % with R_P
+scaled by 0.85 and 1.15, and 48.00 % to 52.68 % with R_S scaled by 1.3 to 0.7 (gate swing 0.45 to
+0.70 V), at codes 15 and 16. The drawn cells calibrate to 49.03 % (code 15) and their schematics to
+49.60 % (code 12), 0.57 % apart where the design review asks for 0.3 %.
 
 ![Calibrated conversion gain against IF frequency at the five corners](doc/conversion_gain.png)
 
@@ -161,8 +162,10 @@ lo_drv's two phases are mirror images about the centre line.
 
 sar_cal (`rtl/sar_cal.sv`) sits beside the analog top: it takes CLK, RST_N and DUTY_HI and gives
 D[4:0], CMP_EN and DONE. RST_N must stay low for at least 500 ns after VDD, LO and CLK are valid,
-and a recalibration pulse must be at least 100 ns long. RST_N should rise at a falling CLK edge.
-Calibration then ends 325 ns after RST_N with DONE high and the code held.
+and a recalibration pulse must be at least 200 ns long, because the comparator needs a few strobes
+after CMP_EN rises before its first decision is right (the benches release RST_N after 175 ns of LO
+and CLK). RST_N should rise at a falling CLK edge. Calibration then ends 325 ns after RST_N with DONE
+high and the code held.
 
 ## Using it
 

@@ -206,6 +206,21 @@ With both changes and the W 128 comparator the five corners calibrated to 47.4 %
 1.207 % of duty a code. The top resistor is 4.4 um, which lowers the string current and every step by
 a few percent.
 
+**First decision taken on an unsettled sensor.** The calibration and conversion benches started the LO and
+CLK at the operating point and released reset 75 ns later, where the IP asks for 500 ns. A probe run at tt
+(calibration bench with reset held, extracted, `signoff sim`, kept out of the repository) read VF - VT at the
+falling CLK edges: -16.4 mV at 74 ns, -1.3 mV at 124 ns, +0.29 mV at 174 ns and +0.72 mV from 224 ns on, with
+code 16 applied. The bit-4 decision at 75 ns was therefore always "duty low", bit 4 was kept, and the code could
+not end below 16: every tt run, every ff corner and half of the seeds ended at 16. Released at 575 ns, tt ended at
+code 15 and 49.0 % (extracted) and at code 12 and 49.6 % (schematics). Two things settle slowly after the LO
+starts. The reference gates follow the 240 mV kick of VB through R_b and C_r (about 16 ns, -2.3 mV at 74 ns), and
+the comparator's kickback on VT reaches its periodic state only after a few strobes (VT stood 10.8 mV above it at
+the first strobe, VF 1 mV). With R_b a quarter as long, VF - VT was still -8.4 mV at 74 ns and the code still 16,
+so R_b alone is not the fix. The benches now release reset after 175 ns of LO and CLK, where the first strobe
+is within 0.4 mV of the settled reading, which is within the IP's reset rule. A recalibration pulse of 100 ns
+with the LO already running was not simulated; the kickback part applies to it, because the comparator is off
+between calibrations.
+
 **Residual spread from the gate amplitude.** The calibrated duty follows the gate amplitude: 47.5 % at
 ss 85 C (0.44 V peak to peak) and 52.8 % at ff 85 C (0.64 V) in the CI run of commit 6f45cf7. This uses most of the 4 % line before
 mismatch. Holding the amplitude within +-10 %, or a reference that scales with it, would recover it.
@@ -282,9 +297,12 @@ tt, extracted against schematic) unless it says otherwise.
 | 1. trip centred on the drawn cells (divider top resistor 3 to 2 um, reference load 18 to 19.5 um); circuits of commit 6f45cf7, calibration run of 500 ns | 49.40 % | 51.70 % | 2.30 % | 0.545 against 0.662 V |
 | 2. core gate and reference feeds redrawn (note above); calibration run of 470 ns | 49.65 % | 51.70 % | 2.05 % | 0.554 against 0.662 V |
 | 3. lo_drv's Cc and C_d with their bottom plates on the driven side, with the core before its redraw | not run | not run | not run | 0.539 V, against 0.542 V before the change and 0.657 V on the schematics (lo_drv_swing, tt) |
+| attempt 2's circuits, calibration with reset after 175 ns of LO (the bench's fix in the note on the first decision) | 49.03 %, code 15 | 49.60 %, code 12 | 0.57 % | 0.555 against 0.666 V |
 
-Both sides end at code 16 in every attempt, so the sensor does not move its trip for the lost swing, and the
-duty follows the swing at about 20 % per volt (review-swing). Attempt 3 lowered the swing, because Cc's
+In attempts 1 and 2 both sides ended at code 16, because the benches then took the first decision on an
+unsettled sensor, which kept the code at 16 or above. With reset after 175 ns the schematics end three codes
+lower than the drawn cells, so the sensor does answer the lost swing, but only in part: the duty still follows
+the swing at about 20 % per volt (review-swing). Attempt 3 lowered the swing, because Cc's
 16 fF bottom plate behind R_S costs more than it does at GLO against 1.48 pF, so it was not kept and the
 calibration was not run. It also needs the capacitors' terminals swapped in the schematic, because LVS tells
 a MIM's plates apart. Decks made by hand from the lo_drv_swing run folder at tt (kept out of the repository) split the loss: 0.613 V with
@@ -293,34 +311,35 @@ drawn, against 0.657 V with both schematics. About 16 fF a phase is the core's g
 p-well, which no routing removes. The gap closes only with a sensor that divides out the gate amplitude. A
 waveform model (a script kept out of the repository) on the extracted switch's gds(VGS) at tt (the calibration run of attempt 2) gave a duty slope of
 13 % per volt of swing at the present divider (k 0.67) and still 11 % per volt at k 0.92, so the divider ratio
-alone does not remove it. The best figure, 2.05 %, stays in signoff/pending.
+alone does not remove it. The best figure, 0.57 % with the corrected bench, stays in signoff/pending.
 
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, at three crossings of the specification's ranges
-that the locked corners leave out (`make crossed`, extracted core and lo_drv, the rest schematic):
+that the locked corners leave out (`make crossed` on the circuits and benches of commit 06bd98c, with the redrawn
+core, the shorter bench windows and reset after 175 ns; extracted core and lo_drv, the rest schematic):
 ss -40 C 1.71 V with res and cap low, ff 85 C at 1.71 V with res and cap low, and ff -40 C 1.89 V with
 res and cap high. The phase margins cover lo_buf, lo_drv and if_amp, the calibration covers the sensor,
 DAC and SAR, and the drawn cells ran their own rows.
 
 | figure (bench) | ss -40 C, rc low | ff 85 C, 1.71 V | ff -40 C, rc high |
 |---|---|---|---|
-| duty_pct (calibration) | **54.41** | 52.36 | 46.65 |
-| code (calibration) | 24 | 22 | 16 |
-| gate swing, V pp (calibration) | 0.583 | 0.566 | 0.527 |
-| duty_step_pct (calibration) | 0.57 | 1.05 | 1.19 |
-| settle_ns (calibration) | 335.8 | 342.1 | 340.1 |
-| startup_ns (startup) | 178.8 | 485.2 | 216.0 |
+| duty_pct (calibration) | **54.72** | 52.53 | 46.11 |
+| code (calibration) | 24 | 22 | 15 |
+| gate swing, V pp (calibration) | 0.592 | 0.575 | 0.537 |
+| duty_step_pct (calibration) | 0.56 | 1.04 | 1.19 |
+| settle_ns (calibration) | 335.5 | 343.5 | 341.4 |
+| startup_ns (startup) | 178.7 | 485.4 | 215.9 |
 | least phase margin, deg (stability) | 70.8 | 73.7 | 75.6 |
 | switch on-resistance, ohm (core's own bench) | 12.9 | 16.4 | 11.6 |
-| gate swing, V pp (lo_drv's own bench) | 0.600 | 0.558 | 0.524 |
+| gate swing, V pp (lo_drv's own bench) | 0.610 | 0.567 | 0.534 |
 
 Every block works at all three. One row is missed: at ss -40 C with res and cap low the calibrated
-duty is 54.41 %, 0.41 % over the row. The passives low give the largest gate swing that slow devices
+duty is 54.72 %, 0.72 % over the row (54.41 % before the core was redrawn). The passives low give the largest gate swing that slow devices
 see, and the calibrated duty follows the swing (see the residual-spread note above). The case is
 listed in signoff/pending. At ff 85 C with 1.71 V the IF amplifier's output common mode takes 485 ns
 to settle, inside the 500 ns start-up limit with little to spare, and ff -40 C with res and cap high
-sits 0.65 % above the row's lower end.
+sits 0.11 % above the row's lower end, with a duty step of 1.19 % against 1.2 %.
 
 ## Benches and logic
 
@@ -354,9 +373,11 @@ was done that way, which explains part of its offset in the whole circuit. Block
 against 25 minutes and 200 CPU-minutes. The windows are shorter now, with the corners and seeds unchanged.
 The conversion bench's multi-tone window is one 10 MHz period (100 ns, was 200 ns): its tones lie on a
 10 MHz grid (10, 30, 80, 100, 140, 230, 400 and 520 MHz), chosen by a search over that grid so that no
-second-order product lands on a tone, and the run ends at 650 ns (was 750 ns). The calibration bench ends at
-470 ns (was 500 ns), and its LO leakage window of 121 LO periods now spans DONE. The start-up bench ends
-at 870 ns (was 900 ns), still 18 ns after its calibration from the ramp is done. At tt, extracted, with
+second-order product lands on a tone, and the run ends at 650 ns (was 750 ns). The calibration bench ends 395 ns
+after reset (was 425 ns), and its LO leakage window of 121 LO periods now spans DONE. The start-up bench ends
+at 860 ns (was 900 ns), 8 ns after its calibration from the ramp is done. Reset in the calibration and
+conversion benches then moved from 75 ns to 175 ns (the note on the first decision above), which adds
+100 ns to each of those runs: calibration runs 570 ns and conversion 750 ns. At tt, extracted, with
 `signoff sim` of one bench, the conversion run fell from 642 s to 510 s (the second run with the redrawn
 core as well) with cg_db 6.83 and 6.85 dB and
 bw_mhz 148.5 and 148.3 MHz (band_gain_db moved from 5.50 to 5.38 dB because its highest in-band tone is
