@@ -42,6 +42,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
 .control
 set num_threads=1
 set wr_singlescale
+option klu
 tran 20p {t_end} 0 20p
 wrdata calibration.txt {saves}
 .endc

@@ -35,6 +35,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
 .control
 set num_threads=1
 set wr_singlescale
+option klu
 tran 20p 750n 0 20p
 wrdata conversion.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 .endc

@@ -161,6 +161,7 @@ cw6 rr 0 20f
 set num_threads=1
 set wr_singlescale
 save {" ".join(saves)}
+option klu
 tran 20p {T_END} 0 20p
 wrdata drive_sensor.txt {" ".join(saves)}
 .endc

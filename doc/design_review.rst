@@ -155,10 +155,12 @@ cut.
      - No minimum reset time, so calibration can finish before the biases settle.
      - Fixed: RST_N low for at least 500 ns after VDD, LO and CLK are valid, and at least 200 ns
        for recalibration (the comparator's kickback needs a few strobes to settle, design notes,
-       Reference-pair sensor). The startup bench releases RST_N 500 ns after VDD reaches 90 % and
-       runs a calibration to DONE; the calibration and conversion benches release it after 175 ns
+       Reference-pair sensor). The calibration and conversion benches release it after 175 ns
        of LO and CLK from the operating point.
-     - startup bench (ramp_code, ramp_done_ns).
+     - startup row: every bias within 1 % of its final value within 500 ns (startup bench, reset
+       held for 750 ns). In the CI run of commit f0c4c09 the startup bench also released RST_N
+       500 ns after VDD reached 90 % and calibrated to the calibration bench's code at all five
+       corners (15, 24, 17, 15, 15); that part was then dropped to keep CI within its CPU time.
 
 Changes to the plan
 -------------------

@@ -385,6 +385,15 @@ bw_mhz 148.5 and 148.3 MHz (band_gain_db moved from 5.50 to 5.38 dB because its 
 40 ps saved only 10 % and 7 % (the error control sets most steps) and moved the duty by 0.06 % and 0.29 %.
 The three sign-off configurations now run side by side in CI.
 
+With reset after 175 ns the CI run of commit f0c4c09 took 2318 s and 242 CPU-minutes, further over. Two more
+cuts followed. The transient decks now use ngspice's KLU solver: on the tt calibration deck cut to 100 ns
+(the deck of that CI run, run by hand) it took 81.4 s against 95.9 s with the default sparse solver, with the
+same 6645 time points, VB within 0.013 mV and GLO within 1.03 mV. KLU breaks `.noise`, so the noise and
+stability benches keep the default. The start-up bench now holds reset for its whole 750 ns run, which is
+1.5 times the start-up limit, and no longer calibrates after the ramp. In the CI run of commit f0c4c09 that
+calibration, released 500 ns after the supply's 90 % point, ended at the calibration bench's code at all five
+corners (15, 24, 17, 15 and 15).
+
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
 bench uses both injections (Middlebrook), which the RC-loop test checks.
