@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up figure from the supply-ramp run."""
+"""Start-up figure from the supply-ramp run, and the code it then calibrates to."""
 
 import os
 import sys
@@ -27,15 +27,14 @@ def main():
     t_ramp, rst_rise = deck.need(plan, "t_ramp", "rst_rise")
     t90 = t_ramp + 0.9 * 20e-9
 
-    t, c = spice.read_columns(run / "startup.txt", 16)
+    t, c = spice.read_columns(run / "startup.txt", 22)
     supply, lia, lib, out_a, out_b, vb, node_s, ifp, ifn, glo, glob = c[:11]
-    drive_in = {"ia": c[11], "ib": c[12]}
-    drive_out = {"ia": c[13], "ib": c[14]}
-    dac_foot = c[15]
+    bits, done = c[11:16], c[16]
+    drive_in = {"ia": c[17], "ib": c[18]}
+    drive_out = {"ia": c[19], "ib": c[20]}
+    dac_foot = c[21]
 
-    # the start-up is judged up to reset release; finals are the 50 ns before it
-    if t[-1] < rst_rise - 1e-12:
-        raise SystemExit(f"run ends at {t[-1] * 1e9:.1f} ns, before reset release")
+    # the start-up ends where reset is released; finals are the 50 ns before it
     keep = t <= rst_rise
     t_s = t[keep]
     biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn),
@@ -91,6 +90,14 @@ def main():
             print(f"start-up fault: {fault}", file=sys.stderr)
         raise SystemExit("start-up ended in a wrong state: " + "; ".join(faults))
     print(f"startup_ns = {max(times.values()) * 1e9:.2f}")
+
+    # calibration from the ramp at the least reset time
+    high = np.nonzero(done > vdd / 2)[0]
+    if high.size == 0:
+        raise SystemExit("calibration after the ramp never finished")
+    code = sum(1 << (4 - k) for k, b in enumerate(bits) if b[-1] > vdd / 2)
+    print(f"ramp_code = {code}")
+    print(f"ramp_done_ns = {(t[high[0]] - rst_rise) * 1e9:.1f}")
 
 
 if __name__ == "__main__":

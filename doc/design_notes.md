@@ -389,10 +389,15 @@ With reset after 175 ns the CI run of commit f0c4c09 took 2318 s and 242 CPU-min
 cuts followed. The transient decks now use ngspice's KLU solver: on the tt calibration deck cut to 100 ns
 (the deck of that CI run, run by hand) it took 81.4 s against 95.9 s with the default sparse solver, with the
 same 6645 time points, VB within 0.013 mV and GLO within 1.03 mV. KLU breaks `.noise`, so the noise and
-stability benches keep the default. The start-up bench now holds reset for its whole 750 ns run, which is
-1.5 times the start-up limit, and no longer calibrates after the ramp. In the CI run of commit f0c4c09 that
-calibration, released 500 ns after the supply's 90 % point, ended at the calibration bench's code at all five
-corners (15, 24, 17, 15 and 15).
+stability benches keep the default. The start-up bench was also cut to 750 ns with reset held, dropping its
+calibration after the ramp, which in the CI run of commit f0c4c09 had ended at the calibration bench's code at
+all five corners (15, 24, 17, 15 and 15). The CI run of commit e824a95 (1640 s, 178 CPU-minutes) then failed
+the start-up row at ff 85 C with 695.9 ns. The IF output common mode carries a ripple of about 35 mV peak to
+peak at the CLK rate while the comparator strobes during reset (0.928 to 0.963 V at ff 85 C, periodic from
+200 ns on), which the one-LO-period average keeps, and it nearly fills the 1 % band. Where the final value is
+taken moves the last entry into the band: 495.9 ns with the final 50 ns before a release at 525 ns, 695.9 ns
+with the final 50 ns of a 750 ns run. The start-up bench went back to its 860 ns form, with KLU. The figure at
+ff 85 C therefore rests on the ripple, not on a slow bias, and stays listed in signoff/pending.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
