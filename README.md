@@ -141,7 +141,8 @@ scheduled last; the windows are to be shortened next, never the corners or the s
 The core is one row, D0 M1a M2a M4a M3a, M5 M7 M8 M6, M3b M4b M2b M1b D1, in an isolated p-well
 tied to S. Each switch is two 9-finger halves at equal distances from the centre, the replica and
 reference pairs sit in the middle, and GLO and GLOB reach their switches through feeds of equal
-length. The reference network (C_r, C_k, R_b) is above the row and the S decoupling (3.6 pF) below.
+length, on two rails that cross at the centre. Each C_r sits over its reference device, with R_b and C_k
+beside it, and the S decoupling (3.6 pF) is below the row.
 
 ![Drawn LO last stages](doc/lo_drv_layout.png)
 
