@@ -46,7 +46,7 @@ switch threshold.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 6f45cf7 with an empty HOME
+Every figure below comes from `.ci/run` in a fresh clone of commit aed0a9c with an empty HOME
 (`signoff run` of signoff/bunsub.toml, every bench at every corner). The core and lo_drv are their
 extracted layouts (capacitance only) and every other block is its schematic. Corners: tt 1.8 V 27 C;
 ss 1.71 V -40 C and 85 C with res and cap high; ff 1.89 V -40 C and 85 C with res and cap low;
@@ -55,26 +55,28 @@ the noise figure estimate misses its row.
 
 | figure (bench) | limit | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C | mismatch, 10 seeds |
 |---|---|---|---|---|---|---|---|
-| least gain 10 to 100 MHz, band_gain_db (conversion) | >= 0 dB | 5.50 | 4.68 | 3.43 | 6.37 | 4.31 |  |
-| conversion gain at 20 MHz, cg_db (conversion) | >= 3 dB, extracted core | 6.83 | 6.96 | 5.86 | 7.05 | 5.46 |  |
-| IF bandwidth, bw_mhz (conversion) | >= 100 MHz | 148.5 | 108.0 | 103.9 | 208.5 | 160.0 |  |
-| compression at -15 dBm, compression_db (conversion) | <= 1 dB | 0.04 | 0.10 | 0.05 | 0.03 | 0.17 |  |
-| supply power, power_mw (conversion) | <= 20 mW at tt | 7.75 | 5.02 | 5.83 | 10.51 | 11.12 |  |
-| calibration settle, settle_ns (calibration) | <= 400 ns | 334.2 | 337.5 | 344.3 | 332.2 | 340.6 | 334.1 to 344.5 |
-| duty, duty_pct (calibration) | 46 to 54 % | 49.40 | 49.19 | 47.50 | 52.30 | 52.76 | 49.12 to 51.81 |
-| final code, code (calibration) | 2 to 29 | 16 | 24 | 17 | 16 | 16 | 16 to 19 |
-| duty step per code, duty_step_pct (calibration) | <= 1.2 % | 0.99 | 0.73 | 1.04 | 0.94 | 1.17 | 0.98 to 1.05 |
-| gate swing, gate_pp_glo_v (calibration) |  | 0.545 | 0.459 | 0.441 | 0.675 | 0.635 |  |
-| LO leakage at the RF pins, lo_leak_dbm (calibration), stretch | <= -50 dBm | -89.9 | -92.2 | -91.8 | -85.0 | -86.9 | -82.2 to -62.1 |
+| least gain 10 to 100 MHz, band_gain_db (conversion) | >= 0 dB | 5.55 | 4.49 | 3.27 | 6.50 | 4.42 |  |
+| conversion gain at 20 MHz, cg_db (conversion) | >= 3 dB, extracted core | 7.03 | 6.99 | 5.95 | 7.25 | 5.70 |  |
+| IF bandwidth, bw_mhz (conversion) | >= 100 MHz | 147.7 | 109.9 | 105.6 | 206.5 | 156.4 |  |
+| compression at -15 dBm, compression_db (conversion) | <= 1 dB | 0.05 | 0.10 | 0.05 | 0.02 | 0.18 |  |
+| supply power, power_mw (conversion) | <= 20 mW at tt | 7.75 | 5.02 | 5.82 | 10.50 | 11.11 |  |
+| final code, code (conversion) |  | 15 | 24 | 17 | 15 | 15 |  |
+| calibration settle, settle_ns (calibration) | <= 400 ns | 343.5 | 337.4 | 342.7 | 338.4 | 342.7 | 334.1 to 344.3 |
+| duty, duty_pct (calibration) | 46 to 54 % | 49.01 | 49.39 | 47.60 | 52.00 | 52.26 | 48.60 to 49.61 |
+| final code, code (calibration) | 2 to 29 | 15 | 24 | 17 | 15 | 15 | 15 to 16 |
+| duty step per code, duty_step_pct (calibration) | <= 1.2 % | 1.00 | 0.72 | 1.03 | 0.93 | 1.15 | 0.98 to 1.04 |
+| gate swing, gate_pp_glo_v (calibration) |  | 0.555 | 0.466 | 0.448 | 0.686 | 0.646 | 0.547 to 0.559 |
+| LO leakage at the RF pins, lo_leak_dbm (calibration), stretch | <= -50 dBm | -100.8 | -100.8 | -101.8 | -99.5 | -99.7 | -80.6 to -61.8 |
 | IF amplifier phase margin, pm_dm_deg (stability) | >= 45 deg | 87.3 | 87.3 | 87.8 | 87.3 | 92.5 |  |
 | CMFB phase margin, pm_cm_deg (stability) | >= 45 deg | 72.8 | 75.2 | 74.4 | 70.5 | 71.9 |  |
-| VCM buffer phase margin, pm_vcm_deg (stability) | >= 45 deg | 82.8 | 89.3 | 81.2 | 84.2 | 78.4 |  |
+| VCM buffer phase margin, pm_vcm_deg (stability) | >= 45 deg | 82.8 | 89.4 | 81.2 | 84.3 | 78.4 |  |
 | LO input stage phase margin, pm_lo_deg (stability) | >= 45 deg | 87.6 | 88.2 | 85.3 | 90.3 | 90.8 |  |
-| LO last stage phase margin, pm_drv_deg (stability) | >= 45 deg | 105.6 | 92.0 | 96.7 | 121.8 | 127.2 |  |
-| start-up, startup_ns (startup) | <= 500 ns | 174.7 | 282.8 | 230.7 | 129.0 | 495.6 |  |
-| LO last stage self-bias error, drv_self_bias_mv (startup) | <= 50 mV | 0.08 | 0.30 | 0.22 | 0.24 | 0.07 |  |
+| LO last stage phase margin, pm_drv_deg (stability) | >= 45 deg | 105.5 | 91.9 | 96.7 | 121.8 | 127.2 |  |
+| start-up, startup_ns (startup) | <= 500 ns | 174.6 | 282.8 | 230.6 | 129.0 | 495.9 |  |
+| code after the ramp, ramp_code (startup) |  | 15 | 24 | 17 | 15 | 15 |  |
+| LO last stage self-bias error, drv_self_bias_mv (startup) | <= 50 mV | 0.09 | 0.28 | 0.21 | 0.17 | 0.05 |  |
 | DAC foot above S, dac_foot_above_s_v (startup) | 0.45 to 0.95 V | 0.605 | 0.670 | 0.583 | 0.613 | 0.544 |  |
-| DSB noise figure, nf_dsb_db (noise), stretch, estimate | <= 14 dB at tt | 29.1 |  |  |  |  |  |
+| DSB noise figure, nf_dsb_db (noise), stretch, estimate | <= 14 dB at tt | 29.3 |  |  |  |  |  |
 | model against transistors, cg_error_db (model) | <= 1 dB | not built | | | | | |
 | logic bench, reset test, flow slack and routing | 0 failures, slack >= 0 | not built | | | | | |
 
@@ -86,9 +88,9 @@ self-bias error and DAC foot are rows of the project's own (signoff/bunsub.toml)
 
 The drawn cells' own rows, from the same CI run (`signoff run` of signoff/core.toml and
 signoff/lo_drv.toml, extracted): switch on-resistance 14.6, 17.3 and 11.6 ohm at tt, ss 85 C and
-ff -40 C (at most 22 ohm), and gate swing 0.54, 0.44 and 0.68 V peak to peak (0.42 to 0.90 V), each with
-zero DRC errors and an LVS match. The review runs at tt (`make review-*`, work tree at the circuits of
-this CI run) gave duty 49.00 % to 49.03 % with CLK delayed by up to 310 ps, 49.61 % and 49.02 % with R_P
+ff -40 C (at most 22 ohm), and gate swing 0.55, 0.45 and 0.69 V peak to peak (0.42 to 0.90 V), each with
+zero DRC errors and an LVS match. The review runs at tt (`make review-*`, work tree at the circuits and
+benches of commit 06bd98c, before KLU) gave duty 49.00 % to 49.03 % with CLK delayed by up to 310 ps, 49.61 % and 49.02 % with R_P
 scaled by 0.85 and 1.15, and 48.00 % to 52.68 % with R_S scaled by 1.3 to 0.7 (gate swing 0.45 to
 0.70 V), at codes 15 and 16. The drawn cells calibrate to 49.03 % (code 15) and their schematics to
 49.60 % (code 12), 0.57 % apart where the design review asks for 0.3 %.
@@ -99,27 +101,29 @@ The plot is made by `doc/plots.py` from the same CI run's conversion logs.
 
 ### Where it falls short
 
-The duty meets its row at every locked corner and mismatch seed, but with little to spare at the
-hot corners. The reference pair divides out the threshold, beta and R_P, not the gate amplitude:
-the calibrated duty follows the swing, which moves from 0.44 V peak to peak at ss 85 C to 0.67 V at
-ff -40 C because R_S moves with the resistor corner. The crossed corner ss -40 C with res and cap low
-gives the largest swing that slow devices see and calibrates to 54.41 %, just over the row; it is
-listed in `signoff/pending`. The drawn wiring lowers the swing by about 17 % against the
-schematics, so the drawn cells and their schematics calibrate 2.3 % apart at tt (49.40 % against
-51.70 %), where the design review asked for 0.3 %. The noise figure estimate (stretch row) is still
-near 29 dB, and the model and the logic's bench, reset test and flow are not built yet.
+The duty meets its row at every locked corner and mismatch seed, from 47.60 % at ss 85 C to 52.26 % at
+ff 85 C. The reference pair divides out the threshold, beta and R_P, but little of the gate amplitude: the
+calibrated duty follows the swing, which moves from 0.45 V peak to peak at ss 85 C to 0.69 V at ff -40 C
+because R_S moves with the resistor corner. The crossed corner ss -40 C with res and cap low calibrates to
+54.72 %, over the row, and the drawn cells and their schematics calibrate 0.57 % apart at tt where the design
+review asks for 0.3 % (the drawn wiring lowers the swing by about 17 %). While the comparator strobes during
+reset, the IF output common mode carries about 35 mV peak to peak at the CLK rate at ff 85 C, and the
+start-up figure there (495.9 ns) depends on where its final window sits. These three are listed in
+`signoff/pending`. The noise figure estimate (stretch row) is near 29 dB, and the model and the logic's
+bench, reset test and flow are not built yet.
 
 ### CI time
 
-`.ci/run` took 1893 s (31.6 minutes) and 199 CPU-minutes on 8 cores in the fresh clone of commit
-6f45cf7, and 1906 s and 206 CPU-minutes in a fresh clone of commit 78d5469 (same circuits, same
-figures). The second run is over the 200 CPU-minute limit. Set-up, netlists, layout, logic and tests take about a minute, the two drawn cells' sign-off
-runs under a minute each, and the whole-circuit run the rest: five conversion runs of 750 ns, fifteen
-calibration runs of 500 ns and five start-up runs of 900 ns (5 to 11 minutes each on one core with a
-20 ps step limit, extracted core and lo_drv), the small-signal benches and the planted fault's
-stability reruns. The CPU time sits at or just over the 200 CPU-minute limit, so a 2-core machine needs
-about 100 to 105 minutes of the two hours. The wall time misses the 25 minutes aimed at on 8 cores, because the five start-up runs are
-scheduled last; the windows are to be shortened next, never the corners or the seeds.
+`.ci/run` took 1722 s (28.7 minutes) and 190 CPU-minutes on 8 cores in the fresh clone of commit aed0a9c,
+within the 200 CPU-minute limit, so a 2-core machine needs about 95 minutes of its two hours. The wall time
+misses the 25 minutes aimed at. Set-up, netlists, layout, logic and tests take about a minute, and the three
+sign-off configurations run side by side. The whole-circuit run holds five conversion runs of 750 ns,
+fifteen calibration runs of 570 ns and five start-up runs of 860 ns (about 6 to 11 minutes each on one
+core, with KLU and a 20 ps step limit, extracted core and lo_drv), the small-signal benches and the planted
+fault's stability reruns. signoff starts the five start-up runs last, so they set the end. The earlier runs
+of this layout took 2318 s and 242 CPU-minutes (commit f0c4c09, before KLU) and 1640 s and 178 CPU-minutes
+(commit e824a95, with a 750 ns start-up run that failed the start-up row at ff 85 C; design notes, Benches
+and logic).
 
 ## Views
 
