@@ -13,17 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bunsub import measure, spice, switches, variant  # noqa: E402
+from bunsub.sar_timing import RST_RISE, STROBES, T_END  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
-# Reset is released after the LO, the clock and the comparator have run for
-# 175 ns. An earlier release lets the first decision see the comparator's
-# kickback and the reference gates still settling from the LO's start.
-RST_RISE = 175e-9
-T_END = 570e-9
-# comparator decisions that the SAR keeps: falling CLK edges ahead of the
-# rising edges that take bits 4, 3, 2, 1 and 0
-STROBES = {4: 175e-9, 3: 275e-9, 2: 375e-9, 1: 425e-9, 0: 475e-9}
 
 DECK = """bunsub calibration
 .include {header}

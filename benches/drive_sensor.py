@@ -16,12 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bunsub import measure, spice  # noqa: E402
+from bunsub.sar_timing import RST_RISE, STROBES, T_END  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
-RST_RISE = 175e-9
-T_END = 570e-9
-STROBES = {4: 175e-9, 3: 275e-9, 2: 375e-9, 1: 425e-9, 0: 475e-9}
 CELLS = ["lo_buf", "lo_drv", "core", "duty_sensor", "bias_dac"]
 
 # name: process, vdd, temp, res and cap corner
