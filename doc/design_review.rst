@@ -349,3 +349,47 @@ Reference pair
 DAC
    The string hangs from a diode-connected nfet at S (W 240 um), fed from VDD through a top resistor,
    so there is no buffer loop to stabilise. Its taps follow the switch threshold as the foot does.
+
+Review of the pfet tree
+-----------------------
+
+The DAC's tree lost the nfet halves of its transmission gates (design notes, Duty sensor and DAC).
+A reviewer with no part in the change worked it on the bias_dac block alone: DC runs at every code at
+the five corners and three crossed corners, 96 code-step transients along the SAR's sequences, and the
+supply ramp with VDD, S, the codes and the drive nodes taken from the CI start-up runs. It found no
+circuit fault. In steady state the nfets carried at most 6.6e-6 of the tree current, VB moved by at most
+2 uV, the source resistance at ss -40 C stayed at 1.00 to 1.30 kohm over every code, and the kick at a
+code change was the same in both trees. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - D-1
+     - minor
+     - The nfets do conduct during the supply ramp, while S is still low and the taps sit at 0.9 to
+       1.1 V: at ss -40 C from 20 to 25 ns they carried 94 to 229 uA with the pfets off. Without them
+       VB lags by up to 0.36 V, and its 1 % settle moves from 75.1 to 77.4 ns after VDD reaches 90 %
+       (block run). The design note claimed that they never conducted.
+     - The note now says that they conduct only during the ramp. No row moves, because VB settles
+       long before the IF common mode that sets startup_ns.
+     - startup bench at every corner (settle_vb_ns, ramp_code): with the pfet tree 78.98 ns at ss -40 C
+       and 43.11 ns at ff 85 C (signoff sim, schematic DAC, extracted core and lo_drv), against 77.48
+       and 43.84 ns in the CI run of commit b475699, with the same ramp codes
+   * - D-2
+     - minor
+     - The note on weak transmission gates still gave 6.7 kohm at code 0 at ss -40 C, from the string
+       that was referred to VDD. The present string gives 1.00 kohm there, with or without the nfets.
+     - The note says which string it describes.
+     - design notes only
+   * - D-3
+     - minor
+     - Bits 1 and 0 enter their final 1/4 LSB band 22.6 to 23.8 ns after their code change at the
+       worst corner, against 25 ns before the next strobe, in both trees (block runs, no LO ripple).
+     - None: the margin is thin but held, and it was there before the change.
+     - calibration prints VB at each strobe at every corner (DR-7)

@@ -154,29 +154,6 @@ C {lab_pin.sym} 220 500 2 0 {name=l24 sig_type=std_logic lab=VSS}
 N 220 450 240 450 {lab=VSS}
 C {lab_pin.sym} 240 450 2 0 {name=l25 sig_type=std_logic lab=VSS}
 T {true-phase driver} 140 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MLN0[15:0]
-L=0.15
-W=9
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 520 -30 520 -50 {lab=T30,T28,T26,T24,T22,T20,T18,T16,T14,T12,T10,T8,T6,T4,T2,T0}
-C {lab_pin.sym} 520 -50 2 0 {name=l26 sig_type=std_logic lab=T30,T28,T26,T24,T22,T20,T18,T16,T14,T12,T10,T8,T6,T4,T2,T0}
-N 480 0 460 0 {lab=NB0}
-C {lab_pin.sym} 460 0 0 0 {name=l27 sig_type=std_logic lab=NB0}
-N 520 30 520 50 {lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
-C {lab_pin.sym} 520 50 2 0 {name=l28 sig_type=std_logic lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
-N 520 0 540 0 {lab=VSS}
-C {lab_pin.sym} 540 0 2 0 {name=l29 sig_type=std_logic lab=VSS}
-T {pass lower tap} 440 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 150 0 0 {name=MLP0[15:0]
 L=0.15
 W=27
@@ -199,30 +176,8 @@ N 520 120 520 100 {lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
 C {lab_pin.sym} 520 100 2 0 {name=l32 sig_type=std_logic lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
 N 520 150 540 150 {lab=VDD}
 C {lab_pin.sym} 540 150 2 0 {name=l33 sig_type=std_logic lab=VDD}
-T {p side, 3x for upper codes} 440 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MHN0[15:0]
-L=0.15
-W=9
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 520 270 520 250 {lab=T31,T29,T27,T25,T23,T21,T19,T17,T15,T13,T11,T9,T7,T5,T3,T1}
-C {lab_pin.sym} 520 250 2 0 {name=l34 sig_type=std_logic lab=T31,T29,T27,T25,T23,T21,T19,T17,T15,T13,T11,T9,T7,T5,T3,T1}
-N 480 300 460 300 {lab=PB0}
-C {lab_pin.sym} 460 300 0 0 {name=l35 sig_type=std_logic lab=PB0}
-N 520 330 520 350 {lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
-C {lab_pin.sym} 520 350 2 0 {name=l36 sig_type=std_logic lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
-N 520 300 540 300 {lab=VSS}
-C {lab_pin.sym} 540 300 2 0 {name=l37 sig_type=std_logic lab=VSS}
-T {pass upper tap} 440 370 0 0 0.2 0.2 {}
+T {pass lower tap} 440 220 0 0 0.2 0.2 {}
+T {pfets only: every tap sits 1.44 V or more, where an nfet gated from VDD stays off} 440 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 450 0 0 {name=MHP0[15:0]
 L=0.15
 W=27
@@ -245,30 +200,7 @@ N 520 420 520 400 {lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
 C {lab_pin.sym} 520 400 2 0 {name=l40 sig_type=std_logic lab=A15,A14,A13,A12,A11,A10,A9,A8,A7,A6,A5,A4,A3,A2,A1,A0}
 N 520 450 540 450 {lab=VDD}
 C {lab_pin.sym} 540 450 2 0 {name=l41 sig_type=std_logic lab=VDD}
-T {wider toward VB, few devices} 440 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MLN1[7:0]
-L=0.15
-W=12
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 820 -30 820 -50 {lab=A14,A12,A10,A8,A6,A4,A2,A0}
-C {lab_pin.sym} 820 -50 2 0 {name=l42 sig_type=std_logic lab=A14,A12,A10,A8,A6,A4,A2,A0}
-N 780 0 760 0 {lab=NB1}
-C {lab_pin.sym} 760 0 0 0 {name=l43 sig_type=std_logic lab=NB1}
-N 820 30 820 50 {lab=B7,B6,B5,B4,B3,B2,B1,B0}
-C {lab_pin.sym} 820 50 2 0 {name=l44 sig_type=std_logic lab=B7,B6,B5,B4,B3,B2,B1,B0}
-N 820 0 840 0 {lab=VSS}
-C {lab_pin.sym} 840 0 2 0 {name=l45 sig_type=std_logic lab=VSS}
-T {pass lower branch} 740 70 0 0 0.2 0.2 {}
+T {pass upper tap} 440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=MLP1[7:0]
 L=0.15
 W=36
@@ -291,30 +223,7 @@ N 820 120 820 100 {lab=B7,B6,B5,B4,B3,B2,B1,B0}
 C {lab_pin.sym} 820 100 2 0 {name=l48 sig_type=std_logic lab=B7,B6,B5,B4,B3,B2,B1,B0}
 N 820 150 840 150 {lab=VDD}
 C {lab_pin.sym} 840 150 2 0 {name=l49 sig_type=std_logic lab=VDD}
-T {p side, 3x for upper codes} 740 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MHN1[7:0]
-L=0.15
-W=12
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 820 270 820 250 {lab=A15,A13,A11,A9,A7,A5,A3,A1}
-C {lab_pin.sym} 820 250 2 0 {name=l50 sig_type=std_logic lab=A15,A13,A11,A9,A7,A5,A3,A1}
-N 780 300 760 300 {lab=PB1}
-C {lab_pin.sym} 760 300 0 0 {name=l51 sig_type=std_logic lab=PB1}
-N 820 330 820 350 {lab=B7,B6,B5,B4,B3,B2,B1,B0}
-C {lab_pin.sym} 820 350 2 0 {name=l52 sig_type=std_logic lab=B7,B6,B5,B4,B3,B2,B1,B0}
-N 820 300 840 300 {lab=VSS}
-C {lab_pin.sym} 840 300 2 0 {name=l53 sig_type=std_logic lab=VSS}
-T {pass upper branch} 740 370 0 0 0.2 0.2 {}
+T {pass lower branch} 740 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MHP1[7:0]
 L=0.15
 W=36
@@ -337,30 +246,7 @@ N 820 420 820 400 {lab=B7,B6,B5,B4,B3,B2,B1,B0}
 C {lab_pin.sym} 820 400 2 0 {name=l56 sig_type=std_logic lab=B7,B6,B5,B4,B3,B2,B1,B0}
 N 820 450 840 450 {lab=VDD}
 C {lab_pin.sym} 840 450 2 0 {name=l57 sig_type=std_logic lab=VDD}
-T {wider toward VB, few devices} 740 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MLN2[3:0]
-L=0.15
-W=18
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1120 -30 1120 -50 {lab=B6,B4,B2,B0}
-C {lab_pin.sym} 1120 -50 2 0 {name=l58 sig_type=std_logic lab=B6,B4,B2,B0}
-N 1080 0 1060 0 {lab=NB2}
-C {lab_pin.sym} 1060 0 0 0 {name=l59 sig_type=std_logic lab=NB2}
-N 1120 30 1120 50 {lab=C3,C2,C1,C0}
-C {lab_pin.sym} 1120 50 2 0 {name=l60 sig_type=std_logic lab=C3,C2,C1,C0}
-N 1120 0 1140 0 {lab=VSS}
-C {lab_pin.sym} 1140 0 2 0 {name=l61 sig_type=std_logic lab=VSS}
-T {pass lower branch} 1040 70 0 0 0.2 0.2 {}
+T {pass upper branch, wider toward VB} 740 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 150 0 0 {name=MLP2[3:0]
 L=0.15
 W=54
@@ -383,30 +269,7 @@ N 1120 120 1120 100 {lab=C3,C2,C1,C0}
 C {lab_pin.sym} 1120 100 2 0 {name=l64 sig_type=std_logic lab=C3,C2,C1,C0}
 N 1120 150 1140 150 {lab=VDD}
 C {lab_pin.sym} 1140 150 2 0 {name=l65 sig_type=std_logic lab=VDD}
-T {p side, 3x for upper codes} 1040 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MHN2[3:0]
-L=0.15
-W=18
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1120 270 1120 250 {lab=B7,B5,B3,B1}
-C {lab_pin.sym} 1120 250 2 0 {name=l66 sig_type=std_logic lab=B7,B5,B3,B1}
-N 1080 300 1060 300 {lab=PB2}
-C {lab_pin.sym} 1060 300 0 0 {name=l67 sig_type=std_logic lab=PB2}
-N 1120 330 1120 350 {lab=C3,C2,C1,C0}
-C {lab_pin.sym} 1120 350 2 0 {name=l68 sig_type=std_logic lab=C3,C2,C1,C0}
-N 1120 300 1140 300 {lab=VSS}
-C {lab_pin.sym} 1140 300 2 0 {name=l69 sig_type=std_logic lab=VSS}
-T {pass upper branch} 1040 370 0 0 0.2 0.2 {}
+T {pass lower branch} 1040 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 450 0 0 {name=MHP2[3:0]
 L=0.15
 W=54
@@ -429,30 +292,7 @@ N 1120 420 1120 400 {lab=C3,C2,C1,C0}
 C {lab_pin.sym} 1120 400 2 0 {name=l72 sig_type=std_logic lab=C3,C2,C1,C0}
 N 1120 450 1140 450 {lab=VDD}
 C {lab_pin.sym} 1140 450 2 0 {name=l73 sig_type=std_logic lab=VDD}
-T {wider toward VB, few devices} 1040 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MLN3[1:0]
-L=0.15
-W=24
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 -30 1420 -50 {lab=C2,C0}
-C {lab_pin.sym} 1420 -50 2 0 {name=l74 sig_type=std_logic lab=C2,C0}
-N 1380 0 1360 0 {lab=NB3}
-C {lab_pin.sym} 1360 0 0 0 {name=l75 sig_type=std_logic lab=NB3}
-N 1420 30 1420 50 {lab=E1,E0}
-C {lab_pin.sym} 1420 50 2 0 {name=l76 sig_type=std_logic lab=E1,E0}
-N 1420 0 1440 0 {lab=VSS}
-C {lab_pin.sym} 1440 0 2 0 {name=l77 sig_type=std_logic lab=VSS}
-T {pass lower branch} 1340 70 0 0 0.2 0.2 {}
+T {pass upper branch, wider toward VB} 1040 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 150 0 0 {name=MLP3[1:0]
 L=0.15
 W=72
@@ -475,30 +315,7 @@ N 1420 120 1420 100 {lab=E1,E0}
 C {lab_pin.sym} 1420 100 2 0 {name=l80 sig_type=std_logic lab=E1,E0}
 N 1420 150 1440 150 {lab=VDD}
 C {lab_pin.sym} 1440 150 2 0 {name=l81 sig_type=std_logic lab=VDD}
-T {p side, 3x for upper codes} 1340 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MHN3[1:0]
-L=0.15
-W=24
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 270 1420 250 {lab=C3,C1}
-C {lab_pin.sym} 1420 250 2 0 {name=l82 sig_type=std_logic lab=C3,C1}
-N 1380 300 1360 300 {lab=PB3}
-C {lab_pin.sym} 1360 300 0 0 {name=l83 sig_type=std_logic lab=PB3}
-N 1420 330 1420 350 {lab=E1,E0}
-C {lab_pin.sym} 1420 350 2 0 {name=l84 sig_type=std_logic lab=E1,E0}
-N 1420 300 1440 300 {lab=VSS}
-C {lab_pin.sym} 1440 300 2 0 {name=l85 sig_type=std_logic lab=VSS}
-T {pass upper branch} 1340 370 0 0 0.2 0.2 {}
+T {pass lower branch} 1340 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 450 0 0 {name=MHP3[1:0]
 L=0.15
 W=72
@@ -521,30 +338,7 @@ N 1420 420 1420 400 {lab=E1,E0}
 C {lab_pin.sym} 1420 400 2 0 {name=l88 sig_type=std_logic lab=E1,E0}
 N 1420 450 1440 450 {lab=VDD}
 C {lab_pin.sym} 1440 450 2 0 {name=l89 sig_type=std_logic lab=VDD}
-T {wider toward VB, few devices} 1340 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MLN4
-L=0.15
-W=36
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1720 -30 1720 -50 {lab=E0}
-C {lab_pin.sym} 1720 -50 2 0 {name=l90 sig_type=std_logic lab=E0}
-N 1680 0 1660 0 {lab=NB4}
-C {lab_pin.sym} 1660 0 0 0 {name=l91 sig_type=std_logic lab=NB4}
-N 1720 30 1720 50 {lab=VB}
-C {lab_pin.sym} 1720 50 2 0 {name=l92 sig_type=std_logic lab=VB}
-N 1720 0 1740 0 {lab=VSS}
-C {lab_pin.sym} 1740 0 2 0 {name=l93 sig_type=std_logic lab=VSS}
-T {pass lower branch} 1640 70 0 0 0.2 0.2 {}
+T {pass upper branch, wider toward VB} 1340 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 150 0 0 {name=MLP4
 L=0.15
 W=108
@@ -567,30 +361,7 @@ N 1720 120 1720 100 {lab=VB}
 C {lab_pin.sym} 1720 100 2 0 {name=l96 sig_type=std_logic lab=VB}
 N 1720 150 1740 150 {lab=VDD}
 C {lab_pin.sym} 1740 150 2 0 {name=l97 sig_type=std_logic lab=VDD}
-T {p side, 3x for upper codes} 1640 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MHN4
-L=0.15
-W=36
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1720 270 1720 250 {lab=E1}
-C {lab_pin.sym} 1720 250 2 0 {name=l98 sig_type=std_logic lab=E1}
-N 1680 300 1660 300 {lab=PB4}
-C {lab_pin.sym} 1660 300 0 0 {name=l99 sig_type=std_logic lab=PB4}
-N 1720 330 1720 350 {lab=VB}
-C {lab_pin.sym} 1720 350 2 0 {name=l100 sig_type=std_logic lab=VB}
-N 1720 300 1740 300 {lab=VSS}
-C {lab_pin.sym} 1740 300 2 0 {name=l101 sig_type=std_logic lab=VSS}
-T {pass upper branch} 1640 370 0 0 0.2 0.2 {}
+T {pass lower branch} 1640 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 450 0 0 {name=MHP4
 L=0.15
 W=108
@@ -613,7 +384,7 @@ N 1720 420 1720 400 {lab=VB}
 C {lab_pin.sym} 1720 400 2 0 {name=l104 sig_type=std_logic lab=VB}
 N 1720 450 1740 450 {lab=VDD}
 C {lab_pin.sym} 1740 450 2 0 {name=l105 sig_type=std_logic lab=VDD}
-T {wider toward VB, few devices} 1640 520 0 0 0.2 0.2 {}
+T {pass upper branch, wider toward VB} 1640 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CD model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 N 2100 -30 2100 -50 {lab=VB}
 C {lab_pin.sym} 2100 -50 2 0 {name=l106 sig_type=std_logic lab=VB}

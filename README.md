@@ -38,7 +38,7 @@ switch threshold.
 
  LOP, LON --> lo_buf (C_in, self-biased inverter, taper at fan-out 3.7) --> DA, DB
  DA, DB --> lo_drv (drawn; C_d, self-biased last inverter, R_S, Cc, bias tee R_B from VB) --> GLO, GLOB
- bias_dac (diode foot at S, 31-step res_high_po string, top resistor to VDD, TG tree) --> VB
+ bias_dac (diode foot at S, 31-step res_high_po string, top resistor to VDD, pfet tree) --> VB
  duty_sensor: VDD --R_P--> RX --divider--3 RC--> VF ; VDD --R_P--> RR --3 RC--> VT
               StrongARM (VF, VT) while CLK low and CMP_EN high --> SR latch --> DUTY_HI
  sar_cal (rtl/, 20 MHz CLK): DUTY_HI --> D[4:0], CMP_EN, DONE

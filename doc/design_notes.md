@@ -132,9 +132,24 @@ reference gate referred to VB.
 moves 10 to 40 mV from -40 to 85 C while the VB for 50 % duty moves about 80 mV, so the sensor ends
 about 3 % of duty off at the ff corners. A PMOS triode load was no better.
 
-**Weak transmission gates at mid-rail.** A 10/20 um TG is 10 kohm at 1.06 V at ss -40 C. The tree
-is graded (widest at the MSB, pfets three times the nfets). Source resistance is still 6.7 kohm at
-code 0 at ss -40 C but at most 2 kohm from code 15 up, which covers the codes visited there.
+**Weak transmission gates at mid-rail.** With the first string, referred to VDD, the taps sat near
+1.06 V, where a 10/20 um TG is 10 kohm at ss -40 C. That tree was graded (widest at the MSB, pfets
+three times the nfets), and its source resistance was still 6.7 kohm at code 0 at ss -40 C. The present
+string hangs from a diode at S, and the tree's source resistance is 1.00 to 1.30 kohm over every code
+there (block runs of the pfet tree review).
+
+**The tree's nfets conducted only during the ramp.** Once the string hung from a diode at S, every tap
+lay between 1.44 V (the foot at ss 85 C) and about 1.71 V in operation. An nfet with its gate at VDD and
+its body at VSS has a VGS under 0.45 V there and a large body effect, so the nfet halves of the
+transmission gates carried at most 6.6e-6 of the tree's current and only loaded the tree, and they were
+62 of the 342 transistors in every whole-circuit run. They did carry the tree during the supply ramp,
+while S was still low and the taps sat near 1 V. Without them VB lags there by up to 0.36 V, and its
+settling after the ramp moves by about 2 ns at ss -40 C, far ahead of the IF common mode that sets
+startup_ns. The tree is now pfets only. We took the nfets out of the netlists of the CI run of commit
+b475699 and ran the calibration bench from those run folders at the five corners (extracted core and
+lo_drv): every corner ended at the same code, with duty within 0.04 %, settle_ns within 1.6 ns and VB
+within 0.1 mV. A 100 ns cut of the tt deck spent 50.5 s in analysis against 61.1 s with the nfets, 17 %
+less.
 
 ### Reference-pair sensor
 
