@@ -46,7 +46,7 @@ switch threshold.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit aed0a9c with an empty HOME
+Every figure below comes from `.ci/run` in a fresh clone of commit 8b7c4c7 with an empty HOME
 (`signoff run` of signoff/bunsub.toml, every bench at every corner). The core and lo_drv are their
 extracted layouts (capacitance only) and every other block is its schematic. Corners: tt 1.8 V 27 C;
 ss 1.71 V -40 C and 85 C with res and cap high; ff 1.89 V -40 C and 85 C with res and cap low;
@@ -57,24 +57,24 @@ the noise figure estimate misses its row.
 |---|---|---|---|---|---|---|---|
 | least gain 10 to 100 MHz, band_gain_db (conversion) | >= 0 dB | 5.55 | 4.49 | 3.27 | 6.50 | 4.42 |  |
 | conversion gain at 20 MHz, cg_db (conversion) | >= 3 dB, extracted core | 7.03 | 6.99 | 5.95 | 7.25 | 5.70 |  |
-| IF bandwidth, bw_mhz (conversion) | >= 100 MHz | 147.7 | 109.9 | 105.6 | 206.5 | 156.4 |  |
+| IF bandwidth, bw_mhz (conversion) | >= 100 MHz | 147.7 | 109.9 | 105.6 | 206.6 | 156.4 |  |
 | compression at -15 dBm, compression_db (conversion) | <= 1 dB | 0.05 | 0.10 | 0.05 | 0.02 | 0.18 |  |
 | supply power, power_mw (conversion) | <= 20 mW at tt | 7.75 | 5.02 | 5.82 | 10.50 | 11.11 |  |
 | final code, code (conversion) |  | 15 | 24 | 17 | 15 | 15 |  |
-| calibration settle, settle_ns (calibration) | <= 400 ns | 343.5 | 337.4 | 342.7 | 338.4 | 342.7 | 334.1 to 344.3 |
-| duty, duty_pct (calibration) | 46 to 54 % | 49.01 | 49.39 | 47.60 | 52.00 | 52.26 | 48.60 to 49.61 |
-| final code, code (calibration) | 2 to 29 | 15 | 24 | 17 | 15 | 15 | 15 to 16 |
-| duty step per code, duty_step_pct (calibration) | <= 1.2 % | 1.00 | 0.72 | 1.03 | 0.93 | 1.15 | 0.98 to 1.04 |
-| gate swing, gate_pp_glo_v (calibration) |  | 0.555 | 0.466 | 0.448 | 0.686 | 0.646 | 0.547 to 0.559 |
-| LO leakage at the RF pins, lo_leak_dbm (calibration), stretch | <= -50 dBm | -100.8 | -100.8 | -101.8 | -99.5 | -99.7 | -80.6 to -61.8 |
+| calibration settle, settle_ns (calibration) | <= 400 ns | 343.2 | 335.8 | 342.9 | 338.2 | 342.4 | 341.1 to 343.7 |
+| duty, duty_pct (calibration) | 46 to 54 % | 49.05 | 49.39 | 47.60 | 52.00 | 52.26 | 48.37 to 49.70 |
+| final code, code (calibration) | 2 to 29 | 15 | 24 | 17 | 15 | 15 | 14 to 17 |
+| duty step per code, duty_step_pct (calibration) | <= 1.2 % | 1.01 | 0.72 | 1.04 | 0.93 | 1.15 | 0.98 to 1.05 |
+| gate swing, gate_pp_glo_v (calibration) |  | 0.555 | 0.466 | 0.448 | 0.686 | 0.646 | 0.547 to 0.561 |
+| LO leakage at the RF pins, lo_leak_dbm (calibration), stretch | <= -50 dBm | -101.1 | -103.6 | -101.8 | -100.7 | -99.5 | -80.6 to -61.6 |
 | IF amplifier phase margin, pm_dm_deg (stability) | >= 45 deg | 87.3 | 87.3 | 87.8 | 87.3 | 92.5 |  |
-| CMFB phase margin, pm_cm_deg (stability) | >= 45 deg | 72.8 | 75.2 | 74.4 | 70.5 | 71.9 |  |
-| VCM buffer phase margin, pm_vcm_deg (stability) | >= 45 deg | 82.8 | 89.4 | 81.2 | 84.3 | 78.4 |  |
+| CMFB phase margin, pm_cm_deg (stability) | >= 45 deg | 72.8 | 75.2 | 74.4 | 70.6 | 71.9 |  |
+| VCM buffer phase margin, pm_vcm_deg (stability) | >= 45 deg | 82.9 | 89.5 | 81.3 | 84.3 | 78.5 |  |
 | LO input stage phase margin, pm_lo_deg (stability) | >= 45 deg | 87.6 | 88.2 | 85.3 | 90.3 | 90.8 |  |
 | LO last stage phase margin, pm_drv_deg (stability) | >= 45 deg | 105.5 | 91.9 | 96.7 | 121.8 | 127.2 |  |
-| start-up, startup_ns (startup) | <= 500 ns | 174.6 | 282.8 | 230.6 | 129.0 | 495.9 |  |
+| start-up, startup_ns (startup) | <= 500 ns | 175.5 | 284.7 | 231.6 | 129.9 | 495.9 |  |
 | code after the ramp, ramp_code (startup) |  | 15 | 24 | 17 | 15 | 15 |  |
-| LO last stage self-bias error, drv_self_bias_mv (startup) | <= 50 mV | 0.09 | 0.28 | 0.21 | 0.17 | 0.05 |  |
+| LO last stage self-bias error, drv_self_bias_mv (startup) | <= 50 mV | 0.09 | 0.28 | 0.21 | 0.24 | 0.05 |  |
 | DAC foot above S, dac_foot_above_s_v (startup) | 0.45 to 0.95 V | 0.605 | 0.670 | 0.583 | 0.613 | 0.544 |  |
 | DSB noise figure, nf_dsb_db (noise), stretch, estimate | <= 14 dB at tt | 29.3 |  |  |  |  |  |
 | model against transistors, cg_error_db (model) | <= 1 dB | not built | | | | | |
@@ -90,7 +90,7 @@ The drawn cells' own rows, from the same CI run (`signoff run` of signoff/core.t
 signoff/lo_drv.toml, extracted): switch on-resistance 14.6, 17.3 and 11.6 ohm at tt, ss 85 C and
 ff -40 C (at most 22 ohm), and gate swing 0.55, 0.45 and 0.69 V peak to peak (0.42 to 0.90 V), each with
 zero DRC errors and an LVS match. The review runs at tt (`make review-*`, work tree at the circuits and
-benches of commit 06bd98c, before KLU) gave duty 49.00 % to 49.03 % with CLK delayed by up to 310 ps, 49.61 % and 49.02 % with R_P
+benches of commit 06bd98c, before KLU and the DAC's pfet tree) gave duty 49.00 % to 49.03 % with CLK delayed by up to 310 ps, 49.61 % and 49.02 % with R_P
 scaled by 0.85 and 1.15, and 48.00 % to 52.68 % with R_S scaled by 1.3 to 0.7 (gate swing 0.45 to
 0.70 V), at codes 15 and 16. The drawn cells calibrate to 49.03 % (code 15) and their schematics to
 49.60 % (code 12), 0.57 % apart where the design review asks for 0.3 %.
@@ -102,7 +102,7 @@ The plot is made by `doc/plots.py` from the same CI run's conversion logs.
 ### Where it falls short
 
 The duty meets its row at every locked corner and mismatch seed, from 47.60 % at ss 85 C to 52.26 % at
-ff 85 C. The reference pair divides out the threshold, beta and R_P, but little of the gate amplitude: the
+ff 85 C, and from 48.37 % to 49.70 % over the seeds. The reference pair divides out the threshold, beta and R_P, but little of the gate amplitude: the
 calibrated duty follows the swing, which moves from 0.45 V peak to peak at ss 85 C to 0.69 V at ff -40 C
 because R_S moves with the resistor corner. The crossed corner ss -40 C with res and cap low calibrates to
 54.72 %, over the row, and the drawn cells and their schematics calibrate 0.57 % apart at tt where the design
@@ -114,16 +114,17 @@ bench, reset test and flow are not built yet.
 
 ### CI time
 
-`.ci/run` took 1722 s (28.7 minutes) and 190 CPU-minutes on 8 cores in the fresh clone of commit aed0a9c,
-within the 200 CPU-minute limit, so a 2-core machine needs about 95 minutes of its two hours. The wall time
-misses the 25 minutes aimed at. Set-up, netlists, layout, logic and tests take about a minute, and the three
-sign-off configurations run side by side. The whole-circuit run holds five conversion runs of 750 ns,
-fifteen calibration runs of 570 ns and five start-up runs of 860 ns (about 6 to 11 minutes each on one
-core, with KLU and a 20 ps step limit, extracted core and lo_drv), the small-signal benches and the planted
-fault's stability reruns. signoff starts the five start-up runs last, so they set the end. The earlier runs
-of this layout took 2318 s and 242 CPU-minutes (commit f0c4c09, before KLU) and 1640 s and 178 CPU-minutes
-(commit e824a95, with a 750 ns start-up run that failed the start-up row at ff 85 C; design notes, Benches
-and logic).
+`.ci/run` took 1249 s (20.8 minutes) and 129 CPU-minutes on 8 cores in the fresh clone of commit 8b7c4c7,
+within the 25 minutes and 200 CPU-minutes aimed at, so a 2-core machine needs about 65 minutes of its two
+hours. Set-up, netlists, layout, logic and tests take about a minute, and the three sign-off configurations
+run side by side. The whole-circuit run holds five conversion runs of 750 ns, fifteen calibration runs of
+570 ns and five start-up runs of 860 ns (extracted core and lo_drv, KLU, a 20 ps step limit), the
+small-signal benches and the planted fault's stability reruns. signoff starts the five start-up runs last,
+so they set the end. On this machine eight ngspice runs side by side each take about 1.7 times as long as
+three do, so the wall time follows the total work. Earlier runs took 2318 s and 242 CPU-minutes (commit
+f0c4c09, before KLU), 1722 s and 190 CPU-minutes (commit aed0a9c) and 1594 s and 172 CPU-minutes (commit
+b475699). The last cut came from the DAC's tree, which lost 62 nfets that never conducted in operation
+(design notes, Duty sensor and DAC).
 
 ## Views
 

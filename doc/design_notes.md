@@ -149,7 +149,11 @@ startup_ns. The tree is now pfets only. We took the nfets out of the netlists of
 b475699 and ran the calibration bench from those run folders at the five corners (extracted core and
 lo_drv): every corner ended at the same code, with duty within 0.04 %, settle_ns within 1.6 ns and VB
 within 0.1 mV. A 100 ns cut of the tt deck spent 50.5 s in analysis against 61.1 s with the nfets, 17 %
-less.
+less. In the CI run of commit 8b7c4c7, with the pfet tree, the five corners gave the same codes and duty
+within 0.04 % of the run before, and CI took 1249 s against 1594 s. The ten mismatch seeds moved more, to
+codes 14 to 17 and 48.37 % to 49.70 % (15 to 16 and 48.60 % to 49.61 % before). The corners without
+mismatch did not move, which points to each seed drawing its device values in netlist order, so that 62
+fewer devices give other samples.
 
 ### Reference-pair sensor
 
@@ -413,6 +417,17 @@ peak at the CLK rate while the comparator strobes during reset (0.928 to 0.963 V
 taken moves the last entry into the band: 495.9 ns with the final 50 ns before a release at 525 ns, 695.9 ns
 with the final 50 ns of a 750 ns run. The start-up bench went back to its 860 ns form, with KLU. The figure at
 ff 85 C therefore rests on the ripple, not on a slow bias, and stays listed in signoff/pending.
+
+The CI run of commit b475699 took 1594 s and 172 CPU-minutes, still over 25 minutes. Its tt calibration
+run took 330 s, against 237 s for the same deck run by hand beside two others, and eight copies of that
+deck side by side took 386 to 406 s each. This machine gives about five cores' worth of ngspice when all
+eight are busy, so the wall time follows the total work. Two of ngspice's tolerances were tried on the tt
+calibration and dropped, because they moved the figures (same deck, run by hand). With chgtol=1e-13 the
+run took 165 s against 237 s (a 100 ns cut had no rejected time points), but the gate swing fell from
+0.5552 to 0.5488 V and the duty rose from 49.01 % to 49.59 % (3e-14 gave 201 s and 49.31 %). With
+bypass=1 a 100 ns cut spent 10 % less time in analysis, and the whole run ended at code 16 and 49.66 %.
+The work was cut in the circuit instead: the DAC's tree lost its nfets (the note above), 62 of the 342
+transistors of every whole-circuit run, and the CI run of commit 8b7c4c7 took 1249 s and 129 CPU-minutes.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
