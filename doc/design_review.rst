@@ -376,11 +376,11 @@ code change was the same in both trees. Its findings:
        1.1 V: at ss -40 C from 20 to 25 ns they carried 94 to 229 uA with the pfets off. Without them
        VB lags by up to 0.36 V, and its 1 % settle moves from 75.1 to 77.4 ns after VDD reaches 90 %
        (block run). The design note claimed that they never conducted.
-     - The note now says that they conduct only during the ramp. No row moves, because VB settles
-       long before the IF common mode that sets startup_ns.
+     - The note now says that they conduct only during the ramp. No row changes its verdict, because
+       VB settles long before the IF common mode that sets startup_ns.
      - startup bench at every corner (settle_vb_ns, ramp_code): with the pfet tree 78.98 ns at ss -40 C
-       and 43.11 ns at ff 85 C (signoff sim, schematic DAC, extracted core and lo_drv), against 77.48
-       and 43.84 ns in the CI run of commit b475699, with the same ramp codes
+       and 43.11 ns at ff 85 C (CI runs of commits 8b7c4c7 and 6ba8f58), against 77.48 and 43.84 ns in
+       the CI run of commit b475699, with the same ramp codes
    * - D-2
      - minor
      - The note on weak transmission gates still gave 6.7 kohm at code 0 at ss -40 C, from the string

@@ -87,13 +87,13 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 self-bias error and DAC foot are rows of the project's own (signoff/bunsub.toml).
 
 The drawn cells' own rows, from the same CI run (`signoff run` of signoff/core.toml and
-signoff/lo_drv.toml, extracted): switch on-resistance 14.6, 17.3 and 11.6 ohm at tt, ss 85 C and
-ff -40 C (at most 22 ohm), and gate swing 0.55, 0.45 and 0.69 V peak to peak (0.42 to 0.90 V), each with
-zero DRC errors and an LVS match. The review runs at tt (`make review-*`, work tree at the circuits and
-benches of commit 06bd98c, before KLU and the DAC's pfet tree) gave duty 49.00 % to 49.03 % with CLK delayed by up to 310 ps, 49.61 % and 49.02 % with R_P
-scaled by 0.85 and 1.15, and 48.00 % to 52.68 % with R_S scaled by 1.3 to 0.7 (gate swing 0.45 to
-0.70 V), at codes 15 and 16. The drawn cells calibrate to 49.03 % (code 15) and their schematics to
-49.60 % (code 12), 0.57 % apart where the design review asks for 0.3 %.
+signoff/lo_drv.toml, extracted): switch on-resistance 14.6, 17.3 and 11.6 ohm at tt, ss 85 C and ff -40 C
+(at most 22 ohm), and gate swing 0.55, 0.45 and 0.69 V peak to peak (0.42 to 0.90 V), each with zero DRC
+errors and an LVS match. The review runs at tt (`make review-*`, work tree at the circuits and benches of
+commit 06bd98c, before KLU and the DAC's pfet tree) gave duty 49.00 % to 49.03 % with CLK delayed by up
+to 310 ps, 49.61 % and 49.02 % with R_P scaled by 0.85 and 1.15, and 48.00 % to 52.68 % with R_S scaled
+by 1.3 to 0.7 (gate swing 0.45 to 0.70 V), at codes 15 and 16. The drawn cells calibrate to 49.03 % (code
+15) and their schematics to 49.60 % (code 12), 0.57 % apart where the design review asks for 0.3 %.
 
 ![Calibrated conversion gain against IF frequency at the five corners](doc/conversion_gain.png)
 
@@ -101,30 +101,35 @@ The plot is made by `doc/plots.py` from the same CI run's conversion logs.
 
 ### Where it falls short
 
-The duty meets its row at every locked corner and mismatch seed, from 47.60 % at ss 85 C to 52.26 % at
-ff 85 C, and from 48.37 % to 49.70 % over the seeds. The reference pair divides out the threshold, beta and R_P, but little of the gate amplitude: the
-calibrated duty follows the swing, which moves from 0.45 V peak to peak at ss 85 C to 0.69 V at ff -40 C
-because R_S moves with the resistor corner. The crossed corner ss -40 C with res and cap low calibrates to
-54.72 %, over the row, and the drawn cells and their schematics calibrate 0.57 % apart at tt where the design
-review asks for 0.3 % (the drawn wiring lowers the swing by about 17 %). While the comparator strobes during
-reset, the IF output common mode carries about 35 mV peak to peak at the CLK rate at ff 85 C, and the
-start-up figure there (495.9 ns) depends on where its final window sits. These three are listed in
-`signoff/pending`. The noise figure estimate (stretch row) is near 29 dB, and the model and the logic's
-bench, reset test and flow are not built yet.
+The duty meets its row at every locked corner and mismatch seed, from 47.60 % at ss 85 C to 52.26 % at ff
+85 C, and from 48.37 % to 49.70 % over the seeds. The reference pair divides out the threshold, beta and
+R_P, but little of the gate amplitude: the calibrated duty follows the swing, which moves from 0.45 V
+peak to peak at ss 85 C to 0.69 V at ff -40 C because R_S moves with the resistor corner. The crossed
+corner ss -40 C with res and cap low calibrates to 54.72 %, over the row, and the drawn cells and their
+schematics calibrate 0.57 % apart at tt where the design review asks for 0.3 % (the drawn wiring lowers
+the swing by about 17 %). While the comparator strobes during reset, the IF output common mode carries
+about 35 mV peak to peak at the CLK rate at ff 85 C, and the start-up figure there (495.9 ns) depends on
+where its final window sits. These three are listed in `signoff/pending`. The noise figure estimate
+(stretch row) is near 29 dB, and the model and the logic's bench, reset test and flow are not built yet.
 
 ### CI time
 
 `.ci/run` took 1249 s (20.8 minutes) and 129 CPU-minutes on 8 cores in the fresh clone of commit 8b7c4c7,
-within the 25 minutes and 200 CPU-minutes aimed at, so a 2-core machine needs about 65 minutes of its two
-hours. Set-up, netlists, layout, logic and tests take about a minute, and the three sign-off configurations
-run side by side. The whole-circuit run holds five conversion runs of 750 ns, fifteen calibration runs of
-570 ns and five start-up runs of 860 ns (extracted core and lo_drv, KLU, a 20 ps step limit), the
-small-signal benches and the planted fault's stability reruns. signoff starts the five start-up runs last,
-so they set the end. On this machine eight ngspice runs side by side each take about 1.7 times as long as
-three do, so the wall time follows the total work. Earlier runs took 2318 s and 242 CPU-minutes (commit
-f0c4c09, before KLU), 1722 s and 190 CPU-minutes (commit aed0a9c) and 1594 s and 172 CPU-minutes (commit
-b475699). The last cut came from the DAC's tree, which lost 62 nfets that never conducted in operation
-(design notes, Duty sensor and DAC).
+within the 25 minutes and 200 CPU-minutes aimed at. A second run of the same circuits (commit 6ba8f58,
+which changed only these documents and the gain plot) gave the same figures but took 1576 s and 166
+CPU-minutes, over 25 minutes. The CPU-minutes moved with the wall time, which points to the machine's own
+speed, not the work: every run of the second took about as long as in the CI run of commit b475699,
+before the DAC change. A 2-core machine needs 65 to 83 minutes of its two hours. Set-up, netlists,
+layout, logic and tests take about a minute, and the three sign-off configurations run side by side. The
+whole-circuit run holds five conversion runs of 750 ns, fifteen calibration runs of 570 ns and five
+start-up runs of 860 ns (extracted core and lo_drv, KLU, a 20 ps step limit), the small-signal benches
+and the planted fault's stability reruns. signoff starts the five start-up runs last, so they set the
+end. On this machine eight ngspice runs side by side each take 1.6 to 1.7 times as long as three do, so
+the wall time follows the total work. The DAC's tree lost 62 nfets that never conducted in operation
+(design notes, Duty sensor and DAC), and eight tt calibrations side by side, four with the old tree and
+four with the new, took 368 to 390 s and 289 to 300 s. Earlier runs took 2318 s and 242 CPU-minutes
+(commit f0c4c09, before KLU), 1722 s and 190 CPU-minutes (commit aed0a9c) and 1594 s and 172 CPU-minutes
+(commit b475699).
 
 ## Views
 

@@ -428,6 +428,10 @@ run took 165 s against 237 s (a 100 ns cut had no rejected time points), but the
 bypass=1 a 100 ns cut spent 10 % less time in analysis, and the whole run ended at code 16 and 49.66 %.
 The work was cut in the circuit instead: the DAC's tree lost its nfets (the note above), 62 of the 342
 transistors of every whole-circuit run, and the CI run of commit 8b7c4c7 took 1249 s and 129 CPU-minutes.
+A second run of the same circuits (commit 6ba8f58) gave the same figures but took 1576 s and 166
+CPU-minutes, which points to a slower machine then, because each of its runs took about as long as in the
+b475699 run. Eight tt calibrations side by side, four with each tree, took 368 to 390 s with the nfets
+and 289 to 300 s without, so the cut holds under full load.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
