@@ -35,6 +35,8 @@ def main():
     dac_foot = c[21]
 
     # the start-up ends where reset is released; finals are the 50 ns before it
+    if t[-1] < rst_rise - 1e-12:
+        raise SystemExit(f"run ends at {t[-1] * 1e9:.1f} ns, before reset release")
     keep = t <= rst_rise
     t_s = t[keep]
     biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn),
