@@ -2,7 +2,9 @@ bunsub noise: .noise with the switches held in each conduction phase, an estimat
 * ngspice has no periodic noise analysis. Each phase holds one switch of each
 * pair at the gate level of its conductance peak and the other off; the
 * circuit's own noise at the IF is then set against the source noise that the
-* mixer converts from both sidebands (see benches/noise.py).
+* mixer converts from both sidebands (see benches/noise.py). The summary count
+* of 1 on .noise lists each device's contribution. This run makes no
+* integrated-noise plot, so the two phases' spectra are noise1 and noise2.
 
 * Held gate levels: GLO's mean peak and trough after calibration at tt, as the
 * calibration bench prints them (gate_peak_glo_v, gate_trough_glo_v).
@@ -41,9 +43,10 @@ alterparam phase=1
 alterparam src_ac=1
 alterparam i_ac=0
 reset
-noise v(ifp,ifn) vsp lin 1 20meg 20meg
+noise v(ifp,ifn) vsp lin 1 20meg 20meg 1
 setplot noise1
 wrdata noise_phasea.txt onoise_spectrum
+print all > contrib_phasea.txt
 alterparam src_ac=0
 alterparam i_ac=0.5
 reset
@@ -53,9 +56,10 @@ alterparam phase=-1
 alterparam src_ac=1
 alterparam i_ac=0
 reset
-noise v(ifp,ifn) vsp lin 1 20meg 20meg
+noise v(ifp,ifn) vsp lin 1 20meg 20meg 1
 setplot noise2
 wrdata noise_phaseb.txt onoise_spectrum
+print all > contrib_phaseb.txt
 alterparam src_ac=0
 alterparam i_ac=0.5
 reset

@@ -162,6 +162,17 @@ def cycle_swing(t, v, period, t0, t1):
     return np.array(swings)
 
 
+def fold_periods(t, v, period, periods, t_end, samples):
+    """The last periods of a periodic record before t_end, averaged onto one
+    period of samples points (the period's end left out)."""
+    if periods < 1 or samples < 2:
+        raise MeasureError("need at least one period of two samples")
+    grid, values = resample(t, v, t_end - periods * period, t_end, period / samples)
+    if values.size != periods * samples + 1:
+        raise MeasureError("the folded window does not hold whole periods")
+    return values[:-1].reshape(periods, samples).mean(axis=0)
+
+
 # duty
 
 def duty_from_gds(t, gds, lo_period, t0, periods):

@@ -1,5 +1,6 @@
 """Running ngspice and reading what its wrdata wrote."""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -35,7 +36,10 @@ def read_columns(path, count):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"no data file {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is garbled: {error}")
     if data.shape[1] != count + 1 or data.shape[0] < 1:
         raise SimulationError(f"{path} has shape {data.shape}, expected {count + 1} columns")
     if not np.all(np.isfinite(data)):
@@ -47,3 +51,14 @@ def read_complex(path, count):
     """Complex vectors written by wrdata after an .ac, with wr_singlescale."""
     scale, columns = read_columns(path, 2 * count)
     return scale, [columns[2 * k] + 1j * columns[2 * k + 1] for k in range(count)]
+
+
+def printed_value(text, name):
+    """The number that ngspice's print wrote for name (a line "name = value")."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SimulationError(f"ngspice printed {name} {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimulationError(f"{name} = {found[0]!r} is not a number")

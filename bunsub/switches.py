@@ -71,6 +71,35 @@ def find_switches(text, cell="core"):
     return groups
 
 
+def device_sizes(text, cell="core"):
+    """Width and length (um) of each X or M line in .subckt cell, by instance.
+    W is the instance's whole width, fingers included, as the kit's mismatch
+    takes it: one draw an instance."""
+    sizes = {}
+    inside = False
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] not in "xm":
+            continue
+        values = {}
+        for word in words[1:]:
+            key, equals, value = word.partition("=")
+            if equals:
+                values[key.lower()] = value.strip("'")
+        try:
+            sizes[words[0]] = (float(values["w"]), float(values["l"]))
+        except (KeyError, ValueError):
+            continue
+    return sizes
+
+
 def gds_vector(path, instance, model="sky130_fd_pr__nfet_01v8"):
     """ngspice save name of a kit nfet's gds, for an instance at a hierarchy path."""
     return f"@m.{path}.{instance.lower()}.m{model}[gds]"

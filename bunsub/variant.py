@@ -74,3 +74,24 @@ def scale_devices(text, cell, model, nets, parameter, factor):
         match = [new for (first, _), new in replaced.items() if first == k]
         out.append(match[0] if match else line)
     return "\n".join(out) + "\n", len(replaced)
+
+
+def expose_ports(text, cell, name, nets):
+    """The .subckt cell of a netlist renamed to name, with inner nets brought out
+    as extra ports; the other lines are kept as they are."""
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [w.upper() for w in words[2:] if "=" not in w]
+            clash = [n for n in nets if n.upper() in ports]
+            if clash:
+                raise VariantError(f"{cell} already has ports {clash}")
+            lines[k] = " ".join([".subckt", name] + words[2:] + list(nets))
+            ends = next((j for j in range(k + 1, len(lines)) if lines[j].lower().startswith(".ends")), len(lines))
+            body = "\n".join(lines[k + 1:ends])
+            missing = [n for n in nets if not re.search(rf"\s{re.escape(n)}(\s|$)", body, re.IGNORECASE | re.MULTILINE)]
+            if missing:
+                raise VariantError(f"{cell} has no nets {missing}")
+            return "\n".join(lines) + "\n"
+    raise VariantError(f"no .subckt {cell} in the netlist")

@@ -35,7 +35,7 @@ N 20 30 20 50 {lab=S}
 C {lab_pin.sym} 20 50 2 0 {name=l3 sig_type=std_logic lab=S}
 N 20 0 40 0 {lab=S}
 C {lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=S}
-T {Ron about 15 ohm at peak Vov} -60 70 0 0 0.2 0.2 {}
+T {Ron 30 ohm at the 50 % gate peak (tt), 17 to 49 ohm over corners} -60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 L=0.15
 W=90

@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at this corner, the conductance-train model at every
+code, and one whole-circuit run of the transistors at the code the model picks."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunsub import measure, model, spice, switches, variant  # noqa: E402
+
+F_LO = 1.21e9
+T_LO = 1 / F_LO
+F_2LO = 2 * F_LO
+IF_BAND = [10e6 * k for k in range(1, 11)]
+HARMONICS = 16
+SAMPLES = 400
+CODES = range(32)
+CODE_WAVE = 16
+# -40 dBm available a tone: 8.944 mV differential EMF, 4.472 mV a side
+TONE = 4.472e-3
+T_WAVE = 60e-9
+T_HELD = 160e-9
+WINDOW = (110e-9, 160e-9)
+LAW_VGS = (-0.4, 1.6, 0.005)
+CAP_VGS = np.round(np.arange(-0.4, 1.601, 0.1), 3)
+EXPOSED = ["DP", "DN", "GLO", "GLOB"]
+
+COMMON = """.include {header}
+.include {netlist}
+.include {top}
+vdd vdd 0 {{vdd}}
+"""
+
+# the analog top with the code held by sources, comparator idle, LO as in every bench
+TOP = """{bits}
+vclk sclk 0 {clock}
+rclk sclk clk 50
+vcmp scmp 0 0
+rcmp scmp cmp_en 50
+cifp ifp 0 1p
+cifn ifn 0 1p
+xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi dp dn glo glob bunsub_model
+"""
+
+LO = """vlop slop 0 sin(0 0.6325 {flo} 0 0 0)
+vlon slon 0 sin(0 0.6325 {flo} 0 0 180)
+rlop slop lop 50
+rlon slon lon 50
+"""
+
+OP_DECK = """model: operating point at every code, LO at rest
+""" + COMMON + TOP + """rlop lop 0 50
+rlon lon 0 50
+rsp rfp 0 50
+rsn rfn 0 50
+.control
+set num_threads=1
+{sweep}
+.endc
+.end
+"""
+
+LAW_DECK = """model: switch law gds(V_GS) at V_DS = 0 and the RF node's capacitance
+""" + COMMON + """vs s 0 {vs}
+vgate glo s {law_start}
+vtie glob glo 0
+vdp dp s dc 0 ac 1
+vdn dn s 0
+vrx rx s 0
+vrr rr s 0
+xcore dp dn s rx rr glo glob 0 core
+.save {saves} i(vdp)
+.control
+set num_threads=1
+set wr_singlescale
+dc vgate {law_start} {law_stop} {law_step}
+wrdata law.txt {saves}
+set appendwrite
+{cap_sweep}
+.endc
+.end
+"""
+
+WAVE_DECK = """model: gate wave at a fixed code, no RF
+""" + COMMON + TOP + LO + """rsp rfp 0 50
+rsn rfn 0 50
+.save {saves}
+.control
+set num_threads=1
+set wr_singlescale
+option klu
+tran 20p {t_end} 0 20p
+wrdata wave.txt {saves}
+.endc
+.end
+"""
+
+ENV_DECK = """model: RF environment of the RF nodes, switches held off
+""" + COMMON + TOP + """rlop lop 0 50
+rlon lon 0 50
+vglo glo 0 {vs}
+vglob glob 0 {vs}
+* RF EMF, differential
+vrfp srfp 0 dc 0 ac {{emf}}
+vrfn srfn 0 dc 0 ac {{-emf}}
+rsp srfp rfp 50
+rsn srfn rfn 50
+* IF drive from the mixer's IF source impedance (Norton form)
+ridp dp s_ref {rif}
+ridn dn s_ref {rif}
+vsref s_ref 0 {vs}
+iidp s_ref dp dc 0 ac {{drive}}
+iidn s_ref dn dc 0 ac {{-drive}}
+.param emf=1 drive=0
+.control
+set num_threads=1
+set wr_singlescale
+alter ridp = 1e12
+alter ridn = 1e12
+ac dec 100 5meg 25g
+wrdata env_rf.txt v(dp) v(dn) v(rfp) v(rfn) v(ifp) v(ifn)
+alterparam emf=0
+alterparam drive=1
+reset
+alter ridp = {rif}
+alter ridn = {rif}
+ac dec 100 5meg 25g
+wrdata env_if.txt v(dp) v(dn) v(rfp) v(rfn) v(ifp) v(ifn)
+.endc
+.end
+"""
+
+HELD_DECK = """model: whole circuit with the code held, tones at 20 and 100 MHz IF
+""" + COMMON + TOP + LO + """.param f2lo={f2lo} small={tone}
+brfp srfp 0 v = small*(sin(2*pi*(f2lo+20e6)*time) + sin(2*pi*(f2lo+100e6)*time+1.3))
+brfn srfn 0 v = -small*(sin(2*pi*(f2lo+20e6)*time) + sin(2*pi*(f2lo+100e6)*time+1.3))
+rsp srfp rfp 50
+rsn srfn rfn 50
+.save {saves}
+.control
+set num_threads=1
+set wr_singlescale
+option klu
+tran 20p {t_end} 0 20p
+wrdata held.txt {saves}
+.endc
+.end
+"""
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"vd{k} sd{k} 0 {vdd if code >> k & 1 else 0}\nrd{k} sd{k} d{k} 50" for k in range(5))
+
+
+def fold(t, v, t_end):
+    """The last ten LO periods averaged onto one."""
+    return measure.fold_periods(t, v, T_LO, 10, t_end, SAMPLES)
+
+
+class Bench:
+    def __init__(self):
+        self.run = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        text = self.netlist.read_text()
+        self.groups = switches.find_switches(text)
+        top = (ROOT / "build" / "netlist" / "bunsub_top.spice").read_text()
+        self.core = switches.instance_of(top, "core", "bunsub").lower()
+        self.top = self.run / "top_model.spice"
+        self.top.write_text(variant.expose_ports(top, "bunsub", "bunsub_model", EXPOSED))
+        self.common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, top=self.top)
+
+    def simulate(self, name, deck, **values):
+        (self.run / f"{name}.sp").write_text(deck.format(**self.common, **values))
+        return spice.run(f"{name}.sp", self.run)
+
+    def switch_sizes(self):
+        """(W, L) of every device of each switch, for the model's mismatch draws."""
+        sizes = switches.device_sizes(self.netlist.read_text())
+        return {key: [sizes[m] for m in members] for key, members in self.groups.items()}
+
+    def gds_names(self, path):
+        return {key: [switches.gds_vector(path, m) for m in members] for key, members in self.groups.items()}
+
+    # block runs
+
+    def operating_points(self):
+        """VB and S at every code, from .op with the LO at rest."""
+        steps = []
+        for code in CODES:
+            steps += [f"alter vd{k} dc = {self.vdd if code >> k & 1 else 0}" for k in range(5)]
+            steps += ["op", f"echo code_{code}", "print v(xdut.vb) v(xdut.s)"]
+        log = self.simulate("model_op", OP_DECK, bits=code_sources(0, self.vdd), clock=0,
+                            sweep="\n".join(steps)).read_text()
+        vb, vs = [], []
+        for code in CODES:
+            part = log.split(f"code_{code}\n", 1)
+            if len(part) < 2:
+                raise SystemExit(f"no operating point printed for code {code}")
+            block = part[1].split("code_", 1)[0]
+            vb.append(spice.printed_value(block, "v(xdut.vb)"))
+            vs.append(spice.printed_value(block, "v(xdut.s)"))
+        return np.array(vb), np.array(vs)
+
+    def switch_law(self, vs):
+        """gds of each switch against V_GS at V_DS = 0 (fingers summed), and the
+        RF node's capacitance against the gates' V_GS at 2.44 GHz."""
+        names = self.gds_names("xcore")
+        flat = [n for group in names.values() for n in group]
+        sweep = []
+        for vgs in CAP_VGS:
+            sweep += [f"alter vgate dc = {vgs}", f"ac lin 1 {F_2LO + 20e6} {F_2LO + 20e6}",
+                      "wrdata cap.txt i(vdp)"]
+        start, stop, step = LAW_VGS
+        self.simulate("model_law", LAW_DECK, vs=vs, law_start=start, law_stop=stop, law_step=step,
+                      saves=" ".join(flat), cap_sweep="\n".join(sweep))
+        vgs, columns = spice.read_columns(self.run / "law.txt", len(flat))
+        wave = dict(zip(flat, columns))
+        law = {key: sum(wave[n] for n in group) for key, group in names.items()}
+        freq, (current,) = spice.read_complex(self.run / "cap.txt", 1)
+        if freq.size != CAP_VGS.size:
+            raise SystemExit(f"cap.txt holds {freq.size} points, expected {CAP_VGS.size}")
+        # the source's current flows out of DP, so the node's admittance is -i
+        cap = -current.imag / (2 * math.pi * freq)
+        return vgs, law, cap
+
+    def gate_wave(self, code):
+        """V_GS of each phase over one LO period (the last ten averaged), and the
+        duty that the same run's gds gives."""
+        names = self.gds_names(f"xdut.{self.core}")
+        nodes = ["v(glo)", "v(glob)", "v(xdut.s)", "v(xdut.vb)"]
+        flat = [n for group in names.values() for n in group]
+        saves = nodes + flat
+        self.simulate("model_wave", WAVE_DECK, bits=code_sources(code, self.vdd), clock=0, flo=F_LO,
+                      saves=" ".join(saves), t_end=T_WAVE)
+        t, columns = spice.read_columns(self.run / "wave.txt", len(saves))
+        wave = dict(zip(saves, columns))
+        s = fold(t, wave["v(xdut.s)"], T_WAVE)
+        vgs = {"GLO": fold(t, wave["v(glo)"], T_WAVE) - s,
+               "GLOB": fold(t, wave["v(glob)"], T_WAVE) - s}
+        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, T_WAVE - 10 * T_LO, 10)
+                  for key, group in names.items()}
+        return vgs, direct
+
+    def environment(self, vs, rif):
+        self.simulate("model_env", ENV_DECK, bits=code_sources(CODE_WAVE, self.vdd), clock=0, vs=vs, rif=rif)
+        freq, (dp_a, dn_a, rfp_a, rfn_a, _, _) = spice.read_complex(self.run / "env_rf.txt", 6)
+        freq_b, (dp_b, dn_b, rfp_b, rfn_b, ifp_b, ifn_b) = spice.read_complex(self.run / "env_if.txt", 6)
+        if freq.shape != freq_b.shape or np.any(freq != freq_b):
+            raise SystemExit("the two environment runs have different frequencies")
+        node_a, node_b = (dp_a - dn_a) / 2, (dp_b - dn_b) / 2
+        y = 1 / node_b - 1 / rif
+        beta = ((rfp_b - rfn_b) / 2) / node_b
+        alpha = (rfp_a - rfn_a) / 2 - beta * node_a
+        amp = (ifp_b - ifn_b) / (dp_b - dn_b)
+        return freq, y, node_a * y, alpha, beta, amp
+
+    def held(self, code):
+        names = self.gds_names(f"xdut.{self.core}")
+        nodes = ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]
+        flat = [n for group in names.values() for n in group]
+        saves = nodes + flat
+        self.simulate("model_held", HELD_DECK, bits=code_sources(code, self.vdd),
+                      clock=f"pulse(0 {self.vdd} 0 1n 1n 24n 50n)", flo=F_LO, f2lo=F_2LO, tone=TONE,
+                      saves=" ".join(saves), t_end=T_HELD)
+        t, columns = spice.read_columns(self.run / "held.txt", len(saves))
+        wave = dict(zip(saves, columns))
+        rf = wave["v(rfp)"] - wave["v(rfn)"]
+        out = wave["v(ifp)"] - wave["v(ifn)"]
+        gains = {f: measure.gain_db(measure.tone(t, out, f, *WINDOW), measure.tone(t, rf, F_2LO + f, *WINDOW))
+                 for f in (20e6, 100e6)}
+        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, WINDOW[1] - 10 * T_LO, 10)
+                  for key, group in names.items()}
+        return gains, direct
+
+
+def main():
+    bench = Bench()
+
+    # block runs
+    vb, vs = bench.operating_points()
+    if np.any(np.diff(vb - vs) <= 0):
+        raise SystemExit("VB - S does not rise with every code")
+    law_vgs, law, cap = bench.switch_law(vs[CODE_WAVE])
+    wave, direct_wave = bench.gate_wave(CODE_WAVE)
+    rif = 1 / np.mean(model.conductance(law_vgs, law[("DP", "GLO")], wave["GLO"])
+                      + model.conductance(law_vgs, law[("DP", "GLOB")], wave["GLOB"]))
+    freq, y, norton, alpha, beta, amp = bench.environment(vs[CODE_WAVE], rif)
+    # the gates were held at V_GS = 0, where the switches still leak a little
+    off = np.interp(0.0, law_vgs, law[("DP", "GLO")]) + np.interp(0.0, law_vgs, law[("DP", "GLOB")])
+    env = model.Environment(freq, y - off, norton, alpha, beta, amp)
+    mixer = model.Mixer(law_vgs, law, CAP_VGS, cap, vb, vs, wave, CODE_WAVE, env, bench.temp, F_LO, HARMONICS)
+
+    # every code
+    duties = {}
+    print(f"{'code':>4} {'vb_minus_s_v':>12} {'duty_pct':>9} {'ron_ohm':>8} {'c_off_ff':>8} "
+          f"{'gain_20mhz_db':>13} {'gain_10_100mhz_db':>17}")
+    for code in mixer.codes():
+        duties[code] = measure.worst_from_half(mixer.duties(code).values())
+        band = min(mixer.gain_db(code, f) for f in IF_BAND)
+        print(f"{code:>4} {vb[code] - vs[code]:>12.4f} {duties[code]:>9.3f} {mixer.ron(code):>8.2f} "
+              f"{mixer.c_off(code) * 1e15:>8.1f} {mixer.gain_db(code, 20e6):>13.3f} {band:>17.3f}")
+    picked = model.nearest_code(duties)
+    sizes = bench.switch_sizes()
+    mixer.save(bench.run / "model_data.npz", picked=picked,
+               **{f"sizes_{rf}_{gate}": np.array(value) for (rf, gate), value in sizes.items()})
+
+    # transistors at the picked code
+    gains, direct_held = bench.held(picked)
+    model_20 = mixer.gain_db(picked, 20e6)
+    model_100 = mixer.gain_db(picked, 100e6)
+
+    print(f"code = {picked}")
+    print(f"cg_model_db = {model_20:.3f}")
+    print(f"cg_transistor_db = {gains[20e6]:.3f}")
+    print(f"cg_error_db = {abs(model_20 - gains[20e6]):.3f}")
+    print(f"cg_100mhz_model_db = {model_100:.3f}")
+    print(f"cg_100mhz_transistor_db = {gains[100e6]:.3f}")
+    print(f"cg_100mhz_error_db = {abs(model_100 - gains[100e6]):.3f}")
+    print(f"band_gain_model_db = {min(mixer.gain_db(picked, f) for f in IF_BAND):.3f}")
+    print(f"duty_model_pct = {duties[picked]:.3f}")
+    print(f"duty_direct_pct = {measure.worst_from_half(direct_held.values()):.3f}")
+    print(f"duty_wave_code_model_pct = {duties[CODE_WAVE]:.3f}")
+    print(f"duty_wave_code_direct_pct = {measure.worst_from_half(direct_wave.values()):.3f}")
+    print(f"ron_ohm = {mixer.ron(picked):.2f}")
+    print(f"gate_peak_vgs_v = {max(mixer.vgs(picked, gate).max() for gate in wave):.4f}")
+    print(f"c_off_ff = {mixer.c_off(picked) * 1e15:.2f}")
+    print(f"node_cap_extra_ff = {mixer.node_cap(picked)[0] * 1e15:.2f}")
+    print(f"if_source_ohm = {rif:.2f}")
+    print(f"amp_gain_20mhz_db = {20 * math.log10(abs(env.at('amp', 20e6))):.3f}")
+    print(f"amp_gain_100mhz_db = {20 * math.log10(abs(env.at('amp', 100e6))):.3f}")
+    print(f"switch_noise_nv_rthz = {math.sqrt(mixer.noise(picked, 20e6)) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    main()
