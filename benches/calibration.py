@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunsub import measure, spice, switches, variant  # noqa: E402
+from bunsub import deck, measure, spice, switches, variant  # noqa: E402
 from bunsub.sar_timing import RST_RISE, STROBES, T_END  # noqa: E402
 
 F_LO = 1.21e9
@@ -31,16 +31,7 @@ vdd vdd 0 {{vdd}}
 cifp ifp 0 1p
 cifn ifn 0 1p
 xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
-.save {saves}
-.control
-set num_threads=1
-set wr_singlescale
-option klu
-tran 20p {t_end} 0 20p
-wrdata calibration.txt {saves}
-.endc
-.end
-"""
+{control}"""
 
 
 def knob(name, default):
@@ -113,7 +104,7 @@ def main():
     drive = drive.replace(clock, f"pulse(0 {{vdd}} {clk_delay:.4g} 1n 1n 24n 50n)")
     (run / "calibration.sp").write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=simulated, top=top, rst_rise=RST_RISE,
-        flo=F_LO, drive=drive, saves=" ".join(saves), t_end=T_END))
+        flo=F_LO, drive=drive, control=deck.transient_control(" ".join(saves), T_END, "calibration.txt")))
     spice.run("calibration.sp", run)
 
     t, columns = spice.read_columns(run / "calibration.txt", len(saves))

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunsub import measure, model, spice, switches, variant  # noqa: E402
+from bunsub import deck, measure, model, spice, switches, variant  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
@@ -90,16 +90,7 @@ set appendwrite
 WAVE_DECK = """model: gate wave at a fixed code, no RF
 """ + COMMON + TOP + LO + """rsp rfp 0 50
 rsn rfn 0 50
-.save {saves}
-.control
-set num_threads=1
-set wr_singlescale
-option klu
-tran 20p {t_end} 0 20p
-wrdata wave.txt {saves}
-.endc
-.end
-"""
+{control}"""
 
 ENV_DECK = """model: RF environment of the RF nodes, switches held off
 """ + COMMON + TOP + """rlop lop 0 50
@@ -142,16 +133,7 @@ brfp srfp 0 v = small*(sin(2*pi*(f2lo+20e6)*time) + sin(2*pi*(f2lo+100e6)*time+1
 brfn srfn 0 v = -small*(sin(2*pi*(f2lo+20e6)*time) + sin(2*pi*(f2lo+100e6)*time+1.3))
 rsp srfp rfp 50
 rsn srfn rfn 50
-.save {saves}
-.control
-set num_threads=1
-set wr_singlescale
-option klu
-tran 20p {t_end} 0 20p
-wrdata held.txt {saves}
-.endc
-.end
-"""
+{control}"""
 
 
 def code_sources(code, vdd):
@@ -177,8 +159,8 @@ class Bench:
         self.top.write_text(variant.expose_ports(top, "bunsub", "bunsub_model", EXPOSED))
         self.common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=self.netlist, top=self.top)
 
-    def simulate(self, name, deck, **values):
-        (self.run / f"{name}.sp").write_text(deck.format(**self.common, **values))
+    def simulate(self, name, template, **values):
+        (self.run / f"{name}.sp").write_text(template.format(**self.common, **values))
         return spice.run(f"{name}.sp", self.run)
 
     def switch_sizes(self):
@@ -239,7 +221,7 @@ class Bench:
         flat = [n for group in names.values() for n in group]
         saves = nodes + flat
         self.simulate("model_wave", WAVE_DECK, bits=code_sources(code, self.vdd), clock=0, flo=F_LO,
-                      saves=" ".join(saves), t_end=T_WAVE)
+                      control=deck.transient_control(" ".join(saves), T_WAVE, "wave.txt"))
         t, columns = spice.read_columns(self.run / "wave.txt", len(saves))
         wave = dict(zip(saves, columns))
         s = fold(t, wave["v(xdut.s)"], T_WAVE)
@@ -269,7 +251,7 @@ class Bench:
         saves = nodes + flat
         self.simulate("model_held", HELD_DECK, bits=code_sources(code, self.vdd),
                       clock=f"pulse(0 {self.vdd} 0 1n 1n 24n 50n)", flo=F_LO, f2lo=F_2LO, tone=TONE,
-                      saves=" ".join(saves), t_end=T_HELD)
+                      control=deck.transient_control(" ".join(saves), T_HELD, "held.txt"))
         t, columns = spice.read_columns(self.run / "held.txt", len(saves))
         wave = dict(zip(saves, columns))
         rf = wave["v(rfp)"] - wave["v(rfn)"]

@@ -55,3 +55,18 @@ def tone_offsets(path, function="mtone"):
     if not offsets:
         raise DeckError(f".func {function} holds no tone")
     return sorted(offsets)
+
+
+def transient_control(saves, t_end, data):
+    """The save list and control block of a whole-circuit transient: one thread,
+    KLU, a 20 ps step limit, and the saved vectors written to data."""
+    return f""".save {saves}
+.control
+set num_threads=1
+set wr_singlescale
+option klu
+tran 20p {t_end} 0 20p
+wrdata {data} {saves}
+.endc
+.end
+"""

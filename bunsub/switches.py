@@ -29,10 +29,10 @@ def _lines(text):
     return joined
 
 
-def subckt_devices(text, name):
-    """(instance, nodes, model) of each X or M line in .subckt name."""
+def _device_lines(text, name):
+    """The words of each X or M line in .subckt name."""
     inside = False
-    devices = []
+    lines = []
     found = False
     for line in _lines(text):
         words = line.split()
@@ -44,12 +44,19 @@ def subckt_devices(text, name):
             inside = False
             continue
         if inside and head[0] in "xm":
-            fields = [w for w in words[1:] if "=" not in w]
-            if len(fields) < 5:
-                continue
-            devices.append((words[0], [n.upper() for n in fields[:4]], fields[4]))
+            lines.append(words)
     if not found:
         raise NetlistError(f"no .subckt {name} in the netlist")
+    return lines
+
+
+def subckt_devices(text, name):
+    """(instance, nodes, model) of each X or M line in .subckt name."""
+    devices = []
+    for words in _device_lines(text, name):
+        fields = [w for w in words[1:] if "=" not in w]
+        if len(fields) >= 5:
+            devices.append((words[0], [n.upper() for n in fields[:4]], fields[4]))
     return devices
 
 
@@ -76,25 +83,10 @@ def device_sizes(text, cell="core"):
     W is the instance's whole width, fingers included, as the kit's mismatch
     takes it: one draw an instance."""
     sizes = {}
-    inside = False
-    for line in _lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or head[0] not in "xm":
-            continue
-        values = {}
-        for word in words[1:]:
-            key, equals, value = word.partition("=")
-            if equals:
-                values[key.lower()] = value.strip("'")
+    for words in _device_lines(text, cell):
+        values = dict(word.lower().partition("=")[::2] for word in words[1:] if "=" in word)
         try:
-            sizes[words[0]] = (float(values["w"]), float(values["l"]))
+            sizes[words[0]] = (float(values["w"].strip("'")), float(values["l"].strip("'")))
         except (KeyError, ValueError):
             continue
     return sizes

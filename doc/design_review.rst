@@ -393,3 +393,125 @@ code change was the same in both trees. Its findings:
        worst corner, against 25 ns before the next strobe, in both trees (block runs, no LO ripple).
      - None: the margin is thin but held, and it was there before the change.
      - calibration prints VB at each strobe at every corner (DR-7)
+
+Review of the drawn core and the corners
+----------------------------------------
+
+The landing that closed the corners and drew the core and lo_drv was read as at a design review: a
+fresh-clone CI run of commit 455ce79, every leaf netlist, the calibration runs' gate waves and gds at
+the five corners and ten seeds, the conversion and start-up waveforms, and short runs outside CI by a
+reader with no part in the design. Duty and conversion gain recomputed from the waveforms by code
+outside the benches agreed with the benches within 0.06 % and 0.02 dB. "Not built yet" marks a finding
+whose fix belongs to the logic and datasheet work that follows the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - CR-1
+     - serious
+     - The calibrated duty follows the gate amplitude. Outside the locked corners, ff -40 C at 1.89 V
+       with res and cap high ends at 46.1 %, and with mismatch seed 3 at 45.3 %.
+     - Listed in signoff/pending. Not built yet: `make crossed` with mismatch seeds at its two extreme
+       crossings.
+     - not built yet (make crossed with seeds 1 to 10)
+   * - CR-2
+     - serious
+     - startup_ns at ff 85 C (495.9 ns) is the last crossing of a CLK-rate ripple on the IF output
+       common mode, not a settling time.
+     - Listed in signoff/pending (startup_clk_ripple). Not built yet: trailing 100 ns means and the
+       ripple printed beside startup_ns.
+     - not built yet (startup at every corner)
+   * - CR-3
+     - serious (stretch row)
+     - The noise figure estimate of 29.3 dB had no split by contributor, so the next amplifier change
+       could not be planned on figures.
+     - The noise bench prints each contributor's share of the output noise from ngspice's per-device
+       noise, with a check that the groups add up to the total (`bunsub/noise_split.py`). At tt:
+       R_in 35.2 %, the pfet-gate bias resistor 29.8 %, the input nfet 20.6 %, R_F 6.1 %, the CMFB
+       nfet 4.1 %, the pfets 3.2 %, the switches 0.8 %. The model bench prints its own switch noise
+       from the conductance train (8.5 nV/rtHz at the output at tt, against 5.8 nV/rtHz for the
+       switches in the held-phase estimate and 65.8 nV/rtHz in all).
+     - noise bench at tt (share_*_pct, switch_noise_nv_rthz); model bench (switch_noise_nv_rthz);
+       tests/test_noise_split.py
+   * - CR-4
+     - serious
+     - The core's on-resistance row drives the gate at 2.1 V, which the circuit never reaches, and the
+       documents used 15 ohm for R_on.
+     - The row stays as a layout check and its comment says so (signoff/core.toml). The model bench
+       prints R_on at the 50 % code's gate peak at every corner: 29.7 ohm at tt, 29.5 and 49.0 ohm at
+       ss -40 C and 85 C, 17.0 and 35.5 ohm at ff -40 C and 85 C (model bench, `make model-sweep` at
+       revision 97572c0). The core schematic's note gives these figures.
+     - model bench at every corner (ron_ohm)
+   * - CR-5
+     - minor
+     - extracted_duty_run's three attempts and its 0.57 % predate the pfet tree, and a tolerance change
+       moved the tt duty by 0.58 %, the size of the gap.
+     - Not built yet: make review-extracted on the landed circuits, and again with tighter tolerances.
+     - not built yet (make review-extracted)
+
+Review of the plan for the model and the logic
+----------------------------------------------
+
+A reader with no part in the plan read the specification, the plan for the model, the logic, the last
+planted faults and the datasheet, and the landed design, and ran an idealised mixer model of its own, the
+stock sky130hd flow on sar_cal and a short Icarus reset test. The logic's findings are kept with the
+logic's bench when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - MR-1
+     - blocking
+     - A model from R_on, C_off and duty alone assumes a rectangular conductance pulse, and overstates
+       the core's gain by several dB on this near-triangular gate wave.
+     - g(t) per code is built from the gate wave of one transient (code 16), gds against V_GS from a
+       .dc of the extracted switch and VB - S per code from .op runs. Duty, R_on and C_off are printed
+       for every code from the same runs. Model against transistors: 0.01 to 0.28 dB at 20 MHz and
+       0.01 to 0.28 dB at 100 MHz over the five corners. gds read directly from the transients
+       agrees with the model's duty within 0.15 % at code 16 and within 1.05 % at the picked code
+       (model bench, `make model-sweep` at revision 97572c0, `doc/model_sweep.md`).
+     - model bench at every corner (cg_error_db, row model_agreement; duty_model_pct against
+       duty_direct_pct, duty_wave_code_model_pct against duty_wave_code_direct_pct)
+   * - MR-2
+     - serious
+     - The planned test of C_AC of 10 pF against an infinite C_AC had the wrong expected answer,
+       because the IF is taken at the RF nodes, which C_AC and the source load.
+     - Ideal switches with rectangular pulses and an infinite C_AC are checked against the closed form
+       2(1 - a) / (pi (1 + a)) within 0.05 dB, and a 5 pF C_AC against an ngspice run of the same ideal
+       network within 0.05 dB (model -1.920 dB, ngspice -1.915 dB; an infinite C_AC reads 5 dB away).
+     - tests/test_model.py, tests/test_model_ideal.py with tests/cases/ideal_mixer.sp
+   * - MR-3
+     - serious
+     - CPU: a 7-minute model bench at five corners and the flow would bring CI to about 205
+       CPU-minutes on a busier machine.
+     - The model bench's block runs and its 160 ns whole-circuit run take about one CPU-minute a
+       corner. Its planted fault reruns it at tt alone.
+     - .ci/run's printed CPU-minutes
+   * - MR-4
+     - serious
+     - A slip in a drawn cell's schematic is never simulated, because the benches use the extraction,
+       and the replica does not enter the model.
+     - The planted slip is the IF amplifier's R_F at half its length, a schematic-only block that the
+       model reads. It moves the model and the transistors together, so the agreement row cannot see it.
+       The row model_gain holds the model's own gain at tt to the specification's 3 dB, and the slip
+       takes it from 7.17 to 1.64 dB.
+     - fault if_amp_rf_length (spec:model_gain) in signoff/bunsub.toml
+   * - MR-5
+     - serious
+     - The 1/pi test alone cannot catch a swapped edge, a sign or a factor of 2.
+     - The coefficient is signed and referred to the pulse centre: a 25 % pulse gives 1/pi, the same
+       pulse inverted -1/pi, a quarter-period delay -1/pi, a third-period pulse 0.2757, and the LO and
+       LOb pair 2/pi at 2LO with the LO fundamental cancelled.
+     - tests/test_model.py

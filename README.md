@@ -140,7 +140,9 @@ four with the new, took 368 to 390 s and 289 to 300 s. Earlier runs took 2318 s 
 | layout of core and lo_drv, one Magic script a cell, made by `make layout` | `layout/`, GDS in `build/layout/` (not committed) |
 | layout pictures, made by `make layout-plots` | `doc/core_layout.png`, `doc/lo_drv_layout.png` |
 | calibration logic | `rtl/sar_cal.sv` |
-| benches | `benches/` (ngspice decks, their post scripts, the calibration command, the block run and review runs) |
+| benches | `benches/` (ngspice decks, their post scripts, the calibration and model commands, the block run and review runs) |
+| model of the mixer (conductance train, conversion matrix, switch noise) | `bunsub/model.py`, its block runs in `benches/model.py` |
+| model sweeps over code, corner and mismatch, made by `make model-sweep` | `doc/model_sweep.md`, `doc/model_sweep.png` |
 | measurement code and its tests | `bunsub/`, `tests/` |
 | sign-off configurations, locked rows, open items | `signoff/bunsub.toml`, `signoff/core.toml`, `signoff/lo_drv.toml`, `signoff/bunsub.limits.toml`, `signoff/pending` |
 | planted faults | `tests/faults/` |
@@ -193,6 +195,7 @@ targets install.
 | `make layout` | draws core and lo_drv into `build/layout/` |
 | `make drive-sensor-run` | block run of the LO drive with the duty sensor and the SAR, five corners and tau moved by -30 % and +30 % |
 | `make review-swing`, `review-strobe`, `review-load`, `review-extracted` | calibration at tt with R_S scaled, CLK delayed, the sensor loads scaled, and the drawn cells against their schematics |
+| `make model-sweep` | the model bench at the five corners, then the model's duty and gain at every code and its gain over 100 mismatch seeds, written to `doc/model_sweep.md` |
 | `make crossed` | each block's shortest bench at the crossed corners (ss -40 C with res and cap low, ff 85 C at 1.71 V, ff -40 C with res and cap high) |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that

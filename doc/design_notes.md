@@ -436,3 +436,67 @@ and 289 to 300 s without, so the cut holds under full load.
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
 bench uses both injections (Middlebrook), which the RC-loop test checks.
+
+## Model
+
+The model (`bunsub/model.py`) takes each switch as a periodic conductance and solves the RF node at
+every LO sideband with the Fourier coefficients of g(t), the conversion matrix of the shunt resistive
+mixer in Lopez-Diaz, *Broadband Transceiver Circuits for Millimeter-Wave Wireless Communication*,
+sect. 2.2.2. Its model bench (`benches/model.py`) makes the block runs at the corner it runs at, with
+the core and lo_drv extracted:
+
+| run | what it gives |
+|---|---|
+| `.op` of the analog top at each of the 32 codes, LO at rest | VB and S per code |
+| `.dc` of the core alone, both gates swept, V_DS = 0, S at its operating point | gds(V_GS) of each switch, fingers summed |
+| `.ac` of the core alone at 2.44 GHz against the gates' V_GS | the RF node's capacitance |
+| 60 ns transient of the analog top at code 16, no RF | V_GS(t) of each phase, the last ten LO periods averaged |
+| `.ac` of the analog top with the gates held at V_GS = 0, RF EMF, then a differential current into DP and DN across the mixer's IF source impedance | the node's admittance, the source's Norton current, the RF pins, and the amplifier's output per differential volt at DP and DN |
+| 160 ns whole circuit with the code held, tones at 20 and 100 MHz IF | the transistors' gain over one IF period from 110 ns |
+
+A code moves the wave by its step in VB - S from code 16, and each switch is gds(V_GS(t)). The RF
+node's admittance is the environment's plus the mean of the switches' own capacitance over the period,
+which lies 46 to 56 fF above the gates-off value over the corners. The amplifier is taken as its output
+per differential input volt with its 1 pF loads and the input admittance as it stands in the circuit,
+which holds for any source impedance, so no R_F or transimpedance figure enters.
+
+Findings from these runs (model bench at the five corners, `make model-sweep` at revision 97572c0,
+`doc/model_sweep.md`):
+
+**The gain does not peak at 50 % duty.** With this near-triangular gate wave the gain at 20 MHz rises
+as the duty falls: at tt from 3.68 dB at code 31 (60.4 %) to 9.09 dB at code 0 (40.3 %), about 0.28 dB
+a code near code 15. The plan's reason for 50 % (the 2LO coefficient of a rectangular pair peaks there)
+does not carry over, because the pins see less loading while the switches are open for longer. The
+specification fixes the duty at 50 +- 4 %, so nothing was changed. A later design step can take the gain
+slope into the duty target.
+
+**The model's 50 % code is not the calibrated code.** The model picks codes 15, 23, 20, 11 and 11 at tt,
+ss -40 C, ss 85 C, ff -40 C and ff 85 C, where calibration ends at 15, 24, 17, 15 and 15. The gap follows
+the sensor's amplitude term (the calibrated duty is 47.6 % at ss 85 C and 52.3 % at ff 85 C), so the model
+and transistors are compared at the model's code, with the code held.
+
+**The capacitance term is worth 0.1 dB.** Without the switches' mean capacitance the model reads 7.26 dB at
+tt against 7.16 dB with it, and the transistors read 7.01 dB. The harmonics converge early: 8, 12 and 16
+sidebands give the same gain within 0.001 dB at tt.
+
+**The held run settles in 80 ns.** Development runs of the held circuit at tt (code 15, 180 ns) gave 7.037,
+7.030 and 7.035 dB with the window from 80, 100 and 130 ns, and the same within 0.002 dB with CLK held low
+instead of running, so the bench takes 110 to 160 ns with the bench clock running. The bench takes about
+one CPU-minute a corner.
+
+**Duty per code holds over the code range.** gds read directly from the transients agrees with the
+model's duty within 0.15 % at code 16, where the wave was taken, and within 0.1 to 1.05 % at the picked
+code, which lies up to 7 codes away. The largest gap is at ss -40 C (code 23, model 50.0 %, direct
+48.95 %), so the shift of one wave along VB holds to about 1 % of duty over 7 codes. What makes the
+gap was not looked into further.
+
+**Switch noise is small either way.** The model's switch noise at the IF output is 8.5 nV/rtHz at tt, and
+the held-phase noise bench gives its switch fingers 5.8 nV/rtHz, against 65.8 nV/rtHz of output noise in
+all. The noise bench now splits the output noise by contributor: R_in 35 %, the amplifier's pfet-gate
+bias resistor 30 %, its input nfet 21 %, R_F 6 %, the CMFB nfet 4 %, the pfets 3 % and the switches 0.8 %,
+with the converted source at 0.12 % of the total (tt, `signoff sim` of the noise bench). The 29.3 dB
+estimate is the IF amplifier's input, as the design review found.
+
+**A slip that moves model and transistors together.** With R_F at half its length the model's gain at tt
+falls from 7.17 to 1.64 dB while the agreement row still reads 0.15 dB. The model's own gain is therefore
+held to the specification's 3 dB at tt (row model_gain), so such a slip is caught by one model run.
