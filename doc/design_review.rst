@@ -446,7 +446,7 @@ whose fix belongs to the logic and datasheet work that follows the model.
      - The row stays as a layout check and its comment says so (signoff/core.toml). The model bench
        prints R_on at the 50 % code's gate peak at every corner: 29.7 ohm at tt, 29.5 and 49.0 ohm at
        ss -40 C and 85 C, 17.0 and 35.5 ohm at ff -40 C and 85 C (model bench, `make model-sweep` at
-       revision 97572c0). The core schematic's note gives these figures.
+       revision bce2828). The core schematic's note gives these figures.
      - model bench at every corner (ron_ohm)
    * - CR-5
      - minor
@@ -481,7 +481,7 @@ logic's bench when it is built.
        for every code from the same runs. Model against transistors: 0.01 to 0.28 dB at 20 MHz and
        0.01 to 0.28 dB at 100 MHz over the five corners. gds read directly from the transients
        agrees with the model's duty within 0.15 % at code 16 and within 1.05 % at the picked code
-       (model bench, `make model-sweep` at revision 97572c0, `doc/model_sweep.md`).
+       (model bench, `make model-sweep` at revision bce2828, `doc/model_sweep.md`).
      - model bench at every corner (cg_error_db, row model_agreement; duty_model_pct against
        duty_direct_pct, duty_wave_code_model_pct against duty_wave_code_direct_pct)
    * - MR-2

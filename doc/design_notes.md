@@ -460,7 +460,7 @@ which lies 46 to 56 fF above the gates-off value over the corners. The amplifier
 per differential input volt with its 1 pF loads and the input admittance as it stands in the circuit,
 which holds for any source impedance, so no R_F or transimpedance figure enters.
 
-Findings from these runs (model bench at the five corners, `make model-sweep` at revision 97572c0,
+Findings from these runs (model bench at the five corners, `make model-sweep` at revision bce2828,
 `doc/model_sweep.md`):
 
 **The gain does not peak at 50 % duty.** With this near-triangular gate wave the gain at 20 MHz rises
