@@ -432,11 +432,12 @@ whose fix belongs to the logic and datasheet work that follows the model.
      - The noise figure estimate of 29.3 dB had no split by contributor, so the next amplifier change
        could not be planned on figures.
      - The noise bench prints each contributor's share of the output noise from ngspice's per-device
-       noise, with a check that the groups add up to the total (`bunsub/noise_split.py`). At tt:
+       noise, with a check that the groups add up to the total (`bunsub/noise_split.py`). At tt
+       (CI run of commit 6cc464c, schematic amplifier, extracted core):
        R_in 35.2 %, the pfet-gate bias resistor 29.8 %, the input nfet 20.6 %, R_F 6.1 %, the CMFB
        nfet 4.1 %, the pfets 3.2 %, the switches 0.8 %. The model bench prints its own switch noise
        from the conductance train (8.5 nV/rtHz at the output at tt, against 5.8 nV/rtHz for the
-       switches in the held-phase estimate and 65.8 nV/rtHz in all).
+       switches in the held-phase estimate and 65.8 nV/rtHz in all, same run).
      - noise bench at tt (share_*_pct, switch_noise_nv_rthz); model bench (switch_noise_nv_rthz);
        tests/test_noise_split.py
    * - CR-4

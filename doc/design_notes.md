@@ -494,7 +494,8 @@ gap was not looked into further.
 the held-phase noise bench gives its switch fingers 5.8 nV/rtHz, against 65.8 nV/rtHz of output noise in
 all. The noise bench now splits the output noise by contributor: R_in 35 %, the amplifier's pfet-gate
 bias resistor 30 %, its input nfet 21 %, R_F 6 %, the CMFB nfet 4 %, the pfets 3 % and the switches 0.8 %,
-with the converted source at 0.12 % of the total (tt, `signoff sim` of the noise bench). The 29.3 dB
+with the converted source at 0.12 % of the total (noise bench at tt, `signoff sim` and the CI run of
+commit 6cc464c). The 29.3 dB
 estimate is the IF amplifier's input, as the design review found.
 
 **A slip that moves model and transistors together.** With R_F at half its length the model's gain at tt
