@@ -165,6 +165,7 @@ long as three do, so the wall time follows the total work.
 | benches | `benches/` (ngspice decks, their post scripts, the calibration and model commands, the block run and review runs) |
 | model of the mixer (conductance train, conversion matrix, switch noise) | `bunsub/model.py`, its block runs in `benches/model.py` |
 | model sweeps over code, corner and mismatch, made by `make model-sweep` | `doc/model_sweep.md`, `doc/model_sweep.png` |
+| results table of this README, written from a CI run's folders | `doc/results.py` |
 | measurement code and its tests | `bunsub/`, `tests/` |
 | sign-off configurations, locked rows, open items | `signoff/bunsub.toml`, `signoff/core.toml`, `signoff/lo_drv.toml`, `signoff/bunsub.limits.toml`, `signoff/pending` |
 | planted faults | `tests/faults/` |
