@@ -22,7 +22,7 @@ DECK = """bunsub calibration
 .include {header}
 .include {netlist}
 .include {top}
-.param rst_rise={rst_rise} flo={flo} lo_amp=0.6325
+.param rst_rise={rst_rise} flo={flo} lo_amp={lo_amp:.4g}
 {drive}
 * RF source resistance, no signal
 rsp rfp 0 50
@@ -70,11 +70,16 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     top = ROOT / "build" / "netlist" / "bunsub_top.spice"
 
-    # review-run settings: CLK delay (s), R_S and sensor-load scales
+    # review-run settings: CLK delay (s), R_S and sensor-load scales, LO power (dBm available a side)
     clk_delay = knob("clk_delay", 0.0)
     if not 0 <= clk_delay < 1e-9:
         raise SystemExit(f"clk_delay {clk_delay} s is outside 0 to 1 ns")
     simulated = review_netlist(netlist, run, knob("rs_scale", 1.0), knob("rp_scale", 1.0))
+    lo_dbm = knob("lo_dbm", 0.0)
+    if not -12 <= lo_dbm <= 6:
+        raise SystemExit(f"lo_dbm {lo_dbm} is outside -12 to 6 dBm")
+    # 0.6325 V EMF behind 50 ohm is 0 dBm available
+    lo_amp = 0.6325 * 10 ** (lo_dbm / 20)
 
     # switches by their nets in the netlist being simulated
     groups = switches.find_switches(netlist.read_text())
@@ -104,7 +109,7 @@ def main():
     drive = drive.replace(clock, f"pulse(0 {{vdd}} {clk_delay:.4g} 1n 1n 24n 50n)")
     (run / "calibration.sp").write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=simulated, top=top, rst_rise=RST_RISE,
-        flo=F_LO, drive=drive, control=deck.transient_control(" ".join(saves), T_END, "calibration.txt")))
+        flo=F_LO, lo_amp=lo_amp, drive=drive, control=deck.transient_control(" ".join(saves), T_END, "calibration.txt")))
     spice.run("calibration.sp", run)
 
     t, columns = spice.read_columns(run / "calibration.txt", len(saves))

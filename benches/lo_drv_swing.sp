@@ -12,8 +12,23 @@ rlop slop lop 50
 rlon slon lon 50
 
 vdd vdd 0 {vdd}
-vb vb 0 {vbias}
-vs s 0 {vdd/2}
+
+* VB through the DAC's output resistance, 1.29 kohm at ss 85 C at its code 17
+* (.ac of bias_dac alone: 1.06 kohm at tt and 0.88 kohm at ff -40 C at code 15),
+* with the DAC's own 1.3 pF MIM and the wire estimates of bias_dac and bunsub.sch
+vb vbs 0 {vbias}
+rvb vbs vb 1.29k
+xcd vb 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
+cwvb vb 0 50f
+
+* S through the VCM buffer's output impedance at 2.42 GHz, where the two gate
+* phases add at S: 540 ohm and 160 fF at ss 85 C (.ac of if_amp with VBF at S,
+* 480 ohm and 150 fF at tt). The S decoupling is inside the drawn core, and
+* bunsub.sch adds only a 30 fF wire estimate.
+vs ss 0 {vdd/2}
+rs ss s 540
+cs s 0 160f
+cws s 0 30f
 xbuf vdd 0 lop lon da db lia lib lia lib lo_buf
 xdut vdd 0 da db vb glo glob ia ib ia ib lo_drv
 xcore s s s s s glo glob 0 core

@@ -4,7 +4,6 @@ every code at each corner, and the gain spread over mismatch seeds that the
 model draws from the kit's threshold matching figures."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bunsub import figures, measure, model  # noqa: E402
+from bunsub.revision import revision  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 IF_BAND = [10e6 * k for k in range(1, 11)]
@@ -51,44 +51,10 @@ def seed_sweep(mixer, code, sizes):
     return np.array(gains), np.array(duties)
 
 
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SystemExit(f"cannot read the revision: {error}")
-    return head + (" with uncommitted changes" if dirty else "")
-
-
-def plot(sweeps, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
-    for corner, rows in sweeps.items():
-        codes = [row[0] for row in rows]
-        left.plot(codes, [row[1] for row in rows], label=corner)
-        right.plot(codes, [row[2] for row in rows], label=corner)
-    for level in (46, 54):
-        left.axhline(level, color="red", linewidth=0.8, linestyle="--")
-    right.axhline(3, color="red", linewidth=0.8, linestyle="--")
-    left.set(xlabel="code", ylabel="duty, worst switch (%)", title="Duty against code (model)")
-    right.set(xlabel="code", ylabel="gain at 20 MHz (dB)", title="Conversion gain against code (model)")
-    left.grid(True, linewidth=0.3)
-    right.grid(True, linewidth=0.3)
-    right.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=Path, help="the model bench's run folders, one a corner")
     parser.add_argument("out", type=Path, help="markdown file to write")
-    parser.add_argument("--plot", type=Path, help="PNG of duty and gain against code")
     args = parser.parse_args()
 
     sweeps, spreads, picked, printed = {}, {}, {}, {}
@@ -175,8 +141,6 @@ def main():
     lines += ["", "Every seed at every corner keeps the gain at 3 dB or more and the duty within 46 to 54 %."
               if not failures else f"Seeds miss the gain or duty limit at: {', '.join(failures)}.", ""]
     args.out.write_text("\n".join(lines))
-    if args.plot:
-        plot(sweeps, args.plot)
     print(f"wrote {args.out}")
 
 

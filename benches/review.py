@@ -4,6 +4,7 @@
 Examples:
     review.py strobe --at clk_delay=0,103e-12,206e-12,310e-12 --code-spread 1
     review.py extracted --compare-schematic --duty-gap 0.3
+    review.py extracted_tight --config benches/review_tight.toml --compare-schematic --duty-gap 0.3
 """
 
 import argparse
@@ -16,15 +17,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bunsub.figures import FigureError, read_figures  # noqa: E402
+from bunsub.revision import revision  # noqa: E402
 
 SHOWN = ["code", "duty_pct", "duty_dp_glo_pct", "duty_dp_glob_pct", "duty_dn_glo_pct", "duty_dn_glob_pct",
          "gate_pp_glo_v", "gate_pp_glob_v", "duty_step_pct", "settle_ns"]
 DUTY_ROW = (46.0, 54.0)
 
 
-def sweep(name, at, corner, schematic, jobs):
+def sweep(name, at, corner, schematic, jobs, config):
     out = ROOT / "build" / "review" / (name + ("_schematic" if schematic else ""))
-    command = ["signoff", "sim", "signoff/bunsub.toml", "calibration", "--corner", corner,
+    command = ["signoff", "sim", config, "calibration", "--corner", corner,
                "--samples", "0", "--out", str(out), "-j", str(jobs)]
     if at:
         command += ["--at", at]
@@ -33,6 +35,7 @@ def sweep(name, at, corner, schematic, jobs):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "review_sim.log").parent.mkdir(parents=True, exist_ok=True)
     (out / "review_sim.log").write_text(result.stdout + result.stderr)
+    (out / "revision").write_text(revision() + "\n")
     logs = sorted((out / "spec" / "calibration").glob("*/command.log"))
     if not logs:
         raise SystemExit(f"no calibration run under {out}: see {out / 'review_sim.log'}")
@@ -46,7 +49,7 @@ def sweep(name, at, corner, schematic, jobs):
 
 
 def table(title, runs):
-    print(f"== {title}")
+    print(f"== {title} (revision {revision()})")
     print("| run | " + " | ".join(SHOWN) + " |")
     print("|---" * (len(SHOWN) + 1) + "|")
     for run, figures in runs.items():
@@ -58,13 +61,14 @@ def main():
     parser.add_argument("name")
     parser.add_argument("--at", default="")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default="signoff/bunsub.toml")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--code-spread", type=int, help="largest allowed spread of the final code")
     parser.add_argument("--compare-schematic", action="store_true")
     parser.add_argument("--duty-gap", type=float, help="largest allowed duty gap, layout against schematic")
     options = parser.parse_args()
 
-    runs = sweep(options.name, options.at, options.corner, False, options.jobs)
+    runs = sweep(options.name, options.at, options.corner, False, options.jobs, options.config)
     table(options.name, runs)
     faults = []
     for run, figures in runs.items():
@@ -77,7 +81,7 @@ def main():
         if max(codes) - min(codes) > options.code_spread:
             faults.append(f"final code spreads from {min(codes):g} to {max(codes):g}")
     if options.compare_schematic:
-        reference = sweep(options.name, options.at, options.corner, True, options.jobs)
+        reference = sweep(options.name, options.at, options.corner, True, options.jobs, options.config)
         table(options.name + ", schematic", reference)
         for run, figures in runs.items():
             if run not in reference:

@@ -25,8 +25,8 @@ vcmp cmp_en 0 0
 vclk clk 0 0
 
 * top-level wiring of bunsub.sch, with probes at the breaks
-cacp rfp dp 5p
-cacn rfn dn 5p
+xcacp rfp dp sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
+xcacn rfn dn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xbuf vdd 0 lop lon da db lia lib lba lbb lo_buf
 xdrv vdd 0 da db vb glo glob ia ib fa fb lo_drv
 xcore dp dn s rx rr glo glob 0 core
@@ -35,6 +35,17 @@ xdac vdd 0 d0 d1 d2 d3 d4 vb s bias_dac
 xsen vdd 0 rx s clk cmp_en duty_hi rr duty_sensor
 cifp ifp 0 1p
 cifn ifn 0 1p
+
+* wire estimates of bunsub.sch; at a loop break they sit on the driven node
+cw1 vb 0 20f
+cw2 s 0 30f
+cw3 rx 0 20f
+cw4 da 0 20f
+cw5 db 0 20f
+cw6 ifp 0 20f
+cw7 ifn 0 20f
+cw8 rfp 0 30f
+cw9 rfn 0 30f
 
 * differential and common feedback through R_F: driven node is the output
 vprp fbp ifp dc 0 ac {a_vp}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Start-up figure from the supply-ramp run, and the code it then calibrates to."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -12,6 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bunsub import deck, measure, spice  # noqa: E402
 
 T_LO = 1 / 1.21e9
+# The circuit repeats every 100 ns (121 LO periods, two CLK periods), so a mean
+# over it holds neither the LO nor the comparator's kickback at the CLK rate.
+PERIOD = 100e-9
+STEP = T_LO / 50
 # end values that a good start must reach, besides settling
 CM_TOLERANCE = 0.020
 SELF_BIAS_TOLERANCE = 0.050
@@ -34,29 +39,37 @@ def main():
     drive_out = {"ia": c[19], "ib": c[20]}
     dac_foot = c[21]
 
-    # the start-up ends where reset is released; finals are the 50 ns before it
+    # The start-up ends where reset is released. Each bias settles as its mean
+    # over the 100 ns before, and its final value is that mean at reset release.
     if t[-1] < rst_rise - 1e-12:
         raise SystemExit(f"run ends at {t[-1] * 1e9:.1f} ns, before reset release")
-    keep = t <= rst_rise
-    t_s = t[keep]
-    biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": 0.5 * (ifp + ifn),
+    if_cm = 0.5 * (ifp + ifn)
+    biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": if_cm,
               "ia": drive_in["ia"], "ib": drive_in["ib"], "dac_foot": dac_foot}
     times, finals = {}, {}
     for name, wave in biases.items():
-        grid, mean = measure.period_average(t_s, wave[keep], T_LO)
-        finals[name] = measure.final_value(grid, mean, 50e-9)
-        times[name] = measure.last_entry(grid, mean, finals[name], 0.01 * vdd, t90)
-    stage_out = {name: measure.final_value(*measure.period_average(t_s, wave[keep], T_LO), 50e-9)
+        times[name], finals[name] = measure.trailing_settle(t, wave, PERIOD, 0.01 * vdd, t90,
+                                                            rst_rise, STEP)
+    stage_out = {name: measure.trailing_mean(t, wave, PERIOD, rst_rise, STEP)[1][-1]
                  for name, wave in (("lia", out_a), ("lib", out_b), ("ia", drive_out["ia"]),
                                     ("ib", drive_out["ib"]))}
 
+    # Gate swings, one value at the end of each LO period. They are taken from
+    # the start of the run, so that the first 100 ns mean holds the ramp.
     for name, wave in (("glo", glo), ("glob", glob)):
-        count = int((rst_rise - t90) / T_LO)
+        count = int(math.floor((rst_rise - t[0]) / T_LO))
         starts = rst_rise - count * T_LO
-        swings = measure.cycle_swing(t_s, wave[keep], T_LO, starts, rst_rise)
-        centres = starts + (np.arange(count) + 0.5) * T_LO
-        finals[name] = float(swings[-int(50e-9 / T_LO):].mean())
-        times[name] = measure.last_entry(centres, swings, finals[name], 0.05 * finals[name], t90)
+        swings = measure.cycle_swing(t, wave, T_LO, starts, rst_rise)
+        ends = starts + (np.arange(count) + 1) * T_LO
+        final = measure.trailing_mean(ends, swings, PERIOD, rst_rise, T_LO)[1][-1]
+        times[name], finals[name] = measure.trailing_settle(ends, swings, PERIOD, 0.05 * final,
+                                                            t90, rst_rise, T_LO)
+
+    # CLK-rate ripple left on S and the IF common mode once the LO is averaged out
+    ripples = {}
+    for name, wave in (("s", node_s), ("if_cm", if_cm)):
+        grid, mean = measure.trailing_mean(t, wave, T_LO, rst_rise, STEP)
+        ripples[name] = measure.peak_to_peak(grid, mean, rst_rise - PERIOD, rst_rise)
 
     # a start that settles in a wrong state fails here
     faults = []
@@ -87,11 +100,13 @@ def main():
         print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")
     for name in biases:
         print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")
+    for name in ripples:
+        print(f"{name}_clk_ripple_mv = {ripples[name] * 1e3:.2f}")
     if faults:
         for fault in faults:
             print(f"start-up fault: {fault}", file=sys.stderr)
         raise SystemExit("start-up ended in a wrong state: " + "; ".join(faults))
-    print(f"startup_ns = {max(times.values()) * 1e9:.2f}")
+    print(f"startup_ns = {measure.latest(times)[1] * 1e9:.2f}")
 
     # calibration from the ramp at the least reset time
     high = np.nonzero(done > vdd / 2)[0]

@@ -148,6 +148,73 @@ def last_entry(t, v, target, tolerance, start):
     return float(crossing - start)
 
 
+def trailing_mean(t, v, span, end, step):
+    """Mean of v over the span before each point of a uniform grid ending at end.
+
+    The step is trimmed to divide the span exactly, and the grid starts one span
+    after the record does, so every point averages real data.
+    """
+    t, v = _series(t, v)
+    if not 0 < step <= span:
+        raise MeasureError("span and step must be positive, the step no longer than the span")
+    if end > t[-1] + 1e-15:
+        raise MeasureError(f"end {end} lies after the data, which ends at {t[-1]}")
+    lag = int(round(span / step))
+    step = span / lag
+    count = int(math.floor((end - t[0]) / step + 1e-9))
+    if count < lag:
+        raise MeasureError("record before the end is shorter than one span")
+    grid = end - step * np.arange(count, -1, -1)
+    values = np.interp(grid, t, v)
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * step)))
+    return grid[lag:], (integral[lag:] - integral[:-lag]) / span
+
+
+def trailing_settle(t, v, span, tolerance, start, end, step):
+    """Settling time after start, and final value, of v's trailing mean over span.
+
+    The final value is the mean over the span that ends at end, and the time is
+    where the trailing mean last enters final +- tolerance. A ripple whose period
+    divides the span drops out of both, so once v repeats neither moves with end.
+    Each point averages the span before it, so the time can come out later than
+    v's own settling but never earlier. Fails where the mean never leaves the
+    band after start, since the entry then lies before the data can show it.
+    """
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    grid, mean = trailing_mean(t, v, span, end, step)
+    final = float(mean[-1])
+    after = grid >= start
+    if not np.any(after):
+        raise MeasureError("the trailing mean ends before the start")
+    if not np.any(np.abs(mean[after] - final) > tolerance):
+        raise MeasureError("trailing mean is inside the band from its first point after the start")
+    return last_entry(grid, mean, final, tolerance, start), final
+
+
+def peak_to_peak(t, v, t0, t1):
+    """Peak to peak of v from t0 to t1, the window's ends interpolated."""
+    t, v = _series(t, v)
+    _window(t, t0, t1)
+    inside = v[(t > t0) & (t < t1)]
+    values = np.concatenate((inside, np.interp([t0, t1], t, v)))
+    return float(values.max() - values.min())
+
+
+def latest(times):
+    """Name and value of the latest of several named times."""
+    if not times:
+        raise MeasureError("no times given")
+    try:
+        values = {name: float(value) for name, value in times.items()}
+    except (TypeError, ValueError):
+        raise MeasureError(f"a time is not a number: {times}")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError("a time is a NaN or infinity")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
 def cycle_swing(t, v, period, t0, t1):
     """Peak-to-peak of v in each period from t0 to t1; the list of swings."""
     t, v = _series(t, v)

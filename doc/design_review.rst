@@ -27,8 +27,8 @@ Findings on the plan
      - Series switches into the amplifier left the IF current no return but C_AC, about 14 dB lost.
      - Shunt resistive-FET core: each switch pair shunts DP or DN to S, and the IF is taken from
        DP and DN (core.sch).
-     - conversion bench at tt (gain of the tones from 10 to 560 MHz). The model test with C_AC of
-       10 pF against an infinite one is not built yet (model).
+     - conversion bench at tt (gain of the tones from 10 to 560 MHz). The planned model test with
+       C_AC of 10 pF against an infinite one had the wrong expected answer and was replaced (MR-2).
    * - DR-2
      - serious
      - One L 0.15 inverter (open-loop gain about 5) split against the mixer's IF source impedance
@@ -69,8 +69,8 @@ Findings on the plan
      - DAC settling ignored the 2.6 pF of the bias tees.
      - DAC source resistance at most 2 kohm at ss -40 C from code 15 up (6.7 kohm at code 0);
        bits 3 and 2 get two clock periods.
-     - calibration bench printing VB at each strobe. The sar_bench case with a 12 ns lag is not
-       built yet.
+     - calibration bench printing VB at each strobe; sar_bench, whose loop lags by 12 ns (row
+       logic_bench)
    * - DR-8
      - serious
      - A gate wave that goes flat on top at ff -40 C triples d(duty)/dVB.

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""The README's results table, written from one CI run's sign-off folders.
+"""The README's results table and the datasheet's tables, written from one CI run's sign-off folders.
 
-Run from the project's root with the clone that CI ran in; the table goes
-between the README's two results markers, and names the run's commit."""
+Run from the project's root with the clone that CI ran in; each table goes
+between its pair of markers, and names the run's commit."""
 
 import argparse
 import csv
+import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,6 +52,11 @@ ROWS = [
     ("transistors' gain, code held", "model", "cg_transistor_db", "", 2, False, CORNERS),
     ("code nearest 50 % in the model", "model", "code", "", 0, False, CORNERS),
     ("R_on at the gate peak", "model", "ron_ohm", "", 1, False, CORNERS),
+    ("SAR bench, one RTL run", "sar_bench", "failures", "0", 0, False, ["tt"]),
+    ("reset test, one RTL run", "sar_reset", "failures", "0", 0, False, ["tt"]),
+    ("setup slack, slow and fast, 5 % derate", "sar_flow", "setup_slack_ns", ">= 0 ns", 2, False, ["tt"]),
+    ("hold slack, slow and fast, 5 % derate", "sar_flow", "hold_slack_ns", ">= 0 ns", 2, False, ["tt"]),
+    ("routing and kit DRC violations", "sar_flow", "drc_violations", "0", 0, False, ["tt"]),
 ]
 
 # the drawn cells' own rows: (label, configuration, row, limit, decimals)
@@ -119,7 +126,9 @@ def table(run, commit, log):
         + ". The core and lo_drv are their extracted layouts (capacitance only) and every other block is its "
         "schematic. Corners: tt 1.8 V 27 C; ss 1.71 V -40 C and 85 C with res and cap high; ff 1.89 V -40 C "
         "and 85 C with res and cap low; mismatch is 10 fixed seeds at tt. The model rows compare the model with "
-        "a whole-circuit run at the code the model picks, with the code held.",
+        "a whole-circuit run at the code the model picks, with the code held. The logic rows are one run "
+        "each, shown under tt: the RTL benches in Icarus, and the stock sky130hd flow, which times its own "
+        "slow and fast corners.",
         "",
         "| figure (bench) | limit | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C | mismatch, 10 seeds |",
         "|---|---|---|---|---|---|---|---|",
@@ -131,8 +140,6 @@ def table(run, commit, log):
             seeds = [values[(bench, s)][figure] for s in SAMPLES]
             spread = f"{number(min(seeds), decimals)} to {number(max(seeds), decimals)}"
         out.append(f"| {label}, {figure} ({bench}) | {limit} | " + " | ".join(cells) + f" | {spread} |")
-    out.append("| logic bench, reset test, flow slack and routing | 0 failures, slack >= 0 | not built |"
-               " | | | | |")
     out += [
         "",
         "The drawn cells' own rows, from the same run (extracted, with zero DRC errors and an LVS match):",
@@ -151,11 +158,314 @@ def table(run, commit, log):
     return "\n".join(out)
 
 
+# the datasheet: every row of each configuration, key parameters, open items, crossed corners
+
+CONFIGS = ["bunsub", "core", "lo_drv"]
+CORNER_TITLES = {"tt": "tt", "ss_cold": "ss -40 C", "ss_hot": "ss 85 C", "ff_cold": "ff -40 C",
+                 "ff_hot": "ff 85 C"}
+CROSSED_TITLES = {"ss_cold_rclow": "ss -40 C 1.71 V, rc low", "ff_hot_lowv": "ff 85 C 1.71 V",
+                  "ff_cold_rchigh": "ff -40 C 1.89 V, rc high"}
+# the crossings of least and greatest gate amplitude, where make crossed also runs seeds
+CROSSED_SEEDS = ["ss_cold_rclow", "ff_cold_rchigh"]
+WHOLE = "transistors, core and lo_drv extracted"
+SOURCES = {
+    "conversion": WHOLE,
+    "calibration": WHOLE,
+    "startup": WHOLE,
+    "stability": WHOLE,
+    "noise": WHOLE + ", .noise estimate",
+    "model": "model, against transistors",
+    "sar_bench": "RTL in Icarus",
+    "sar_reset": "RTL in Icarus",
+    "sar_flow": "sky130hd flow, routed",
+    "core_ron": "extracted core",
+    "lo_drv_swing": "extracted lo_drv and core",
+}
+# (parameter, rows whose values it spans); typ is the tt value
+KEY_PARAMETERS = [
+    ("conversion gain at 20 MHz", ["conversion_gain"]),
+    ("least gain, IF 10 to 100 MHz", ["function_corners"]),
+    ("IF bandwidth (-3 dB)", ["if_bandwidth"]),
+    ("gain compression at -15 dBm", ["compression"]),
+    ("supply power", ["supply_power"]),
+    ("calibration time after reset", ["calibration_settle", "calibration_settle_mismatch"]),
+    ("switch duty after calibration", ["duty", "duty_mismatch"]),
+    ("start-up after the supply ramp", ["startup"]),
+    ("model against transistors", ["model_agreement"]),
+    ("DSB noise figure, estimate", ["noise_figure"]),
+    ("LO leakage at the RF pins", ["lo_leakage"]),
+]
+SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+
+
+class Configuration:
+    """One sign-off configuration of a run: its rows, values, statuses and open items."""
+
+    def __init__(self, run, name):
+        self.name = name
+        path = run / "signoff" / f"{name}.toml"
+        if not path.exists():
+            raise SystemExit(f"no {path}")
+        data = tomllib.loads(path.read_text())
+        self.rows = []
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            self.rows += tomllib.loads((run / include).read_text()).get("spec", [])
+        self.rows += data.get("spec", [])
+        folder = run / "build" / "signoff" / name
+        self.values = {}
+        values = folder / "spec" / "values.csv"
+        if not values.exists():
+            raise SystemExit(f"no {values}")
+        with values.open() as handle:
+            for record in csv.DictReader(handle):
+                try:
+                    self.values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+                except (KeyError, TypeError, ValueError):
+                    raise SystemExit(f"{values}: cannot read {record}")
+        report = folder / "report.json"
+        if not report.exists():
+            raise SystemExit(f"no {report}")
+        try:
+            items = json.loads(report.read_text())["checks"]["spec"]["items"]
+            self.status = {item["name"]: item["status"] for item in items}
+        except (ValueError, KeyError, TypeError) as error:
+            raise SystemExit(f"{report}: no spec statuses ({error})")
+
+    def row(self, name):
+        for row in self.rows:
+            if row["name"] == name:
+                return row
+        raise SystemExit(f"{self.name}: no row {name}")
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f">= {row['min']:g}{unit}"
+    return f"<= {row['max']:g}{unit}"
+
+
+def within(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def figure_text(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def spread_text(values):
+    low, high = min(values), max(values)
+    if low == high:
+        return figure_text(low)
+    return f"{figure_text(low)} to {figure_text(high)} ({len(values)} seeds)"
+
+
+def split_samples(values):
+    """Corner values and, by corner, the mismatch samples' values."""
+    corners, samples = {}, {}
+    for where, value in values.items():
+        match = SAMPLE.match(where)
+        if match:
+            samples.setdefault(match.group(1), []).append(value)
+        else:
+            corners[where] = value
+    return corners, samples
+
+
+def status_text(config, row, pending):
+    if row.get("stretch"):
+        # a stretch row gates nothing, so the report gives it no status
+        values = config.values.get(row["name"], {}).values()
+        if not values:
+            raise SystemExit(f"{config.name}: no value of stretch row {row['name']}")
+        return ("met" if all(within(row, v) for v in values) else "missed") + ", stretch"
+    status = config.status.get(row["name"])
+    if status is None:
+        raise SystemExit(f"{config.name}: the report has no status for {row['name']}")
+    if status == "pass":
+        return "met"
+    if f"{config.name}:spec:{row['name']}" in pending:
+        return "open, listed"
+    return "missed" if status == "fail" else status
+
+
+def read_pending(run):
+    path = run / "signoff" / "pending"
+    if not path.exists():
+        raise SystemExit(f"no {path}")
+    items = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = re.split(r"\s{2,}", line.strip(), maxsplit=1)
+        if len(parts) != 2:
+            raise SystemExit(f"{path}: cannot read {line!r}")
+        items[parts[0]] = parts[1]
+    return items
+
+
+def row_tables(run, pending):
+    out = []
+    for name in CONFIGS:
+        config = Configuration(run, name)
+        corners = [c for c in CORNER_TITLES if any(c in config.values.get(r["name"], {}) for r in config.rows)]
+        out += [f"**{name}**" + (" (whole circuit)" if name == "bunsub" else f" (drawn cell, its own configuration)"),
+                "",
+                "| row | limit | " + " | ".join(CORNER_TITLES[c] for c in corners)
+                + " | mismatch | source | status |",
+                "|---|---|" + "---|" * len(corners) + "---|---|---|"]
+        for row in config.rows:
+            bench = row["figure"].split(".")[0]
+            if bench not in SOURCES:
+                raise SystemExit(f"{name}: no source named for bench {bench}")
+            at_corners, samples = split_samples(config.values.get(row["name"], {}))
+            cells = [figure_text(at_corners[c]) if c in at_corners else "" for c in corners]
+            seeds = "; ".join(spread_text(v) for v in samples.values())
+            out.append(f"| {row.get('about', row['name'])} ({row['name']}) | {limit_text(row)} | " + " | ".join(cells)
+                       + f" | {seeds} | {SOURCES[bench]} | {status_text(config, row, pending)} |")
+        out.append("")
+    return out
+
+
+def key_table(run, pending):
+    config = Configuration(run, "bunsub")
+    out = ["| parameter | min | typ | max | limit | source | status |", "|---|---|---|---|---|---|---|"]
+    for label, names in KEY_PARAMETERS:
+        rows = [config.row(name) for name in names]
+        values = [v for name in names for v in config.values.get(name, {}).values()]
+        if not values:
+            raise SystemExit(f"no values of {', '.join(names)}")
+        typical = config.values.get(names[0], {}).get("tt")
+        if typical is None:
+            # a row judged on mismatch seeds alone: typ is their median
+            seeds = sorted(config.values.get(names[0], {}).values())
+            if not seeds:
+                raise SystemExit(f"no value of {names[0]}")
+            typical = seeds[len(seeds) // 2] if len(seeds) % 2 else 0.5 * sum(seeds[len(seeds) // 2 - 1:][:2])
+        statuses = {status_text(config, row, pending) for row in rows}
+        out.append(f"| {label} | {figure_text(min(values))} | {figure_text(typical)} | "
+                   f"{figure_text(max(values))} | {limit_text(rows[0])} | "
+                   f"{SOURCES[rows[0]['figure'].split('.')[0]]} | {', '.join(sorted(statuses))} |")
+    return out
+
+
+def open_table(run, pending):
+    reports = {}
+    out = ["| item | reason, with the best figure | worst figure in this run |", "|---|---|---|"]
+    for key, reason in pending.items():
+        worst = ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            if parts[0] not in reports:
+                reports[parts[0]] = json.loads((run / "build" / "signoff" / parts[0] / "report.json").read_text())
+            value = reports[parts[0]]["figures"].get(f"spec.{parts[2]}")
+            worst = "not measured" if value is None else figure_text(value)
+        out.append(f"| {key} | {reason} | {worst} |")
+    return out
+
+
+def crossed_table(crossed, run):
+    revision = crossed / "revision"
+    if not revision.exists():
+        raise SystemExit(f"no {revision}: the crossed run names its revision there")
+    out = [f"From `make crossed` at revision {revision.read_text().strip()}, outside CI.", "",
+           "| row | limit | " + " | ".join(CROSSED_TITLES.values())
+           + "".join(f" | seeds at {CROSSED_TITLES[c]}" for c in CROSSED_SEEDS) + " | status |",
+           "|---|---|" + "---|" * (len(CROSSED_TITLES) + len(CROSSED_SEEDS)) + "---|"]
+    folders = sorted(p for p in crossed.iterdir() if (p / "spec" / "values.csv").exists())
+    if not folders:
+        raise SystemExit(f"no crossed runs in {crossed}")
+    merged = {}
+    for folder in folders:
+        with (folder / "spec" / "values.csv").open() as handle:
+            for record in csv.DictReader(handle):
+                merged.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    rows = {row["name"]: row for name in CONFIGS for row in Configuration(run, name).rows}
+    for name, values in merged.items():
+        if name not in rows:
+            raise SystemExit(f"crossed row {name} is in no configuration")
+        row = rows[name]
+        at_corners, samples = split_samples(values)
+        if not any(c in at_corners or c in samples for c in CROSSED_TITLES):
+            continue
+        cells = [figure_text(at_corners[c]) if c in at_corners else "" for c in CROSSED_TITLES]
+        seeds = [spread_text(samples[c]) if c in samples else "" for c in CROSSED_SEEDS]
+        misses = [v for v in values.values() if not within(row, v)]
+        status = "met" if not misses else f"missed ({len(misses)} of {len(values)})"
+        out.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells + seeds) + f" | {status} |")
+    return out
+
+
+LO_FIGURES = ["code", "duty_pct", "gate_pp_glo_v", "settle_ns"]
+
+
+def lo_level_table(folder, run):
+    """Calibration at other LO levels (make review-lo-level) beside the CI run's 0 dBm at tt."""
+    revision = folder / "revision"
+    if not revision.exists():
+        raise SystemExit(f"no {revision}")
+    levels = {}
+    for log in (folder / "spec" / "calibration").glob("tt_lo_dbm_*/command.log"):
+        try:
+            level = float(log.parent.name[len("tt_lo_dbm_"):])
+            levels[level] = figures.read_figures(log.read_text(), LO_FIGURES)
+        except (ValueError, figures.FigureError) as error:
+            raise SystemExit(f"{log}: {error}")
+    if not levels:
+        raise SystemExit(f"no LO-level runs in {folder}")
+    try:
+        levels[0.0] = figures.read_figures(bench_log(run, "calibration", "tt"), LO_FIGURES)
+    except figures.FigureError as error:
+        raise SystemExit(f"calibration at tt: {error}")
+    out = [f"Calibration at tt with the LO power moved, from `make review-lo-level` at revision "
+           f"{revision.read_text().strip()} (outside CI), and at 0 dBm from the CI run above.", "",
+           "| LO power a side (dBm) | code | duty (%) | gate swing (V pp) | calibration time (ns) |",
+           "|---|---|---|---|---|"]
+    for level in sorted(levels):
+        f = levels[level]
+        out.append(f"| {level:+g} | {f['code']:.0f} | {f['duty_pct']:.2f} | {f['gate_pp_glo_v']:.3f} | "
+                   f"{f['settle_ns']:.1f} |")
+    return out
+
+
+def replace_block(text, name, lines, path):
+    begin, end = f"<!-- {name}: generated by doc/results.py -->", f"<!-- end of {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise SystemExit(f"{path} needs one pair of {name} markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + "\n".join([begin, ""] + lines + ["", end]) + tail
+
+
+def datasheet(path, run, commit, log, crossed, lo_level):
+    lines_, (wall, cpu), passed = verdicts(log)
+    pending = read_pending(run)
+    text = path.read_text()
+    text = replace_block(text, "run", [
+        f"The tables below are written by `doc/results.py` from `.ci/run` in a fresh clone of commit {commit} "
+        f"with an empty HOME ({wall} s and {cpu} CPU-minutes on 8 cores, {passed} tests passed, verdicts "
+        + ", ".join(f"`{line}`" for line in lines_) + "), reading each configuration's report and values, "
+        "signoff/pending and the run folders of that clone."], path)
+    text = replace_block(text, "key parameters", key_table(run, pending), path)
+    text = replace_block(text, "rows", row_tables(run, pending), path)
+    text = replace_block(text, "open items", open_table(run, pending), path)
+    text = replace_block(text, "crossed corners", crossed_table(crossed, run), path)
+    text = replace_block(text, "lo level", lo_level_table(lo_level, run), path)
+    path.write_text(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the clone that .ci/run ran in")
     parser.add_argument("log", type=Path, help="what .ci/run printed")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--crossed", type=Path, required=True, help="the folder that make crossed wrote")
+    parser.add_argument("--lo-level", type=Path, required=True,
+                        help="the folder that make review-lo-level wrote")
     args = parser.parse_args()
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=args.run, capture_output=True,
@@ -167,6 +477,8 @@ def main():
     _, tail = rest.split(END)
     args.readme.write_text(head + table(args.run, commit, args.log) + tail)
     print(f"wrote the results table of commit {commit} into {args.readme}")
+    datasheet(args.datasheet, args.run, commit, args.log, args.crossed, args.lo_level)
+    print(f"wrote the datasheet's tables of commit {commit} into {args.datasheet}")
 
 
 if __name__ == "__main__":

@@ -17,4 +17,4 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { echo "no $@ written, see build/layout/$*.log"; exit 1; }
 
 layout-plots: layout
-	$(PYTHON) doc/layout_plots.py
+	$(PYTHON) doc/plots.py --layout

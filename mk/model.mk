@@ -5,4 +5,5 @@
 
 model-sweep: deps all
 	signoff sim signoff/bunsub.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/model_sweep
-	$(PYTHON) benches/model_sweep.py build/model_sweep/spec/model doc/model_sweep.md --plot doc/model_sweep.png
+	$(PYTHON) benches/model_sweep.py build/model_sweep/spec/model doc/model_sweep.md
+	$(PYTHON) doc/plots.py --sweep build/model_sweep/spec/model

@@ -1,6 +1,6 @@
 # review runs of the calibration bench, each printing its table and verdict
 
-.PHONY: review-swing review-strobe review-load review-extracted
+.PHONY: review-swing review-strobe review-load review-extracted review-extracted-tight review-lo-level
 
 # gate amplitude and tau moved together through R_S: x0.8 and x1.25 move the
 # amplitude by about +20 % and -20 %, x0.7 and x1.3 move tau by -30 % and +30 %
@@ -18,3 +18,12 @@ review-load: deps all
 # the drawn core and lo_drv against their schematics
 review-extracted: deps all
 	$(PYTHON) benches/review.py extracted --compare-schematic --duty-gap 0.3
+
+# the same with ngspice's tolerances tightened tenfold on both sides, so that
+# the gap is not inside the numerical error
+review-extracted-tight: deps all
+	$(PYTHON) benches/review.py extracted_tight --config benches/review_tight.toml --compare-schematic --duty-gap 0.3
+
+# LO power 6 dB and 3 dB below and 3 dB above the 0 dBm that every bench uses
+review-lo-level: deps all
+	$(PYTHON) benches/review.py lo_level --at lo_dbm=-6,-3,3 --jobs 2

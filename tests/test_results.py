@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import subprocess
 from pathlib import Path
 
@@ -73,3 +74,144 @@ def test_garbled_ci_log_fails(tmp_path):
     (tmp_path / "ci.log").write_text(LOG.replace("SIGNOFF PASS core\n", ""))
     with pytest.raises(SystemExit):
         results.table(run, "abc1234", tmp_path / "ci.log")
+
+
+# the datasheet's tables
+
+LIMITS = """
+[[spec]]
+name = "gain"
+figure = "conversion.cg_db"
+min = 3
+unit = "dB"
+about = "gain at 20 MHz"
+
+[[spec]]
+name = "duty_seeds"
+figure = "calibration.duty_pct"
+min = 46
+max = 54
+unit = "%"
+samples = 3
+
+[[spec]]
+name = "leak"
+figure = "calibration.lo_leak_dbm"
+max = -50
+stretch = true
+"""
+
+
+def fake_configuration(tmp_path, gains, seeds, statuses=None, pending=""):
+    """A clone with one configuration, bunsub, whose rows hold the given values."""
+    run = tmp_path / "clone"
+    (run / "signoff").mkdir(parents=True)
+    (run / "signoff" / "limits.toml").write_text(LIMITS)
+    (run / "signoff" / "bunsub.toml").write_text('include = "signoff/limits.toml"\n')
+    (run / "signoff" / "pending").write_text(pending)
+    folder = run / "build" / "signoff" / "bunsub"
+    (folder / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"gain,{corner},{value},dB,schematic" for corner, value in zip(results.CORNERS, gains)]
+    lines += [f"duty_seeds,tt sample {k + 1},{value},%,schematic" for k, value in enumerate(seeds)]
+    lines += ["leak,tt sample 1,-70,dBm,schematic", "leak,tt sample 2,-45,dBm,schematic"]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    statuses = statuses or {"gain": "pass", "duty_seeds": "pass"}
+    items = [{"name": name, "status": status} for name, status in statuses.items()]
+    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}},
+                                                    "figures": {"spec.gain": min(gains)}}))
+    return run
+
+
+def test_limit_text():
+    assert results.limit_text({"min": 3, "unit": "dB"}) == ">= 3 dB"
+    assert results.limit_text({"max": -50, "unit": "dBm"}) == "<= -50 dBm"
+    assert results.limit_text({"min": 46, "max": 54, "unit": "%"}) == "46 to 54 %"
+
+
+@pytest.mark.parametrize("seeds", [[47.0, 49.0, 52.5], [52.5, 49.0, 47.0]])
+def test_rows_and_key_parameters_in_both_orders(tmp_path, seeds):
+    gains = [7.0, 6.5, 5.2, 8.1, 6.0]
+    run = fake_configuration(tmp_path, gains, seeds)
+    config = results.Configuration(run, "bunsub")
+    assert [row["name"] for row in config.rows] == ["gain", "duty_seeds", "leak"]
+    corners, samples = results.split_samples(config.values["duty_seeds"])
+    assert corners == {} and sorted(samples["tt"]) == [47.0, 49.0, 52.5]
+    assert results.spread_text(samples["tt"]) == "47 to 52.5 (3 seeds)"
+    assert results.status_text(config, config.row("gain"), {}) == "met"
+    # a stretch row has no status in the report and is judged here: -45 dBm misses -50
+    assert results.status_text(config, config.row("leak"), {}) == "missed, stretch"
+
+
+def test_missed_row_listed_or_not(tmp_path):
+    run = fake_configuration(tmp_path, [7.0, 6.5, 2.2, 8.1, 6.0], [49.0] * 3,
+                             statuses={"gain": "fail", "duty_seeds": "pass"})
+    config = results.Configuration(run, "bunsub")
+    assert results.status_text(config, config.row("gain"), {}) == "missed"
+    assert results.status_text(config, config.row("gain"), {"bunsub:spec:gain": "why"}) == "open, listed"
+    run = fake_configuration(tmp_path / "other", [7.0] * 5, [49.0] * 3, statuses={"duty_seeds": "pass"})
+    config = results.Configuration(run, "bunsub")
+    with pytest.raises(SystemExit):
+        results.status_text(config, config.row("gain"), {})
+
+
+def test_pending_list(tmp_path):
+    run = fake_configuration(tmp_path, [7.0] * 5, [49.0] * 3,
+                             pending="bunsub:spec:gain    three attempts, best 2.2 dB\nnoise    stretch row unmet\n")
+    assert results.read_pending(run) == {"bunsub:spec:gain": "three attempts, best 2.2 dB",
+                                         "noise": "stretch row unmet"}
+    (run / "signoff" / "pending").write_text("bunsub:spec:gain three attempts\n")
+    with pytest.raises(SystemExit):
+        results.read_pending(run)
+
+
+def test_missing_report_or_values_fails(tmp_path):
+    run = fake_configuration(tmp_path, [7.0] * 5, [49.0] * 3)
+    (run / "build" / "signoff" / "bunsub" / "report.json").write_text('{"checks": {}}')
+    with pytest.raises(SystemExit):
+        results.Configuration(run, "bunsub")
+    (run / "build" / "signoff" / "bunsub" / "spec" / "values.csv").unlink()
+    with pytest.raises(SystemExit):
+        results.Configuration(run, "bunsub")
+
+
+def test_crossed_table(tmp_path):
+    run = fake_configuration(tmp_path, [7.0] * 5, [49.0] * 3)
+    results.CONFIGS, saved = ["bunsub"], results.CONFIGS
+    try:
+        crossed = tmp_path / "crossed"
+        (crossed / "seeds" / "spec").mkdir(parents=True)
+        (crossed / "seeds" / "spec" / "values.csv").write_text(
+            "row,where,value,unit,netlist\nduty_seeds,ss_cold_rclow,54.7,%,schematic\n"
+            "duty_seeds,ff_cold_rchigh sample 1,45.3,%,schematic\nduty_seeds,ff_cold_rchigh sample 2,47.0,%,schematic\n")
+        with pytest.raises(SystemExit):
+            results.crossed_table(crossed, run)
+        (crossed / "revision").write_text("abc1234\n")
+        text = "\n".join(results.crossed_table(crossed, run))
+        line = next(row for row in text.splitlines() if "duty_seeds" in row)
+        cells = [cell.strip() for cell in line.split("|")[1:-1]]
+        assert cells[2] == "54.7" and cells[5] == "" and cells[6] == "45.3 to 47 (2 seeds)" and cells[-1] == "missed (2 of 3)"
+        assert "revision abc1234" in text
+    finally:
+        results.CONFIGS = saved
+
+
+def test_lo_level_table(tmp_path):
+    run = fake_run(tmp_path, [49.0] * 10)
+    folder = tmp_path / "lo_level"
+    with pytest.raises(SystemExit):
+        results.lo_level_table(folder, run)
+    for level, duty in (("-6.0", 48.2), ("3.0", 49.9)):
+        log = folder / "spec" / "calibration" / f"tt_lo_dbm_{level}" / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"code = 15\nduty_pct = {duty}\ngate_pp_glo_v = 0.55\nsettle_ns = 343.2\n")
+    with pytest.raises(SystemExit):
+        results.lo_level_table(folder, run)
+    (folder / "revision").write_text("abc1234\n")
+    lines = results.lo_level_table(folder, run)
+    rows = [line for line in lines if line.startswith("| -6") or line.startswith("| +0") or line.startswith("| +3")]
+    assert [row.split("|")[1].strip() for row in rows] == ["-6", "+0", "+3"]
+    assert rows[0].split("|")[3].strip() == "48.20" and rows[2].split("|")[3].strip() == "49.90"
+    log.write_text("code = 15\nduty_pct = 49.9\n")
+    with pytest.raises(SystemExit):
+        results.lo_level_table(folder, run)

@@ -18,7 +18,7 @@ rating of the device. This is a known hazard of the first cut.
 gate capacitance into a near-triangle (omega tau 2.5), whose 25 % window sits at the very top of the
 wave, so VB for 50 % duty lies close to the switch threshold. A DC sweep of nfet_01v8 (W 8 um,
 L 0.15 um, source at VDD/2, 20 mV across it) and the duty of that wave at 0.75 V peak to peak gave
-the VB for 50 % duty below (`build/dev/lead/vt`, schematic devices).
+the VB for 50 % duty below (a block run on schematic devices, not kept in the repository).
 
 | body | tt 1.8 V 27 C | ss 1.71 V -40 C | ff 1.89 V 85 C |
 |---|---|---|---|
