@@ -3,8 +3,7 @@ Design review
 
 The plan of bunsub was reviewed before design work, and reviewed again when the first transistor
 cut changed it. Each finding is kept here with its severity, what was done about it, and the test
-or run that covers it. "Not built yet" names the later part that will cover a finding. Figures in
-the first two tables are from the first cut's schematics. Later whole-circuit figures simulate the
+or run that covers it. Figures in the first two tables are from the first cut's schematics. Later whole-circuit figures simulate the
 drawn core and lo_drv extracted and the other blocks as schematics: the README's results table names
 the CI run, and the review runs (`make review-*`) were run in the work tree on the same circuits.
 "Block runs" are decks run while each cell was designed, on schematics, and are not kept in the
@@ -85,10 +84,11 @@ Findings on the plan
      - The calibration bench finds the switches by gate and channel nets, groups fingers and
        leaves out dummies (bunsub/switches.py and its tests).
      - make review-extracted (calibration at tt, drawn core and lo_drv against their schematics):
-       49.03 % extracted at code 15 against 49.60 % with the schematics at code 12, after three
-       recorded attempts (design notes, Drawn cells). The 0.57 % gap misses the 0.3 % this finding
-       asks for: the drawn wiring lowers the gate swing from 0.67 V to 0.56 V peak to peak, and the
-       calibrated duty follows the swing in part. It stays open in signoff/pending with this figure.
+       on the landed circuits 49.05 % extracted at code 15 against 49.60 % with the schematics at
+       code 12, 0.55 % apart, and 0.70 % with tighter tolerances (CR-5), after three recorded
+       attempts (design notes, Drawn cells). The gap misses the 0.3 % this finding asks for: the
+       drawn wiring lowers the gate swing from 0.67 V to 0.56 V peak to peak, and the calibrated duty
+       follows the swing in part. It stays open in signoff/pending with these figures.
    * - DR-10
      - blocking
      - C_AC of 10 pF with 143 ohm through the switches limited the bandwidth to 54 to 93 MHz.
@@ -97,7 +97,8 @@ Findings on the plan
    * - DR-11
      - serious
      - A model using V_IF = i_IF R_F misses the real transimpedance by 2 to 5 dB.
-     - Not built yet (model).
+     - The model takes the amplifier's transfer from an .ac block run at the same corner, driven
+       from the mixer's IF source impedance with 1 pF loads (bunsub/model.py, benches/model.py).
      - model bench at ff_cold and ss_hot.
    * - DR-12
      - serious
@@ -401,8 +402,7 @@ The landing that closed the corners and drew the core and lo_drv was read as at 
 fresh-clone CI run of commit 455ce79, every leaf netlist, the calibration runs' gate waves and gds at
 the five corners and ten seeds, the conversion and start-up waveforms, and short runs outside CI by a
 reader with no part in the design. Duty and conversion gain recomputed from the waveforms by code
-outside the benches agreed with the benches within 0.06 % and 0.02 dB. "Not built yet" marks a finding
-whose fix belongs to the logic and datasheet work that follows the model.
+outside the benches agreed with the benches within 0.06 % and 0.02 dB.
 
 .. list-table::
    :header-rows: 1
@@ -417,16 +417,30 @@ whose fix belongs to the logic and datasheet work that follows the model.
      - serious
      - The calibrated duty follows the gate amplitude. Outside the locked corners, ff -40 C at 1.89 V
        with res and cap high ends at 46.1 %, and with mismatch seed 3 at 45.3 %.
-     - Listed in signoff/pending. Not built yet: `make crossed` with mismatch seeds at its two extreme
-       crossings.
-     - not built yet (make crossed with seeds 1 to 10)
+     - Listed in signoff/pending with its figures. `make crossed` now also calibrates mismatch seeds 1
+       to 10 at ss -40 C 1.71 V with res and cap low and at ff -40 C 1.89 V with res and cap high (the
+       crossings of greatest and least gate amplitude). The datasheet's crossed-corner table is written
+       from that run. At ss -40 C rc low the duty is 54.75 % and 52.82 to 55.80 % over the seeds (8 of
+       10 over 54 %), and seed 7 ends at code 30. At ff -40 C rc high it is 46.12 % and 45.26 to
+       46.91 % over the seeds (5 of 10 under 46 %, worst seed 3 at code 14). Not fixed: the next
+       design step is a trip that does not move with the amplitude.
+     - make crossed (seeds at ss_cold_rclow and ff_cold_rchigh), recorded in the datasheet;
+       signoff/pending rows crossed_ss_cold_rclow_duty, crossed_ss_cold_rclow_code and
+       crossed_ff_cold_rchigh_duty
    * - CR-2
      - serious
      - startup_ns at ff 85 C (495.9 ns) is the last crossing of a CLK-rate ripple on the IF output
        common mode, not a settling time.
-     - Listed in signoff/pending (startup_clk_ripple). Not built yet: trailing 100 ns means and the
-       ripple printed beside startup_ns.
-     - not built yet (startup at every corner)
+     - Each bias settles as its trailing mean over 100 ns (121 LO periods, two CLK periods), against
+       that mean at reset release, and the gate swings the same way. The bench prints the CLK-rate
+       ripple of S and of the IF output CM (one-LO-period means over the last 100 ns) beside
+       startup_ns. At ff 85 C the figure is 153.89 ns with reset released at 525 ns and the same with
+       reset held to 750 ns (signoff sim --at rst_rise=525n,750n, work tree of commit 7566538), where
+       the old measure read 495.9 and 695.9 ns. The IF output CM still carries 40 mV pp at the CLK
+       rate there while the comparator strobes during reset, and 20 to 32 mV at the other corners.
+       The open item startup_clk_ripple is removed.
+     - startup at every corner (startup_ns, s_clk_ripple_mv, if_cm_clk_ripple_mv);
+       tests/test_startup_measure.py
    * - CR-3
      - serious (stretch row)
      - The noise figure estimate of 29.3 dB had no split by contributor, so the next amplifier change
@@ -453,16 +467,40 @@ whose fix belongs to the logic and datasheet work that follows the model.
      - minor
      - extracted_duty_run's three attempts and its 0.57 % predate the pfet tree, and a tolerance change
        moved the tt duty by 0.58 %, the size of the gap.
-     - Not built yet: make review-extracted on the landed circuits, and again with tighter tolerances.
-     - not built yet (make review-extracted)
+     - `make review-extracted` was run on the landed circuits, and `make review-extracted-tight` runs
+       both sides again with reltol 1e-4, abstol 1e-13, vntol 1e-7 and chgtol 1e-15
+       (benches/review_tight.toml). Drawn against schematic at tt: 49.05 % (code 15) against 49.60 %
+       (code 12), 0.55 % apart, and 48.80 % against 49.50 %, 0.70 % apart, with the tighter
+       tolerances. The gap is not numerical error. The tolerances move the drawn duty by 0.25 % and
+       the schematic's by 0.10 %. signoff/pending's row says what was run and that two of the three
+       attempts were calibrated.
+     - make review-extracted and make review-extracted-tight (work tree of commit 7566538), recorded
+       in the design notes
+
+Lesser findings of this review, and what covers each:
+
+- The stability bench used an ideal 5 pF C_AC and left out the top level's wire loads. It now uses
+  the kit's MIM as bunsub.sch does and the nine wire estimates of the top sheet. No phase margin moved
+  by more than 3 degrees (stability at every corner).
+- lo_drv's own bench drove VB and S from ideal sources. VB now comes through the DAC's output
+  resistance (1.29 kohm, ss 85 C, code 17) with the DAC's MIM, and S through the VCM buffer's output
+  impedance at 2.42 GHz (540 ohm and 160 fF). The swing moved by under 1 mV (lo_drv_swing at tt,
+  ss 85 C and ff -40 C).
+- At the end of the supply ramp lo_drv's inputs dip to -0.34 V at ss -40 C, so a pfet sees 2.04 V
+  from gate to source for a few nanoseconds. Not fixed, and listed in signoff/pending
+  (lo_drv_input_dip).
+- The README gave the S decoupling as 3.6 pF. It is four 30 um MIM squares, 7.2 pF, and the README
+  says so.
+- The design notes named a folder that is not in the repository. The note now says that the run was a
+  block run on schematic devices, not kept.
 
 Review of the plan for the model and the logic
 ----------------------------------------------
 
 A reader with no part in the plan read the specification, the plan for the model, the logic, the last
 planted faults and the datasheet, and the landed design, and ran an idealised mixer model of its own, the
-stock sky130hd flow on sar_cal and a short Icarus reset test. The logic's findings are kept with the
-logic's bench when it is built.
+stock sky130hd flow on sar_cal and a short Icarus reset test. Its findings on the logic follow the
+table.
 
 .. list-table::
    :header-rows: 1
@@ -516,3 +554,22 @@ logic's bench when it is built.
        pulse inverted -1/pi, a quarter-period delay -1/pi, a third-period pulse 0.2757, and the LO and
        LOb pair 2/pi at 2LO with the LO fundamental cancelled.
      - tests/test_model.py
+
+Findings on the logic, and what covers each:
+
+- With the loop modelled as a first-order 12 ns lag (DR-7), bit 1 is judged with about 0.25 LSB of its
+  2-LSB step unsettled, so a target within a quarter LSB of a code boundary can end one code away.
+  sar_bench sweeps thresholds at 0.1, 0.35, 0.5, 0.65 and 0.9 LSB into every code from 0 to 31 with a
+  12 ns lag. A threshold within a quarter LSB of a boundary may end one code across that boundary, and
+  every other threshold must end at the ideal code (row logic_bench, 0 failures).
+- With no LO at start-up the SAR runs to code 31 and holds it. sar_bench runs the comparator stuck low
+  and stuck high, checks that the search ends at code 31 or 0 with DONE high and CMP_EN low, and that
+  a new reset then calibrates normally.
+- In Icarus a declaration `logic rst_n = 0;` gives no falling edge at time zero. sar_reset drives
+  reset from an initial block, and fails on any unknown output after reset at power-up and in the
+  middle of a search (row logic_reset).
+- Hold slack at the stock flow's default corner was 0.003 ns. The flow script times the slow and fast
+  corners with HOLD_SLACK_MARGIN 0.1 ns and a 5 % derate in the SDC (rows logic_setup_slack,
+  logic_hold_slack).
+- OpenROAD takes every core unless told. The flow script sets NUM_CORES to 2, and TMPDIR=/tmp for
+  Yosys's abc.

@@ -105,10 +105,14 @@ def duty_plot(run, crossed, out):
                   color="C1" if "rc" in label else "C0")
     for level in DUTY_ROW:
         axis.axhline(level, **LIMIT)
-    every = [(v, label) for label, values in groups for v in values]
-    worst = max(every, key=lambda item: abs(item[0] - 50))
-    axis.set_title(f"Calibrated duty, worst switch; worst {worst[0]:.2f} % ({worst[1].replace(chr(10), ' ')})",
-                   fontsize=9)
+    locked = [(v, label) for label, values in groups[:len(CORNERS) + 1] for v in values]
+    worst = max(locked, key=lambda item: abs(item[0] - 50))
+    title = f"Calibrated duty, worst switch. Locked corners and seeds: worst {worst[0]:.2f} % ({worst[1]})"
+    crossed_values = [(v, label) for label, values in groups[len(CORNERS) + 1:] for v in values]
+    if crossed_values:
+        far = max(crossed_values, key=lambda item: abs(item[0] - 50))
+        title += f"\ncrossed corners (orange): worst {far[0]:.2f} % ({far[1].replace(chr(10), ' ')})"
+    axis.set_title(title, fontsize=8)
     axis.set_xticks(range(len(groups)), [label for label, _ in groups], fontsize=7)
     axis.set_ylabel("duty (%)")
     axis.grid(True, axis="y", linewidth=0.3)

@@ -43,6 +43,8 @@ ROWS = [
     ("LO input stage phase margin", "stability", "pm_lo_deg", ">= 45 deg", 1, False, CORNERS),
     ("LO last stage phase margin", "stability", "pm_drv_deg", ">= 45 deg", 1, False, CORNERS),
     ("start-up", "startup", "startup_ns", "<= 500 ns", 1, False, CORNERS),
+    ("CLK-rate ripple on S during reset", "startup", "s_clk_ripple_mv", "", 1, False, CORNERS),
+    ("CLK-rate ripple on the IF output CM during reset", "startup", "if_cm_clk_ripple_mv", "", 1, False, CORNERS),
     ("code after the ramp", "startup", "ramp_code", "", 0, False, CORNERS),
     ("LO last stage self-bias error", "startup", "drv_self_bias_mv", "<= 50 mV", 2, False, CORNERS),
     ("DAC foot above S", "startup", "dac_foot_above_s_v", "0.45 to 0.95 V", 3, False, CORNERS),
@@ -194,6 +196,12 @@ KEY_PARAMETERS = [
     ("model against transistors", ["model_agreement"]),
     ("DSB noise figure, estimate", ["noise_figure"]),
     ("LO leakage at the RF pins", ["lo_leakage"]),
+]
+# figures that no row judges at every corner, printed beside the rows: (label, bench, figure, unit, source)
+KEY_FIGURES = [
+    ("supply power at every corner", "conversion", "power_mw", "mW", WHOLE),
+    ("R_on at the gate peak, code nearest 50 %", "model", "ron_ohm", "ohm", "block run of the extracted switch"),
+    ("gate swing after calibration", "calibration", "gate_pp_glo_v", "V pp", WHOLE),
 ]
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 
@@ -349,6 +357,13 @@ def key_table(run, pending):
         out.append(f"| {label} | {figure_text(min(values))} | {figure_text(typical)} | "
                    f"{figure_text(max(values))} | {limit_text(rows[0])} | "
                    f"{SOURCES[rows[0]['figure'].split('.')[0]]} | {', '.join(sorted(statuses))} |")
+    for label, bench, figure, unit, source in KEY_FIGURES:
+        try:
+            values = [figures.read_figures(bench_log(run, bench, c), [figure])[figure] for c in CORNERS]
+        except figures.FigureError as error:
+            raise SystemExit(f"{bench}: {error}")
+        out.append(f"| {label} ({unit}) | {figure_text(min(values))} | {figure_text(values[0])} | "
+                   f"{figure_text(max(values))} | | {source} | printed, not judged |")
     return out
 
 
@@ -395,6 +410,8 @@ def crossed_table(crossed, run):
         seeds = [spread_text(samples[c]) if c in samples else "" for c in CROSSED_SEEDS]
         misses = [v for v in values.values() if not within(row, v)]
         status = "met" if not misses else f"missed ({len(misses)} of {len(values)})"
+        if row.get("stretch"):
+            status += ", stretch"
         out.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells + seeds) + f" | {status} |")
     return out
 

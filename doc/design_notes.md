@@ -317,6 +317,8 @@ tt, extracted against schematic) unless it says otherwise.
 | 2. core gate and reference feeds redrawn (note above); calibration run of 470 ns | 49.65 % | 51.70 % | 2.05 % | 0.554 against 0.662 V |
 | 3. lo_drv's Cc and C_d with their bottom plates on the driven side, with the core before its redraw | not run | not run | not run | 0.539 V, against 0.542 V before the change and 0.657 V on the schematics (lo_drv_swing, tt) |
 | attempt 2's circuits, calibration with reset after 175 ns of LO (the bench's fix in the note on the first decision) | 49.03 %, code 15 | 49.60 %, code 12 | 0.57 % | 0.555 against 0.666 V |
+| the landed circuits (work tree of commit 7566538) | 49.05 %, code 15 | 49.60 %, code 12 | 0.55 % | 0.555 against 0.666 V |
+| the same with tolerances tightened tenfold (`make review-extracted-tight`) | 48.80 %, code 15 | 49.50 %, code 12 | 0.70 % | 0.558 against 0.668 V |
 
 In attempts 1 and 2 both sides ended at code 16, because the benches then took the first decision on an
 unsettled sensor, which kept the code at 16 or above. With reset after 175 ns the schematics end three codes
@@ -330,7 +332,8 @@ drawn, against 0.657 V with both schematics. About 16 fF a phase is the core's g
 p-well, which no routing removes. The gap closes only with a sensor that divides out the gate amplitude. A
 waveform model (a script kept out of the repository) on the extracted switch's gds(VGS) at tt (the calibration run of attempt 2) gave a duty slope of
 13 % per volt of swing at the present divider (k 0.67) and still 11 % per volt at k 0.92, so the divider ratio
-alone does not remove it. The best figure, 0.57 % with the corrected bench, stays in signoff/pending.
+alone does not remove it. The landed circuits' figures, 0.55 % and 0.70 % with tighter tolerances, stay
+in signoff/pending.
 
 ## Crossed corners
 
@@ -359,6 +362,14 @@ see, and the calibrated duty follows the swing (see the residual-spread note abo
 listed in signoff/pending. At ff 85 C with 1.71 V the IF amplifier's output common mode takes 485 ns
 to settle, inside the 500 ns start-up limit with little to spare, and ff -40 C with res and cap high
 sits 0.11 % above the row's lower end, with a duty step of 1.19 % against 1.2 %.
+
+**Mismatch seeds at the two extreme crossings.** `make crossed` also calibrates seeds 1 to 10 at ss
+-40 C rc low and ff -40 C rc high, where the gate swing is largest and smallest for its process (work
+tree of commit 7566538, calibration bench unchanged since). At ss -40 C rc low the duty spans 52.82 to
+55.80 % and 8 seeds are over 54 %. The code spreads from 17 to 30 there, because the duty step is only
+0.55 % a code, and seed 7 ends at code 30, one over the DAC range row. At ff -40 C rc high the duty
+spans 45.26 to 46.91 % and 5 seeds are under 46 %. Both follow from the amplitude term above and are
+listed in signoff/pending. The datasheet's crossed-corner table is written from the run itself.
 
 ## Benches and logic
 
@@ -436,6 +447,47 @@ and 289 to 300 s without, so the cut holds under full load.
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
 bench uses both injections (Middlebrook), which the RC-loop test checks.
+
+**Start-up read on a ripple.** While the comparator strobes during reset, its kickback reaches S, and
+the VCM buffer cannot hold S at the CLK rate, so the IF output common mode carries a ripple of 20 to
+40 mV peak to peak at 20 MHz after the one-LO-period mean. The start-up figure at ff 85 C was the last
+entry of that ripple into the 1 % band, and moved from 495.9 to 695.9 ns when reset was held to 750 ns.
+The bench now takes every bias as its trailing mean over 100 ns, which is 121 LO periods and two CLK
+periods, so neither the LO nor the kickback is left in it. A trailing mean can only make a settling
+time later. The gate swings are read per LO period from the start of the run, because a first 100 ns
+mean taken from the 90 % point already lay inside the band. At ff 85 C the figure is now 153.89 ns
+with reset at 525 ns and with reset held to 750 ns (work tree of commit 7566538). The ripple itself is
+printed beside startup_ns and gates nothing, because the comparator stops at DONE.
+
+**Calibration settle and the same ripple.** settle_ns is the last entry of VB's one-LO-period mean
+into a quarter LSB of its final value, so it could suffer the same fault. It does not, because CMP_EN
+falls at DONE and the kickback stops. In the tt run of `make review-extracted` VB's mean moves 2.3 mV
+peak to peak in the 50 ns after DONE (the last code step settling) and 0.11 mV in the 18 ns after that.
+
+**Tolerances and the drawn-against-schematic gap.** chgtol alone had moved the tt duty by 0.58 %, the
+size of the gap between the drawn cells and their schematics. `make review-extracted-tight` runs both
+sides with reltol 1e-4, abstol 1e-13, vntol 1e-7 and chgtol 1e-15. The drawn cells moved from 49.05 to
+48.80 % and the schematics from 49.60 to 49.50 %, at the same codes, so the gap grew from 0.55 to
+0.70 % and is real (work tree of commit 7566538).
+
+**LO level.** `make review-lo-level` calibrates at tt with the LO at -6, -3 and +3 dBm. lo_buf's
+self-biased inverters limit, so the gate swing moves by about 1 mV and the code stays at 15 (the
+datasheet's LO-level table is written from that run).
+
+**X checks in Icarus.** Icarus 13 returns 1 from `$isunknown` of a concatenation even when every bit
+is known. The reset test checks each output on its own.
+
+**SAR bench judging rule.** With the loop model lagging by 12 ns, 24 of the 62 thresholds placed
+0.1 LSB from a code boundary end one code across it, which the bench allows. No threshold 0.35 LSB or
+more from a boundary moves. With no lag none moves, and with a 24 ns lag 34 thresholds fail, so the
+rule is not loose enough to hide a slower loop.
+
+**Flow corners.** The kit's slow Liberty files are at 1.60 V, below the 1.71 V minimum, and the flow
+takes the -40 C one because the register's clock-to-Q is longer there (687 against 663 ps at 100 C).
+The fast file is -40 C at 1.95 V. Retimed with the 100 C slow file the finished block has 0.3 ns more
+setup slack. The kit's DRC deck that `make drc` runs has FEOL checks off and sets four threads of its
+own. Yosys's first pass warns that it ignores sar_cal "because it contains processes", and the netlist
+still holds all ten registers.
 
 ## Model
 
