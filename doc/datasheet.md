@@ -251,5 +251,12 @@ Calibration at tt with the LO power moved, from `make review-lo-level` at revisi
 
 ![Gain spread over mismatch seeds, from the model](gain_spread.png)
 
-The drawn cells are in the README. The model's code and mismatch sweeps are tabulated in
-`doc/model_sweep.md`, with the revision that made them.
+The first two plots are drawn by `doc/plots.py` from the CI run named above and from `make crossed`.
+The model's plots are drawn by the same script from the runs of `make model-sweep`, whose tables and
+revision are in `doc/model_sweep.md`. The model reads only the four switches' thresholds under
+mismatch, so its gain spread leaves out the replica's and the sensor's mismatch, which move the
+calibrated code.
+
+![Drawn switch core](core_layout.png)
+
+![Drawn LO last stages](lo_drv_layout.png)
