@@ -435,7 +435,7 @@ outside the benches agreed with the benches within 0.06 % and 0.02 dB.
        that mean at reset release, and the gate swings the same way. The bench prints the CLK-rate
        ripple of S and of the IF output CM (one-LO-period means over the last 100 ns) beside
        startup_ns. At ff 85 C the figure is 153.89 ns with reset released at 525 ns and the same with
-       reset held to 750 ns (signoff sim --at rst_rise=525n,750n, work tree of commit 7566538), where
+       reset held to 750 ns (signoff sim --at rst_rise=525n,750n, benches of commit 7566538), where
        the old measure read 495.9 and 695.9 ns. The IF output CM still carries 40 mV pp at the CLK
        rate there while the comparator strobes during reset, and 20 to 32 mV at the other corners.
        The open item startup_clk_ripple is removed.
@@ -474,7 +474,7 @@ outside the benches agreed with the benches within 0.06 % and 0.02 dB.
        tolerances. The gap is not numerical error. The tolerances move the drawn duty by 0.25 % and
        the schematic's by 0.10 %. signoff/pending's row says what was run and that two of the three
        attempts were calibrated.
-     - make review-extracted and make review-extracted-tight (work tree of commit 7566538), recorded
+     - make review-extracted and make review-extracted-tight (clean clone of commit 7566538), recorded
        in the design notes
 
 Lesser findings of this review, and what covers each:

@@ -125,8 +125,11 @@ code and mismatch sweeps of `make model-sweep` are in `doc/model_sweep.md`, with
 The review runs at tt (`make review-*`, work tree at the circuits and benches of
 commit 06bd98c, before KLU and the DAC's pfet tree) gave duty 49.00 % to 49.03 % with CLK delayed by up
 to 310 ps, 49.61 % and 49.02 % with R_P scaled by 0.85 and 1.15, and 48.00 % to 52.68 % with R_S scaled
-by 1.3 to 0.7 (gate swing 0.45 to 0.70 V), at codes 15 and 16. The drawn cells calibrate to 49.03 % (code
-15) and their schematics to 49.60 % (code 12), 0.57 % apart where the design review asks for 0.3 %.
+by 1.3 to 0.7 (gate swing 0.45 to 0.70 V), at codes 15 and 16. On the landed circuits (clean clone of
+commit 7566538) the drawn cells calibrate to 49.05 % (code 15) and their schematics to 49.60 % (code 12),
+0.55 % apart where the design review asks for 0.3 %, and 0.70 % apart with ngspice's tolerances
+tightened tenfold. With the LO at -6, -3 and +3 dBm the code stays at 15 and the duty within 48.90 % to
+49.11 % (`make review-lo-level`, same clone).
 
 ![Calibrated conversion gain against IF frequency at the five corners](doc/conversion_gain.png)
 
@@ -144,7 +147,7 @@ code 30). With res and cap high at ff -40 C and 1.89 V, 5 of 10 seeds are under 
 the datasheet's crossed-corner table). The drawn cells and their schematics calibrate 0.55 % apart at
 tt where the design review asks for 0.3 %, and 0.70 % apart with ngspice's tolerances tightened tenfold,
 so the gap is real: the drawn wiring lowers the swing by about 17 % (`make review-extracted` and
-`review-extracted-tight`, work tree of commit 7566538). At the end of the supply ramp at ss -40 C,
+`review-extracted-tight`, clean clone of commit 7566538). At the end of the supply ramp at ss -40 C,
 lo_drv's pfets see 2.04 V from gate to source for a few nanoseconds. These are listed in
 `signoff/pending`, with the noise figure. Its estimate (a stretch row) is near 29 dB, set by the IF
 amplifier's input: R_in, the pfet-gate bias resistor and the input nfet give about 85 % of the output

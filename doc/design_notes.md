@@ -317,7 +317,7 @@ tt, extracted against schematic) unless it says otherwise.
 | 2. core gate and reference feeds redrawn (note above); calibration run of 470 ns | 49.65 % | 51.70 % | 2.05 % | 0.554 against 0.662 V |
 | 3. lo_drv's Cc and C_d with their bottom plates on the driven side, with the core before its redraw | not run | not run | not run | 0.539 V, against 0.542 V before the change and 0.657 V on the schematics (lo_drv_swing, tt) |
 | attempt 2's circuits, calibration with reset after 175 ns of LO (the bench's fix in the note on the first decision) | 49.03 %, code 15 | 49.60 %, code 12 | 0.57 % | 0.555 against 0.666 V |
-| the landed circuits (work tree of commit 7566538) | 49.05 %, code 15 | 49.60 %, code 12 | 0.55 % | 0.555 against 0.666 V |
+| the landed circuits (clean clone of commit 7566538) | 49.05 %, code 15 | 49.60 %, code 12 | 0.55 % | 0.555 against 0.666 V |
 | the same with tolerances tightened tenfold (`make review-extracted-tight`) | 48.80 %, code 15 | 49.50 %, code 12 | 0.70 % | 0.558 against 0.668 V |
 
 In attempts 1 and 2 both sides ended at code 16, because the benches then took the first decision on an
@@ -364,8 +364,8 @@ to settle, inside the 500 ns start-up limit with little to spare, and ff -40 C w
 sits 0.11 % above the row's lower end, with a duty step of 1.19 % against 1.2 %.
 
 **Mismatch seeds at the two extreme crossings.** `make crossed` also calibrates seeds 1 to 10 at ss
--40 C rc low and ff -40 C rc high, where the gate swing is largest and smallest for its process (work
-tree of commit 7566538, calibration bench unchanged since). At ss -40 C rc low the duty spans 52.82 to
+-40 C rc low and ff -40 C rc high, where the gate swing is largest and smallest for its process (clean
+clone of commit 7566538). At ss -40 C rc low the duty spans 52.82 to
 55.80 % and 8 seeds are over 54 %. The code spreads from 17 to 30 there, because the duty step is only
 0.55 % a code, and seed 7 ends at code 30, one over the DAC range row. At ff -40 C rc high the duty
 spans 45.26 to 46.91 % and 5 seeds are under 46 %. Both follow from the amplitude term above and are
@@ -456,7 +456,7 @@ The bench now takes every bias as its trailing mean over 100 ns, which is 121 LO
 periods, so neither the LO nor the kickback is left in it. A trailing mean can only make a settling
 time later. The gate swings are read per LO period from the start of the run, because a first 100 ns
 mean taken from the 90 % point already lay inside the band. At ff 85 C the figure is now 153.89 ns
-with reset at 525 ns and with reset held to 750 ns (work tree of commit 7566538). The ripple itself is
+with reset at 525 ns and with reset held to 750 ns (work tree with the benches of commit 7566538). The ripple itself is
 printed beside startup_ns and gates nothing, because the comparator stops at DONE.
 
 **Calibration settle and the same ripple.** settle_ns is the last entry of VB's one-LO-period mean
@@ -468,7 +468,7 @@ peak to peak in the 50 ns after DONE (the last code step settling) and 0.11 mV i
 size of the gap between the drawn cells and their schematics. `make review-extracted-tight` runs both
 sides with reltol 1e-4, abstol 1e-13, vntol 1e-7 and chgtol 1e-15. The drawn cells moved from 49.05 to
 48.80 % and the schematics from 49.60 to 49.50 %, at the same codes, so the gap grew from 0.55 to
-0.70 % and is real (work tree of commit 7566538).
+0.70 % and is real (clean clone of commit 7566538).
 
 **LO level.** `make review-lo-level` calibrates at tt with the LO at -6, -3 and +3 dBm. lo_buf's
 self-biased inverters limit, so the gate swing moves by about 1 mV and the code stays at 15 (the
