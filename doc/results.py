@@ -235,8 +235,9 @@ class Configuration:
         if not report.exists():
             raise SystemExit(f"no {report}")
         try:
-            items = json.loads(report.read_text())["checks"]["spec"]["items"]
-            self.status = {item["name"]: item["status"] for item in items}
+            data = json.loads(report.read_text())
+            self.status = {item["name"]: item["status"] for item in data["checks"]["spec"]["items"]}
+            self.figures = data["figures"]
         except (ValueError, KeyError, TypeError) as error:
             raise SystemExit(f"{report}: no spec statuses ({error})")
 
@@ -368,15 +369,15 @@ def key_table(run, pending):
 
 
 def open_table(run, pending):
-    reports = {}
+    configs = {}
     out = ["| item | reason, with the best figure | worst figure in this run |", "|---|---|---|"]
     for key, reason in pending.items():
         worst = ""
         parts = key.split(":")
         if len(parts) == 3 and parts[1] == "spec":
-            if parts[0] not in reports:
-                reports[parts[0]] = json.loads((run / "build" / "signoff" / parts[0] / "report.json").read_text())
-            value = reports[parts[0]]["figures"].get(f"spec.{parts[2]}")
+            if parts[0] not in configs:
+                configs[parts[0]] = Configuration(run, parts[0])
+            value = configs[parts[0]].figures.get(f"spec.{parts[2]}")
             worst = "not measured" if value is None else figure_text(value)
         out.append(f"| {key} | {reason} | {worst} |")
     return out

@@ -215,3 +215,11 @@ def test_lo_level_table(tmp_path):
     log.write_text("code = 15\nduty_pct = 49.9\n")
     with pytest.raises(SystemExit):
         results.lo_level_table(folder, run)
+
+
+def test_open_table_gives_the_worst_figure(tmp_path):
+    run = fake_configuration(tmp_path, [7.0, 6.5, 2.2, 8.1, 6.0], [49.0] * 3,
+                             statuses={"gain": "fail", "duty_seeds": "pass"})
+    lines = results.open_table(run, {"bunsub:spec:gain": "best 2.2 dB", "noise": "stretch row unmet"})
+    rows = {line.split("|")[1].strip(): line.split("|")[3].strip() for line in lines[2:]}
+    assert rows == {"bunsub:spec:gain": "2.2", "noise": ""}
