@@ -11,7 +11,11 @@ create_clock -name clk -period $period [get_ports clk]
 # CLK, so its delay counts from that edge. A decision takes 5.3 ns at 0.1 mV
 # (ss, -40 C), well within the budget.
 set_input_delay [expr {$period * $io_share}] -clock clk -clock_fall [get_ports duty_hi]
-set_input_delay [expr {$period * $io_share}] -clock clk [get_ports rst_n]
+
+# RST_N is released at a falling CLK edge (datasheet, Using it), so its
+# recovery and removal are timed from that edge.
+set_input_delay [expr {$period * $io_share}] -clock clk -clock_fall [get_ports rst_n]
+
 set_output_delay [expr {$period * $io_share}] -clock clk [all_outputs]
 
 # 5 % derate on cells and nets
