@@ -2,7 +2,8 @@
 """The README's results table and the datasheet's tables, written from one CI run's sign-off folders.
 
 Run from the project's root with the clone that CI ran in; each table goes
-between its pair of markers, and names the run's commit."""
+between its pair of markers, and names the run's commit. A clone with changes in
+its work tree is refused, because its tables would not be those of that commit."""
 
 import argparse
 import csv
@@ -475,6 +476,29 @@ def datasheet(path, run, commit, log, crossed, lo_level):
     path.write_text(text)
 
 
+def git(run, *arguments):
+    try:
+        result = subprocess.run(["git", *arguments], cwd=run, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SystemExit(f"git {' '.join(arguments)} in {run}: {error}")
+    if result.returncode != 0:
+        raise SystemExit(f"git {' '.join(arguments)} in {run}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def clone_revision(run):
+    """The clone's HEAD, refused if git reports a modified, staged or untracked file."""
+    changes = git(run, "status", "--porcelain").splitlines()
+    commit = git(run, "rev-parse", "--short", "HEAD").strip()
+    if changes:
+        shown = "\n".join(changes[:20]) + ("\n..." if len(changes) > 20 else "")
+        raise SystemExit(f"{run} has changes in its work tree, so its run is not that of commit {commit} "
+                         f"(git status):\n{shown}")
+    if not commit:
+        raise SystemExit(f"{run}: no HEAD revision")
+    return commit
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the clone that .ci/run ran in")
@@ -486,8 +510,7 @@ def main():
                         help="the folder that make review-lo-level wrote")
     args = parser.parse_args()
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=args.run, capture_output=True,
-                            text=True, check=True).stdout.strip()
+    commit = clone_revision(args.run)
     text = args.readme.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise SystemExit(f"{args.readme} needs one pair of results markers")

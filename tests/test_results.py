@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -223,3 +224,65 @@ def test_open_table_gives_the_worst_figure(tmp_path):
     lines = results.open_table(run, {"bunsub:spec:gain": "best 2.2 dB", "noise": "stretch row unmet"})
     rows = {line.split("|")[1].strip(): line.split("|")[3].strip() for line in lines[2:]}
     assert rows == {"bunsub:spec:gain": "2.2", "noise": ""}
+
+
+# the clone that CI ran in
+
+def git(folder, *arguments):
+    return subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost",
+                           "-c", "commit.gpgsign=false", *arguments], cwd=folder, check=True,
+                          capture_output=True, text=True).stdout.strip()
+
+
+def clean_clone(tmp_path):
+    clone = tmp_path / "clone"
+    clone.mkdir()
+    git(clone, "init", "-q")
+    (clone / ".gitignore").write_text("build/\n")
+    (clone / "README.md").write_text("# bunsub\n")
+    git(clone, "add", ".")
+    git(clone, "commit", "-q", "-m", "first")
+    (clone / "build" / "signoff").mkdir(parents=True)
+    (clone / "build" / "signoff" / "report.json").write_text("{}")
+    return clone
+
+
+def test_clean_clone_gives_its_head(tmp_path):
+    clone = clean_clone(tmp_path)
+    assert results.clone_revision(clone) == git(clone, "rev-parse", "--short", "HEAD")
+
+
+@pytest.mark.parametrize("change", ["modified", "staged", "untracked"])
+def test_changed_clone_is_refused(tmp_path, change):
+    clone = clean_clone(tmp_path)
+    if change == "modified":
+        (clone / "README.md").write_text("# bunsub, edited\n")
+    else:
+        (clone / "notes.md").write_text("not committed\n")
+        if change == "staged":
+            git(clone, "add", "notes.md")
+    with pytest.raises(SystemExit, match="changes in its work tree"):
+        results.clone_revision(clone)
+
+
+def test_folder_without_history_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        results.clone_revision(tmp_path)
+    git(tmp_path, "init", "-q")
+    with pytest.raises(SystemExit):
+        results.clone_revision(tmp_path)
+
+
+def test_script_exits_on_a_changed_clone(tmp_path):
+    clone = clean_clone(tmp_path)
+    (clone / "README.md").write_text("# bunsub, edited\n")
+    readme = tmp_path / "README.md"
+    readme.write_text("unchanged\n")
+    script = Path(__file__).parent.parent / "doc" / "results.py"
+    result = subprocess.run([sys.executable, str(script), str(clone), str(tmp_path / "ci.log"),
+                             "--readme", str(readme), "--datasheet", str(tmp_path / "datasheet.md"),
+                             "--crossed", str(tmp_path), "--lo-level", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "changes in its work tree" in result.stderr and "README.md" in result.stderr
+    assert readme.read_text() == "unchanged\n"
