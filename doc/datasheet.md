@@ -88,6 +88,10 @@ The tables below are written by `doc/results.py` from `.ci/run` in a fresh clone
 
 <!-- end of run -->
 
+Conversion gain is referred to the voltage at the IP's RF pins. It is 20 log of the differential IF
+amplitude (IFP against IFN) over the differential RF amplitude at RFP and RFN. On this definition an
+ideal switch pair gives 2/pi (-3.9 dB), not 1/pi (-9.9 dB).
+
 Min and max span the five corners (tt; ss 1.71 V at -40 C and 85 C with res and cap high; ff 1.89 V
 at -40 C and 85 C with res and cap low) and, where a row has them, the 10 fixed mismatch seeds at tt.
 Typ is tt. "transistors, core and lo_drv extracted" means the whole circuit in ngspice with the core
