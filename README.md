@@ -133,7 +133,8 @@ tightened tenfold. With the LO at -6, -3 and +3 dBm the code stays at 15 and the
 
 ![Calibrated conversion gain against IF frequency at the five corners](doc/conversion_gain.png)
 
-The plot is made by `doc/plots.py` from the same CI run's conversion logs.
+The plot is made by `doc/plots.py` from the same CI run's conversion logs. The times of earlier CI
+runs are kept in the design notes (Benches and logic, CI over its time).
 
 ### Where it falls short
 
@@ -154,21 +155,6 @@ amplifier's input: R_in, the pfet-gate bias resistor and the input nfet give abo
 noise, and the switches under 1 % (noise bench at tt in the CI run above). The model shows that this
 gate wave gives more gain at lower duty (9.1 dB at 40 % against 7.2 dB at 50 % at tt,
 `doc/model_sweep.md`), so the specification's 50 % is not the gain peak here.
-
-### CI time
-
-`.ci/run` took 601 s (10.0 minutes) and 64 CPU-minutes on 8 cores in the fresh clone of commit 7566538,
-within the 30 minutes and 200 CPU-minutes aimed at, so a 2-core machine needs about 35 minutes of its two
-hours. Earlier landings took 692 to 885 s and 74 to 93 CPU-minutes with the model, and 1101 to 1594 s
-without it, so this machine's speed moves from day to day by as much as a bench adds. Set-up, netlists,
-layout, logic and tests take about a minute, and the three sign-off configurations run side by side.
-The whole-circuit run holds five conversion runs of 750 ns, fifteen calibration runs of 570 ns and five
-start-up runs of 860 ns (extracted core and lo_drv, KLU, a 20 ps step limit), five model runs (block runs
-and a 160 ns whole-circuit run, about one CPU-minute each), the small-signal benches, the logic's two
-RTL benches (under a second each) and its flow (about 90 s and 1.5 CPU-minutes, OpenROAD on two
-threads), and the planted faults' reruns (stability at every corner, the model at tt and the SAR bench).
-On this machine eight ngspice runs side by side each take 1.6 to 1.7 times as long as three do, so the
-wall time follows the total work.
 
 ## Views
 

@@ -444,6 +444,20 @@ CPU-minutes, which points to a slower machine then, because each of its runs too
 b475699 run. Eight tt calibrations side by side, four with each tree, took 368 to 390 s with the nfets
 and 289 to 300 s without, so the cut holds under full load.
 
+With the model bench in CI, the runs of commits 6cc464c and 9ea7911 took 764 s and 80 CPU-minutes and
+885 s and 93 CPU-minutes, with the same figures. Landings with the model took 692 to 885 s and 74 to
+93 CPU-minutes, and landings of the same circuits without it 1101 to 1594 s and 122 to 172 CPU-minutes,
+so this machine's speed moves from day to day by as much as a bench adds. The CI run of commit 7566538
+took 601 s and 64 CPU-minutes, within the 30 minutes and 200 CPU-minutes aimed at, and a 2-core machine
+would need about 35 minutes of its two hours for it. Set-up, netlists, layout, logic and tests take
+about a minute of that. The whole-circuit configuration holds five conversion runs of 750 ns, fifteen
+calibration runs of 570 ns and five start-up runs of 860 ns (extracted core and lo_drv, KLU, a 20 ps
+step limit), five model runs (block runs and a 160 ns whole-circuit run, about one CPU-minute each), the
+small-signal benches, the logic's two RTL benches (under a second each) and its flow (about 90 s and
+1.5 CPU-minutes, OpenROAD on two threads), and the planted faults' reruns (stability at every corner,
+the model at tt and the SAR bench). Eight ngspice runs side by side each take 1.6 to 1.7 times as long
+as three do, so the wall time follows the total work.
+
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
 bench uses both injections (Middlebrook), which the RC-loop test checks.
