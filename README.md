@@ -237,7 +237,7 @@ with the packages in `requirements.txt`, which the make targets install.
 | `make flow` | sar_cal through the stock sky130hd flow, printing its slacks and DRC count |
 | `make model-sweep` | the model bench at the five corners, then the model's duty and gain at every code and its gain over 100 mismatch seeds, written to `doc/model_sweep.md` |
 | `make crossed` | each block's shortest bench at the crossed corners (ss -40 C with res and cap low, ff 85 C at 1.71 V, ff -40 C with res and cap high), and calibration of 10 mismatch seeds at the first and last of them |
-| `python3 doc/results.py CLONE LOG --crossed build/crossed --lo-level build/review/lo_level` | the README's results table and the datasheet's tables from a CI run's clone and log |
+| `python3 doc/results.py CLONE LOG --crossed build/crossed --lo-level build/review/lo_level` | the README's results table and the datasheet's tables from a CI run's clone and log (a clone with changes in its work tree is refused) |
 | `python3 doc/plots.py --run CLONE --crossed build/crossed --sweep build/model_sweep/spec/model` | the datasheet's plots |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
