@@ -11,26 +11,26 @@ T {wire est.} -965 -260 0 0 0.2 0.2 {}
 T {wire est.} -705 -260 0 0 0.2 0.2 {}
 T {sets string current, step under 1.2 % of duty} -330 -700 0 0 0.25 0.25 {}
 T {one LSB, three in parallel for 1 k source} -330 -520 0 0 0.25 0.25 {}
-T {string foot near switch threshold,} -395 -300 0 0 0.2 0.2 {}
-T {body at S as the switches} -395 -285 0 0 0.2 0.2 {}
+T {string foot near switch threshold,
+body at S as the switches} -395 -300 0 0 0.2 0.2 {}
 T {wire est.} -165 -260 0 0 0.2 0.2 {}
 T {pfets only: every tap sits 1.44 V or more, where an nfet gated from VDD stays off} 60 -880 0 0 0.25 0.25 {}
-T {pass upper or} 140 -330 0 0 0.2 0.2 {}
-T {lower tap} 140 -315 0 0 0.2 0.2 {}
-T {pass upper or lower} 460 -330 0 0 0.2 0.2 {}
-T {branch, wider} 460 -315 0 0 0.2 0.2 {}
-T {toward VB} 460 -300 0 0 0.2 0.2 {}
-T {pass upper or lower} 780 -330 0 0 0.2 0.2 {}
-T {branch, wider} 780 -315 0 0 0.2 0.2 {}
-T {toward VB} 780 -300 0 0 0.2 0.2 {}
-T {pass upper or lower} 1100 -330 0 0 0.2 0.2 {}
-T {branch, wider} 1100 -315 0 0 0.2 0.2 {}
-T {toward VB} 1100 -300 0 0 0.2 0.2 {}
-T {pass upper or lower} 1420 -330 0 0 0.2 0.2 {}
-T {branch, wider} 1420 -315 0 0 0.2 0.2 {}
-T {toward VB} 1420 -300 0 0 0.2 0.2 {}
-T {VB decoupling,} 1735 -430 0 0 0.2 0.2 {}
-T {about 1.3 pF} 1735 -415 0 0 0.2 0.2 {}
+T {pass upper or
+lower tap} 140 -330 0 0 0.2 0.2 {}
+T {pass upper or lower
+branch, wider
+toward VB} 460 -330 0 0 0.2 0.2 {}
+T {pass upper or lower
+branch, wider
+toward VB} 780 -330 0 0 0.2 0.2 {}
+T {pass upper or lower
+branch, wider
+toward VB} 1100 -330 0 0 0.2 0.2 {}
+T {pass upper or lower
+branch, wider
+toward VB} 1420 -330 0 0 0.2 0.2 {}
+T {VB decoupling,
+about 1.3 pF} 1735 -430 0 0 0.2 0.2 {}
 T {wire est.} 1875 -430 0 0 0.2 0.2 {}
 N -1560 -650 -1390 -650 {}
 N -1560 -620 -1390 -620 {}
