@@ -4,6 +4,8 @@ code, and one whole-circuit run of the transistors at the code the model picks."
 
 import math
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -24,9 +26,19 @@ CODES = range(32)
 CODE_WAVE = 16
 # -40 dBm available a tone: 8.944 mV differential EMF, 4.472 mV a side
 TONE = 4.472e-3
-T_WAVE = 60e-9
+# The gate wave settles with the coupling capacitors' bias over some tens of ns
+# (at ss -40 C its duty still falls by 0.4 % after 60 ns, design review LR-3). It
+# is read from the last ten LO periods of a 120 ns run, and the ten before must
+# give every switch the same duty within FOLD_TOLERANCE_PCT, under a quarter of
+# one code's duty step.
+T_WAVE = 120e-9
+FOLD_PERIODS = 10
+FOLD_TOLERANCE_PCT = 0.1
 T_HELD = 160e-9
 WINDOW = (110e-9, 160e-9)
+# the held run's direct duty: the last 60 LO periods (49.6 ns), the 20 MHz IF's
+# period to within one 2LO period, so the duty's swing with the IF averages out
+DIRECT_PERIODS = 60
 LAW_VGS = (-0.4, 1.6, 0.005)
 CAP_VGS = np.round(np.arange(-0.4, 1.601, 0.1), 3)
 EXPOSED = ["DP", "DN", "GLO", "GLOB"]
@@ -61,6 +73,7 @@ rsp rfp 0 50
 rsn rfn 0 50
 .control
 set num_threads=1
+option klu
 {sweep}
 .endc
 .end
@@ -141,8 +154,56 @@ def code_sources(code, vdd):
 
 
 def fold(t, v, t_end):
-    """The last ten LO periods averaged onto one."""
-    return measure.fold_periods(t, v, T_LO, 10, t_end, SAMPLES)
+    """The FOLD_PERIODS LO periods before t_end averaged onto one."""
+    return measure.fold_periods(t, v, T_LO, FOLD_PERIODS, t_end, SAMPLES)
+
+
+def with_cost(control):
+    """A transient's control block with ngspice's own cost printed after its tran."""
+    lines = control.splitlines()
+    trans = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    if len(trans) != 1:
+        raise SystemExit("the transient's control block holds no single tran line")
+    return "\n".join(lines[:trans[0] + 1] + ["rusage all"] + lines[trans[0] + 1:]) + "\n"
+
+
+COST = {"accepted_points": "Accepted timepoints", "rejected_points": "Rejected timepoints",
+        "iterations": "Transient iterations", "cpu_s": "Transient analysis time"}
+
+
+def cost(log):
+    """ngspice's accepted and rejected time points, iterations and analysis time
+    of the one transient in a log, from rusage all."""
+    text = Path(log).read_text()
+    found = {}
+    for name, label in COST.items():
+        values = re.findall(rf"^{label}(?: \(seconds\))? = (\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise SystemExit(f"{log}: rusage printed {label!r} {len(values)} times, expected once")
+        found[name] = float(values[0])
+    return found
+
+
+def wave_duty(law_vgs, law, wave):
+    """The model's duty of each switch from one folded wave, placed exactly
+    (model.duty_fine), for comparing two folds."""
+    return {key: model.duty_fine(model.conductance(law_vgs, g, wave[key[1]])) for key, g in law.items()}
+
+
+def settled(early, late):
+    """The largest change of a switch's duty from the earlier fold to the later;
+    fails where it exceeds FOLD_TOLERANCE_PCT."""
+    if not early or set(early) != set(late):
+        raise SystemExit("the two folds' duties are not of the same switches")
+    change = float(np.max([abs(early[key] - late[key]) for key in early]))  # a NaN stays a NaN
+    if not change <= FOLD_TOLERANCE_PCT:
+        end = T_WAVE * 1e9
+        fold = FOLD_PERIODS * T_LO * 1e9
+        raise SystemExit(f"the gate wave has not settled: a switch's duty at code {CODE_WAVE} moves by "
+                         f"{change:.3f} % from the fold of {end - 2 * fold:.1f} to {end - fold:.1f} ns to that "
+                         f"of {end - fold:.1f} to {end:.1f} ns, more than {FOLD_TOLERANCE_PCT} %; run the wave "
+                         f"longer (T_WAVE)")
+    return change
 
 
 class Bench:
@@ -214,22 +275,26 @@ class Bench:
         return vgs, law, cap
 
     def gate_wave(self, code):
-        """V_GS of each phase over one LO period (the last ten averaged), and the
-        duty that the same run's gds gives."""
+        """V_GS of each phase over one LO period, folded from the last LO periods
+        of the run and from those before them (the model takes the last), the
+        duty that the same run's gds gives over the last fold, and ngspice's cost."""
         names = self.gds_names(f"xdut.{self.core}")
-        nodes = ["v(glo)", "v(glob)", "v(xdut.s)", "v(xdut.vb)"]
+        nodes = ["v(glo)", "v(glob)", "v(xdut.s)"]
         flat = [n for group in names.values() for n in group]
         saves = nodes + flat
-        self.simulate("model_wave", WAVE_DECK, bits=code_sources(code, self.vdd), clock=0, flo=F_LO,
-                      control=deck.transient_control(" ".join(saves), T_WAVE, "wave.txt"))
+        log = self.simulate("model_wave", WAVE_DECK, bits=code_sources(code, self.vdd), clock=0, flo=F_LO,
+                            control=with_cost(deck.transient_control(" ".join(saves), T_WAVE, "wave.txt")))
         t, columns = spice.read_columns(self.run / "wave.txt", len(saves))
         wave = dict(zip(saves, columns))
-        s = fold(t, wave["v(xdut.s)"], T_WAVE)
-        vgs = {"GLO": fold(t, wave["v(glo)"], T_WAVE) - s,
-               "GLOB": fold(t, wave["v(glob)"], T_WAVE) - s}
-        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, T_WAVE - 10 * T_LO, 10)
+        folds = []
+        for end in (T_WAVE - FOLD_PERIODS * T_LO, T_WAVE):
+            s = fold(t, wave["v(xdut.s)"], end)
+            folds.append({"GLO": fold(t, wave["v(glo)"], end) - s, "GLOB": fold(t, wave["v(glob)"], end) - s})
+        # the wave run has no RF, so the direct duty needs no whole IF period
+        start = T_WAVE - FOLD_PERIODS * T_LO
+        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, start, FOLD_PERIODS)
                   for key, group in names.items()}
-        return vgs, direct
+        return folds, direct, cost(log)
 
     def environment(self, vs, rif):
         self.simulate("model_env", ENV_DECK, bits=code_sources(CODE_WAVE, self.vdd), clock=0, vs=vs, rif=rif)
@@ -249,18 +314,22 @@ class Bench:
         nodes = ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]
         flat = [n for group in names.values() for n in group]
         saves = nodes + flat
-        self.simulate("model_held", HELD_DECK, bits=code_sources(code, self.vdd),
-                      clock=f"pulse(0 {self.vdd} 0 1n 1n 24n 50n)", flo=F_LO, f2lo=F_2LO, tone=TONE,
-                      control=deck.transient_control(" ".join(saves), T_HELD, "held.txt"))
+        log = self.simulate("model_held", HELD_DECK, bits=code_sources(code, self.vdd),
+                            clock=f"pulse(0 {self.vdd} 0 1n 1n 24n 50n)", flo=F_LO, f2lo=F_2LO, tone=TONE,
+                            control=with_cost(deck.transient_control(" ".join(saves), T_HELD, "held.txt")))
         t, columns = spice.read_columns(self.run / "held.txt", len(saves))
         wave = dict(zip(saves, columns))
         rf = wave["v(rfp)"] - wave["v(rfn)"]
         out = wave["v(ifp)"] - wave["v(ifn)"]
         gains = {f: measure.gain_db(measure.tone(t, out, f, *WINDOW), measure.tone(t, rf, F_2LO + f, *WINDOW))
                  for f in (20e6, 100e6)}
-        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, WINDOW[1] - 10 * T_LO, 10)
+        # the RF is on here, so the direct duty is read over a whole IF period
+        start = T_HELD - DIRECT_PERIODS * T_LO
+        if start < WINDOW[0]:
+            raise SystemExit("the held run's direct duty would start before its window")
+        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, start, DIRECT_PERIODS)
                   for key, group in names.items()}
-        return gains, direct
+        return gains, direct, cost(log)
 
 
 def main():
@@ -271,7 +340,12 @@ def main():
     if np.any(np.diff(vb - vs) <= 0):
         raise SystemExit("VB - S does not rise with every code")
     law_vgs, law, cap = bench.switch_law(vs[CODE_WAVE])
-    wave, direct_wave = bench.gate_wave(CODE_WAVE)
+    (early, wave), direct_wave, wave_cost = bench.gate_wave(CODE_WAVE)
+    duty_early, duty_late = wave_duty(law_vgs, law, early), wave_duty(law_vgs, law, wave)
+    print(f"wave_fold_early_duty_pct = {measure.worst_from_half(duty_early.values()):.3f}")
+    print(f"wave_fold_late_duty_pct = {measure.worst_from_half(duty_late.values()):.3f}")
+    print(f"wave_fold_change_mv = {max(np.abs(early[g] - wave[g]).max() for g in wave) * 1e3:.2f}")
+    print(f"wave_fold_change_pct = {settled(duty_early, duty_late):.3f}")
     rif = 1 / np.mean(model.conductance(law_vgs, law[("DP", "GLO")], wave["GLO"])
                       + model.conductance(law_vgs, law[("DP", "GLOB")], wave["GLOB"]))
     freq, y, norton, alpha, beta, amp = bench.environment(vs[CODE_WAVE], rif)
@@ -280,24 +354,30 @@ def main():
     env = model.Environment(freq, y - off, norton, alpha, beta, amp)
     mixer = model.Mixer(law_vgs, law, CAP_VGS, cap, vb, vs, wave, CODE_WAVE, env, bench.temp, F_LO, HARMONICS)
 
-    # every code
+    # every code; gains are the differential IF output over the differential RF
+    # at the pins, and g2lo is each RF node's pair at 2LO, one-sided and over its mean
     duties = {}
     print(f"{'code':>4} {'vb_minus_s_v':>12} {'duty_pct':>9} {'ron_ohm':>8} {'c_off_ff':>8} "
-          f"{'gain_20mhz_db':>13} {'gain_10_100mhz_db':>17}")
+          f"{'gain_20mhz_db':>13} {'gain_10_100mhz_db':>17} {'g2lo_dp_ms':>10} {'g2lo_dn_ms':>10} "
+          f"{'g2lo_dp_over_mean':>17} {'g2lo_dn_over_mean':>17}")
     for code in mixer.codes():
         duties[code] = measure.worst_from_half(mixer.duties(code).values())
         band = min(mixer.gain_db(code, f) for f in IF_BAND)
+        g2lo = mixer.coefficients_2lo(code)
         print(f"{code:>4} {vb[code] - vs[code]:>12.4f} {duties[code]:>9.3f} {mixer.ron(code):>8.2f} "
-              f"{mixer.c_off(code) * 1e15:>8.1f} {mixer.gain_db(code, 20e6):>13.3f} {band:>17.3f}")
+              f"{mixer.c_off(code) * 1e15:>8.1f} {mixer.gain_db(code, 20e6):>13.3f} {band:>17.3f} "
+              f"{g2lo['DP'][0] * 1e3:>10.3f} {g2lo['DN'][0] * 1e3:>10.3f} "
+              f"{g2lo['DP'][1]:>17.4f} {g2lo['DN'][1]:>17.4f}")
     picked = model.nearest_code(duties)
     sizes = bench.switch_sizes()
     mixer.save(bench.run / "model_data.npz", picked=picked,
                **{f"sizes_{rf}_{gate}": np.array(value) for (rf, gate), value in sizes.items()})
 
     # transistors at the picked code
-    gains, direct_held = bench.held(picked)
+    gains, direct_held, held_cost = bench.held(picked)
     model_20 = mixer.gain_db(picked, 20e6)
     model_100 = mixer.gain_db(picked, 100e6)
+    g2lo = mixer.coefficients_2lo(picked)
 
     print(f"code = {picked}")
     print(f"cg_model_db = {model_20:.3f}")
@@ -307,6 +387,16 @@ def main():
     print(f"cg_100mhz_transistor_db = {gains[100e6]:.3f}")
     print(f"cg_100mhz_error_db = {abs(model_100 - gains[100e6]):.3f}")
     print(f"band_gain_model_db = {min(mixer.gain_db(picked, f) for f in IF_BAND):.3f}")
+    # 3 dB below the model's gain at 20 MHz, from the RF pins to the IF output,
+    # as the conversion bench reads bw_mhz from the transistors
+    try:
+        pole = mixer.if_pole(picked, 20e6)
+    except model.ModelError as error:
+        raise SystemExit(f"the model's IF pole at code {picked}: {error}")
+    print(f"if_pole_mhz = {pole / 1e6:.2f}")
+    for node in ("DP", "DN"):
+        print(f"g2lo_{node.lower()}_ms = {g2lo[node][0] * 1e3:.3f}")
+        print(f"g2lo_{node.lower()}_over_mean = {g2lo[node][1]:.4f}")
     print(f"duty_model_pct = {duties[picked]:.3f}")
     print(f"duty_direct_pct = {measure.worst_from_half(direct_held.values()):.3f}")
     print(f"duty_wave_code_model_pct = {duties[CODE_WAVE]:.3f}")
@@ -319,6 +409,15 @@ def main():
     print(f"amp_gain_20mhz_db = {20 * math.log10(abs(env.at('amp', 20e6))):.3f}")
     print(f"amp_gain_100mhz_db = {20 * math.log10(abs(env.at('amp', 100e6))):.3f}")
     print(f"switch_noise_nv_rthz = {math.sqrt(mixer.noise(picked, 20e6)) * 1e9:.3f}")
+
+    # ngspice's own cost of the two transients, and the CPU of the whole bench
+    for run, figures in (("wave", wave_cost), ("held", held_cost)):
+        print(f"{run}_accepted_points = {figures['accepted_points']:.0f}")
+        print(f"{run}_rejected_points = {figures['rejected_points']:.0f}")
+        print(f"{run}_iterations = {figures['iterations']:.0f}")
+        print(f"{run}_tran_cpu_s = {figures['cpu_s']:.1f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(u.ru_utime + u.ru_stime for u in used):.1f}")
 
 
 if __name__ == "__main__":

@@ -57,10 +57,41 @@ def conductance(law_vgs, law_gds, vgs):
 
 def duty(g, lo_period):
     """Duty of one switch's g over one LO period, as the calibration bench reads it:
-    the time above half the peak over the 2LO period, in percent."""
+    the time above half the peak over the 2LO period, in percent (on that bench's
+    grid of 2000 points a period, so in steps of 0.1 %)."""
     g = np.asarray(g, dtype=float)
     t = np.arange(g.size + 1) * lo_period / g.size
     return measure.duty_from_gds(t, np.append(g, g[0]), lo_period, 0.0, 1)
+
+
+def duty_fine(g):
+    """The same duty with no grid: g is joined linearly between its samples (as
+    duty() joins them) and each crossing of half the peak is placed exactly, so
+    two waves can be compared far below duty()'s 0.1 % step."""
+    g = np.asarray(g, dtype=float)
+    if g.ndim != 1 or g.size < 2 or not np.all(np.isfinite(g)):
+        raise ModelError("a period of two or more finite samples is needed")
+    if not g.max() > 0:
+        raise ModelError("the switch never conducts")
+    # each interval runs from a sample (a above the level) to the next (b)
+    a = g - 0.5 * g.max()
+    b = np.roll(a, -1)
+    share = ((a > 0) & (b > 0)).astype(float)
+    crossed = (a > 0) != (b > 0)
+    meet = a[crossed] / (a[crossed] - b[crossed])        # where the line meets the level
+    share[crossed] = np.where(a[crossed] > 0, meet, 1.0 - meet)
+    return 100.0 * 2.0 * float(share.mean())
+
+
+def coefficient_2lo(g):
+    """The 2LO term of a pair's train (one LO period of samples): its one-sided
+    amplitude |2 c_2| in siemens, and that over the mean conductance c_0. An
+    ideal pair of 25 % pulses of g_on gives 2 g_on / pi and 4 / pi."""
+    c = coefficients(g, 2)
+    mean, amplitude = c[2].real, 2.0 * abs(c[4])
+    if not mean > 0:
+        raise ModelError("the train never conducts")
+    return amplitude, amplitude / mean
 
 
 # the RF environment of one RF node
@@ -157,6 +188,40 @@ def switch_noise(g_p, g_n, env, f_if, f_lo, harmonics, temperature, extra_c=(0.0
     return abs(env.at("amp", f_if)) ** 2 * total
 
 
+def minus_3db_frequency(gain_db, f_ref, f_max, steps_per_octave=8, tolerance=1e-6):
+    """Lowest frequency above f_ref at which gain_db(f) first falls 3 dB below
+    gain_db(f_ref), as the conversion bench reads its bandwidth: a scan upward in
+    steps of 1/steps_per_octave of an octave brackets the first tone below the
+    level, and bisection in log f finds the crossing to a relative tolerance.
+    Returns the frequency and the reference gain."""
+    if not 0 < f_ref < f_max:
+        raise ModelError(f"need 0 < f_ref < f_max, got {f_ref:g} and {f_max:g} Hz")
+
+    def at(f):
+        value = float(gain_db(f))
+        if not math.isfinite(value):
+            raise ModelError(f"gain at {f:.4g} Hz is not finite")
+        return value
+
+    reference = at(f_ref)
+    level = reference - 3.0
+    low = f_ref
+    while True:
+        high = min(low * 2 ** (1 / steps_per_octave), f_max)
+        if at(high) < level:
+            break
+        if high >= f_max:
+            raise ModelError(f"gain stays within 3 dB of {reference:.3f} dB up to {f_max:.4g} Hz")
+        low = high
+    while high / low - 1 > tolerance:
+        middle = math.sqrt(low * high)
+        if at(middle) < level:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high), reference
+
+
 # mismatch
 
 def threshold_sigma(width, length, slope=3.356e-3):
@@ -182,10 +247,18 @@ class Mixer:
         self.vb, self.vs = np.asarray(vb, dtype=float), np.asarray(vs, dtype=float)
         self.wave, self.code_wave, self.env = wave, code_wave, env
         self.temperature, self.f_lo, self.harmonics = temperature, f_lo, harmonics
-        if self.vb.shape != self.vs.shape or not 0 <= code_wave < self.vb.size:
+        if self.vb.ndim != 1 or self.vb.shape != self.vs.shape or not 0 <= code_wave < self.vb.size:
             raise ModelError("VB and S must be given at every code, the wave's code among them")
+        if not (np.all(np.isfinite(self.vb)) and np.all(np.isfinite(self.vs))):
+            raise ModelError("VB or S holds a NaN or infinity")
         if set(wave) != set(gate for _, gate in law):
             raise ModelError("every gate in the switch laws needs its wave")
+        waves = [np.asarray(w, dtype=float) for w in wave.values()]
+        if len({w.shape for w in waves}) != 1 or waves[0].ndim != 1 or not all(np.all(np.isfinite(w)) for w in waves):
+            raise ModelError("the gates' waves must be finite periods of one length")
+        if (self.cap_vgs.ndim != 1 or self.cap_vgs.size < 2 or self.cap.shape != self.cap_vgs.shape
+                or np.any(np.diff(self.cap_vgs) <= 0) or not np.all(np.isfinite(self.cap))):
+            raise ModelError("the capacitance needs rising V_GS points with one finite value each")
 
     def codes(self):
         return range(self.vb.size)
@@ -209,13 +282,21 @@ class Mixer:
             raise ModelError(f"expected switches on DP and DN, got {nodes}")
         return tuple(sum(value for (rf, _), value in g.items() if rf == node) for node in ("DP", "DN"))
 
+    def capacitance(self, vgs):
+        """The RF node's capacitance with both gates of DP at vgs (read, not extrapolated)."""
+        vgs = np.asarray(vgs, dtype=float)
+        if vgs.min() < self.cap_vgs[0] or vgs.max() > self.cap_vgs[-1]:
+            raise ModelError(f"V_GS {vgs.min():.3f} to {vgs.max():.3f} V lies outside the capacitance's "
+                             f"{self.cap_vgs[0]:.3f} to {self.cap_vgs[-1]:.3f} V")
+        return np.interp(vgs, self.cap_vgs, self.cap)
+
     def node_cap(self, code):
         """Mean extra capacitance at an RF node over the LO period, against the
         environment's switches held at V_GS = 0. The capacitance was read with
         both gates of DP together, so each gate's wave takes half of it."""
         gates = sorted(self.wave)
-        samples = [np.interp(self.vgs(code, gate), self.cap_vgs, self.cap) / 2 for gate in gates]
-        extra = float(np.mean(sum(samples)) - np.interp(0.0, self.cap_vgs, self.cap))
+        samples = [self.capacitance(self.vgs(code, gate)) / 2 for gate in gates]
+        extra = float(np.mean(sum(samples)) - self.capacitance(0.0))
         return extra, extra
 
     def duties(self, code, thresholds=None):
@@ -234,6 +315,18 @@ class Mixer:
         return switch_noise(g_p, g_n, self.env, f_if, self.f_lo, self.harmonics, self.temperature + 273.15,
                             extra_c=self.node_cap(code))
 
+    def coefficients_2lo(self, code):
+        """The 2LO term of each RF node's pair, {node: (|2 c_2| in S, |2 c_2| / c_0)}."""
+        return dict(zip(("DP", "DN"), (coefficient_2lo(g) for g in self.trains(code))))
+
+    def if_pole(self, code, f_ref=20e6, f_max=None):
+        """The model's own IF -3 dB frequency: where the gain from the differential
+        RF at the pins to the differential IF output first falls 3 dB below its
+        value at f_ref, searched up to f_max (by default 0.45 f_LO, below f_LO / 2,
+        where the IF meets the mirror of its neighbour sideband f_IF - f_LO)."""
+        f_max = 0.45 * self.f_lo if f_max is None else f_max
+        return minus_3db_frequency(lambda f: self.gain_db(code, f), f_ref, f_max)[0]
+
     def ron(self, code):
         """On-resistance at the conductance peak, the highest of the switches."""
         return max(1 / g.max() for g in self.switches(code).values())
@@ -241,7 +334,7 @@ class Mixer:
     def c_off(self, code):
         """Half the RF node's capacitance with both switches at the wave's trough."""
         trough = min(self.vgs(code, gate).min() for gate in self.wave)
-        return float(np.interp(trough, self.cap_vgs, self.cap)) / 2
+        return float(self.capacitance(trough)) / 2
 
     # saving and loading the block-run data
 

@@ -47,6 +47,58 @@ def test_delayed_pulse_turns_its_phase():
     assert model.one_sided(pulse(0.25, centre=0.25), 2).real == pytest.approx(-1 / math.pi, rel=0.01)
 
 
+def start_pulse(width, samples=SAMPLES):
+    """A unit pulse from t = 0 to width (share of the period): not symmetric about t = 0."""
+    return (np.arange(samples) < width * samples).astype(float)
+
+
+def test_pulse_from_zero_against_its_closed_form():
+    # c_k = (1 - exp(-j 2 pi k w)) / (j 2 pi k); the reversed kernel gives the conjugate
+    width = 0.3
+    for k in (1, 2, 3):
+        expected = 2 * (1 - np.exp(-2j * np.pi * k * width)) / (2j * np.pi * k)
+        assert model.one_sided(start_pulse(width), k) == pytest.approx(expected, abs=2e-3)
+    # a quarter period: the 2nd harmonic is -j / pi, a sine about t = 0
+    assert model.one_sided(start_pulse(0.25), 2).imag == pytest.approx(-1 / math.pi, rel=0.01)
+    assert abs(model.one_sided(start_pulse(0.25), 2).real) < 2e-3
+
+
+def test_ramp_against_its_closed_form():
+    # g = t / T over one period: 2 c_k = j / (pi k)
+    ramp = np.arange(SAMPLES) / SAMPLES
+    for k in (1, 2):
+        assert model.one_sided(ramp, k) == pytest.approx(1j / (math.pi * k), abs=1e-3)
+
+
+def test_time_reversal_gives_the_conjugate():
+    g = start_pulse(0.3) + 0.5 * np.arange(SAMPLES) / SAMPLES
+    reversed_g = np.roll(g[::-1], 1)          # g(-t) on the same grid
+    c, c_reversed = model.coefficients(g, 3), model.coefficients(reversed_g, 3)
+    assert np.abs(c.imag[4:]).min() > 0.01    # not a symmetric wave, so the check means something
+    assert c_reversed == pytest.approx(np.conj(c), abs=1e-12)
+
+
+def test_delay_turns_each_harmonic_back():
+    # g(t - tau) has c_k exp(-j k w tau)
+    g = start_pulse(0.3)
+    shift = SAMPLES // 8
+    delayed = model.coefficients(np.roll(g, shift), 3)
+    k = np.arange(-3, 4)
+    assert delayed == pytest.approx(model.coefficients(g, 3) * np.exp(-2j * np.pi * k * shift / SAMPLES), abs=1e-12)
+
+
+def test_pair_coefficient_of_ideal_pulses():
+    # an LO and LOb pair of 25 % pulses of 1 S: 2 / pi at 2LO over a mean of 1 / 2
+    amplitude, ratio = model.coefficient_2lo(pulse(0.25) + pulse(0.25, centre=0.5))
+    assert amplitude == pytest.approx(2 / math.pi, rel=0.01)
+    assert ratio == pytest.approx(4 / math.pi, rel=0.01)
+    # it does not hang on the phase: the same pair started at t = 0
+    assert model.coefficient_2lo(start_pulse(0.25) + np.roll(start_pulse(0.25), SAMPLES // 2))[0] == \
+        pytest.approx(amplitude, rel=1e-3)
+    with pytest.raises(ModelError):
+        model.coefficient_2lo(np.zeros(64))
+
+
 def test_coefficients_garbled_input_fails():
     bad = pulse(0.25)
     bad[10] = np.nan
@@ -67,6 +119,21 @@ def test_duty_of_a_triangle():
     assert model.duty(triangle, 1 / 1.21e9) == pytest.approx(100.0, abs=0.1)
     assert model.duty(pulse(0.25), 1 / 1.21e9) == pytest.approx(50.0, abs=0.2)
     assert model.duty(pulse(0.2), 1 / 1.21e9) == pytest.approx(40.0, abs=0.2)
+
+
+def test_fine_duty_resolves_below_the_grid():
+    # a cosine above half its peak for a third of the LO period: two thirds of the 2LO period;
+    # a narrower one for acos(0.7) / pi of it
+    theta = 2 * np.pi * np.arange(2000) / 2000
+    assert model.duty_fine(np.cos(theta) + 1e-12) == pytest.approx(200 / 3, abs=1e-3)
+    g = np.maximum(np.cos(theta) - 0.4, 0)
+    expected = 200 * math.acos(0.7) / math.pi
+    assert model.duty_fine(g) == pytest.approx(expected, abs=1e-3)
+    assert model.duty(g, 1 / 1.21e9) == pytest.approx(expected, abs=0.1)
+    with pytest.raises(ModelError):
+        model.duty_fine(np.zeros(10))
+    with pytest.raises(ModelError):
+        model.duty_fine(np.array([1.0, np.nan, 0.0]))
 
 
 def test_conductance_follows_the_law():
@@ -148,7 +215,7 @@ def test_switch_noise_of_a_steady_resistor():
     noise = model.switch_noise(g, g, ideal_environment(), 20e6, 1.21e9, 8, temperature)
     r_par = r_on * r_source / (r_on + r_source)
     expected = 2 * 4 * model.BOLTZMANN * temperature * r_on * (r_par / r_on) ** 2
-    assert noise == pytest.approx(expected, rel=1e-6)
+    assert noise == pytest.approx(expected, rel=1e-6, abs=0)  # V^2/Hz: no absolute floor
 
 
 # picking the code

@@ -502,15 +502,48 @@ the core and lo_drv extracted:
 | `.op` of the analog top at each of the 32 codes, LO at rest | VB and S per code |
 | `.dc` of the core alone, both gates swept, V_DS = 0, S at its operating point | gds(V_GS) of each switch, fingers summed |
 | `.ac` of the core alone at 2.44 GHz against the gates' V_GS | the RF node's capacitance |
-| 60 ns transient of the analog top at code 16, no RF | V_GS(t) of each phase, the last ten LO periods averaged |
+| 120 ns transient of the analog top at code 16, no RF | V_GS(t) of each phase, the last ten LO periods (111.7 to 120 ns) averaged, and the ten before them to show that the wave has settled |
 | `.ac` of the analog top with the gates held at V_GS = 0, RF EMF, then a differential current into DP and DN across the mixer's IF source impedance | the node's admittance, the source's Norton current, the RF pins, and the amplifier's output per differential volt at DP and DN |
-| 160 ns whole circuit with the code held, tones at 20 and 100 MHz IF | the transistors' gain over one IF period from 110 ns |
+| 160 ns whole circuit with the code held, tones at 20 and 100 MHz IF | the transistors' gain over one IF period from 110 ns, and the switches' duty read directly over the last 60 LO periods (the IF period to within 0.4 ns) |
 
 A code moves the wave by its step in VB - S from code 16, and each switch is gds(V_GS(t)). The RF
 node's admittance is the environment's plus the mean of the switches' own capacitance over the period,
 which lies 46 to 56 fF above the gates-off value over the corners. The amplifier is taken as its output
 per differential input volt with its 1 pF loads and the input admittance as it stands in the circuit,
 which holds for any source impedance, so no R_F or transimpedance figure enters.
+
+Besides duty, R_on, C_off and gain, the bench prints for every code the 2LO term of each RF node's pair
+(`g2lo_dp_ms`, one-sided |2 c_2|, and `g2lo_dp_over_mean`, the same over the mean conductance c_0; the
+same for DN), and at the picked code the model's own IF -3 dB frequency, `if_pole_mhz`. The pole is
+searched, not derived from an RC: it is where the model's gain from the differential RF at the pins to
+the differential IF output first falls 3 dB below its value at 20 MHz, as the conversion bench reads
+`bw_mhz` from the transistors (a scan in eighth-octave steps, then bisection). Each transient prints
+ngspice's own cost (`wave_accepted_points`, `_rejected_points`, `_iterations`, `_tran_cpu_s`, and the
+same for `held_`) and the bench its CPU with its ngspice runs (`bench_cpu_s`).
+
+**The gate wave is read settled** (design review LR-3). The wave settles with the coupling capacitors'
+bias over some tens of ns; the 60 ns run that the bench used before read it early. The bench now runs it
+to 120 ns, folds the ten LO periods before 111.7 ns and the ten before 120 ns, and fails when any
+switch's duty from the two folds differs by more than 0.1 % (under a quarter of one code's step, 0.46 %
+at ss -40 C and 0.7 % at tt in the model; the duty here is placed between samples, below the 0.1 % grid
+of the calibration bench's reading). At ss -40 C (`signoff sim` of the work tree at commit 740a431 with
+these changes) the folds give 46.192 % and 46.199 % at code 16 (0.020 % apart, 0.29 mV of V_GS), where
+the 60 ns run gave 46.6 %. The model's duty per code falls by 0.4 to 0.5 %, so it picks code 24 instead
+of 23, and the model's gain there is 7.111 dB against the transistors' 6.991 dB (cg_error_db 0.120, where
+the unsettled wave gave 0.008 dB at code 23: the early wave's higher duty had cancelled most of the
+model's 0.12 dB excess). The held run's direct duty, now over a whole IF period, is 49.437 % against the
+model's 50.0 % (48.95 % at code 23 before, over ten LO periods, which the 20 MHz IF moves by +-0.4 %), and at code
+16 the direct duty is 46.09 % against 46.2 %. The model's IF pole at code 24 is 112.0 MHz, beside the
+conversion bench's 109.9 MHz at the calibrated code 24 (CI run of commit 7566538), and the pair's 2LO
+term is 14.08 mS, 0.785 of its mean. At tt the folds give 50.293 % and 50.294 %, the model picks code 16
+(50.3 %, where it picked 15 before), and reads 7.004 dB against the transistors' 6.836 dB (cg_error_db
+0.168), with its pole at 152.0 MHz beside the conversion bench's 147.7 MHz at the calibrated code 15. The
+longer wave doubles that transient (6009 accepted time points at ss -40 C, none rejected); with KLU in
+the `.op` sweep the bench took 154 CPU-seconds at ss -40 C against 127 for the bench before these
+changes, the two run side by side on a loaded machine (109 s in an earlier run of the same tree). Each
+`.op` of the analog top ends in dynamic gmin stepping, about 500 iterations a code, and a `.dc` sweep of
+the code from the previous code's solution does the same, so the 32 operating points cost about 20 s a
+corner.
 
 Findings from these runs (model bench at the five corners, `make model-sweep` at revision bce2828,
 `doc/model_sweep.md`):
