@@ -201,6 +201,35 @@ def peak_to_peak(t, v, t0, t1):
     return float(values.max() - values.min())
 
 
+def mean_ripple(t, v, period, t0, t1, step):
+    """Peak to peak from t0 to t1 of v's trailing mean over one period."""
+    grid, mean = trailing_mean(t, v, period, t1, step)
+    return peak_to_peak(grid, mean, t0, t1)
+
+
+def extremes(t, v, t0, t1):
+    """Least and greatest value of v from t0 to t1, the window's ends interpolated."""
+    t, v = _series(t, v)
+    _window(t, t0, t1)
+    inside = v[(t > t0) & (t < t1)]
+    values = np.concatenate((inside, np.interp([t0, t1], t, v)))
+    return float(values.min()), float(values.max())
+
+
+def largest(values):
+    """Name and value of the largest of several named values."""
+    if not values:
+        raise MeasureError("no values given")
+    try:
+        numbers = {name: float(value) for name, value in values.items()}
+    except (TypeError, ValueError):
+        raise MeasureError(f"a value is not a number: {values}")
+    if not all(math.isfinite(number) for number in numbers.values()):
+        raise MeasureError("a value is a NaN or infinity")
+    name = max(numbers, key=numbers.get)
+    return name, numbers[name]
+
+
 def latest(times):
     """Name and value of the latest of several named times."""
     if not times:

@@ -152,3 +152,98 @@ def test_latest_missing_or_garbled_fails():
         measure.latest({"s": "late"})
     with pytest.raises(MeasureError):
         measure.latest({"s": None})
+
+
+# ripple of every bias after start-up
+
+def test_ripple_at_20_mhz_is_read_in_full():
+    # The review's case: 20 MHz at +-150 mV on a bias. Its period divides the
+    # 100 ns trailing mean, which reads it as settled, so the ripple must not.
+    t = fine_time(700e-9)
+    v = 0.9 + lo_ripple(t, 0.3) + 0.15 * np.sin(2 * np.pi * 20e6 * t)
+    settle, final = measure.trailing_settle(t, v + np.where(t < 200e-9, -0.5, 0.0), SPAN, 0.018,
+                                            23e-9, 600e-9, STEP)
+    assert final == pytest.approx(0.9, abs=1e-3)
+    assert settle == pytest.approx(296.4e-9 - 23e-9, abs=0.3e-9)
+    ripple = measure.mean_ripple(t, v, T_LO, 500e-9, 600e-9, STEP)
+    assert ripple == pytest.approx(0.300, rel=0.01)
+    assert ripple > 0.045
+
+
+def test_ripple_at_60_mhz():
+    t = fine_time(700e-9)
+    v = 0.9 + lo_ripple(t, 0.3) + 0.3 * np.sin(2 * np.pi * 60e6 * t + 1.0)
+    assert measure.mean_ripple(t, v, T_LO, 500e-9, 600e-9, STEP) == pytest.approx(0.600, rel=0.01)
+
+
+def test_clean_bias_has_no_ripple():
+    t = fine_time(700e-9)
+    v = 0.9 + lo_ripple(t, 0.3)
+    assert measure.mean_ripple(t, v, T_LO, 500e-9, 600e-9, STEP) < 1e-3
+
+
+def test_ripple_window_is_the_span_before_release():
+    # a 40 mV step at 450 ns lies outside a window from 500 ns
+    t = fine_time(700e-9)
+    v = 0.9 + lo_ripple(t, 0.3) + np.where(t < 450e-9, 0.04, 0.0)
+    assert measure.mean_ripple(t, v, T_LO, 500e-9, 600e-9, STEP) < 1e-3
+    assert measure.mean_ripple(t, v, T_LO, 400e-9, 500e-9, STEP) == pytest.approx(0.04, rel=0.01)
+
+
+def test_ripple_bad_input_fails():
+    t = fine_time(400e-9)
+    v = 0.9 + lo_ripple(t, 0.3)
+    with pytest.raises(MeasureError):
+        measure.mean_ripple(t, v, T_LO, 300e-9, 450e-9, STEP)
+    with pytest.raises(MeasureError):
+        measure.mean_ripple(t, v, T_LO, 300e-9, 300e-9, STEP)
+    with pytest.raises(MeasureError):
+        measure.mean_ripple(t[:-1], v, T_LO, 300e-9, 400e-9, STEP)
+    v[5000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.mean_ripple(t, v, T_LO, 300e-9, 400e-9, STEP)
+
+
+def test_largest_ripple_both_orders():
+    assert measure.largest({"vb": 0.004, "if_cm": 0.040}) == ("if_cm", 0.040)
+    assert measure.largest({"if_cm": 0.040, "vb": 0.004}) == ("if_cm", 0.040)
+    assert measure.largest({"s": 0.009, "dac_foot": 0.300}) == ("dac_foot", 0.300)
+    assert measure.largest({"dac_foot": 0.300, "s": 0.009}) == ("dac_foot", 0.300)
+
+
+def test_largest_missing_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.largest({})
+    with pytest.raises(MeasureError):
+        measure.largest({"s": 0.01, "vb": float("nan")})
+    with pytest.raises(MeasureError):
+        measure.largest({"s": "large"})
+    with pytest.raises(MeasureError):
+        measure.largest({"s": None})
+
+
+# extremes of lo_drv's inputs
+
+def test_extremes_in_a_window():
+    t = np.linspace(0, 100e-9, 1001)
+    v = 0.9 + 0.3 * np.sin(2 * np.pi * t / 40e-9)
+    v[150] = -0.34
+    low, high = measure.extremes(t, v, 10e-9, 100e-9)
+    assert low == pytest.approx(-0.34)
+    assert high == pytest.approx(1.2, abs=1e-4)
+    low, high = measure.extremes(t, v, 20e-9, 100e-9)
+    assert low == pytest.approx(0.6, abs=1e-4)
+    low, high = measure.extremes(t, -v, 10e-9, 100e-9)
+    assert (low, high) == (pytest.approx(-1.2, abs=1e-4), pytest.approx(0.34))
+
+
+def test_extremes_bad_input_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.ones_like(t)
+    with pytest.raises(MeasureError):
+        measure.extremes(t, v, 50e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        measure.extremes(t, v, 50e-9, 40e-9)
+    v[3] = np.inf
+    with pytest.raises(MeasureError):
+        measure.extremes(t, v, 0.0, 100e-9)
