@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bunsub import deck, measure, spice  # noqa: E402
+from bunsub import deck, measure, netlist, rawfile, stress  # noqa: E402
 
 T_LO = 1 / 1.21e9
 # The circuit repeats every 100 ns (121 LO periods, two CLK periods), so a mean
@@ -25,6 +25,17 @@ VB_RANGE = (0.75, 1.00)
 FOOT_RANGE = (0.45, 0.95)
 
 
+BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp", "ifn",
+         "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia", "xdut.ib",
+         "xdut.xdrv.xa", "xdut.xdrv.xb", "xdut.xdac.t0"]
+
+
+def describe(worst):
+    shared = f", with {worst.sharing - 1} more on the same nodes" if worst.sharing > 1 else ""
+    return (f"{worst.volts:.3f} V on {worst.device}, gate ({worst.gate}) to {worst.terminal} "
+            f"({worst.node}) at {worst.time * 1e9:.2f} ns{shared}")
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -32,12 +43,31 @@ def main():
     t_ramp, rst_rise = deck.need(plan, "t_ramp", "rst_rise")
     t90 = t_ramp + 0.9 * 20e-9
 
-    t, c = spice.read_columns(run / "startup.txt", 22)
-    supply, lia, lib, out_a, out_b, vb, node_s, ifp, ifn, glo, glob = c[:11]
-    bits, done = c[11:16], c[16]
-    drive_in = {"ia": c[17], "ib": c[18]}
-    drive_out = {"ia": c[19], "ib": c[20]}
-    dac_foot = c[21]
+    # one pass over the raw file for the figures and every MOSFET terminal
+    devices = netlist.transistors(run / "run.sp")
+    nodes = stress.needed_nodes(devices)
+    raw = rawfile.Raw(run / "startup.raw")
+    t = raw.time
+    waves = dict(zip(BENCH_NODES + nodes, raw.vectors(BENCH_NODES + nodes)))
+    lia, lib, out_a, out_b, vb, node_s, ifp, ifn, glo, glob = (waves[name] for name in BENCH_NODES[:10])
+    bits = [waves[name] for name in ("d4", "d3", "d2", "d1", "d0")]
+    done = waves["done"]
+    drive_in = {"ia": waves["xdut.ia"], "ib": waves["xdut.ib"]}
+    drive_out = {"ia": waves["xdut.xdrv.xa"], "ib": waves["xdut.xdrv.xb"]}
+    dac_foot = waves["xdut.xdac.t0"]
+
+    # gate stress of every MOSFET of the simulated netlist, over the whole run
+    worst = stress.worst(devices, t, waves)
+    print(f"gate_stress_devices = {len(devices)}")
+    print(f"gate_stress_v = {worst.volts:.4f}")
+    print(f"gate stress: {describe(worst)}")
+    for block, members in stress.by_block(devices).items():
+        print(f"gate stress in {block}: {describe(stress.worst(members, t, waves))}")
+
+    # lo_drv's inputs once the supply is up
+    spans = [measure.extremes(t, wave, t90, t[-1]) for wave in drive_in.values()]
+    print(f"drv_input_min_v = {min(low for low, _ in spans):.4f}")
+    print(f"drv_input_max_v = {max(high for _, high in spans):.4f}")
 
     # The start-up ends where reset is released. Each bias settles as its mean
     # over the 100 ns before, and its final value is that mean at reset release.
@@ -65,11 +95,11 @@ def main():
         times[name], finals[name] = measure.trailing_settle(ends, swings, PERIOD, 0.05 * final,
                                                             t90, rst_rise, T_LO)
 
-    # CLK-rate ripple left on S and the IF common mode once the LO is averaged out
-    ripples = {}
-    for name, wave in (("s", node_s), ("if_cm", if_cm)):
-        grid, mean = measure.trailing_mean(t, wave, T_LO, rst_rise, STEP)
-        ripples[name] = measure.peak_to_peak(grid, mean, rst_rise - PERIOD, rst_rise)
+    # Ripple left on each bias once the LO is averaged out, over the last span
+    # before reset release. The trailing 100 ns mean hides any ripple whose
+    # period divides it, so this is read on the one-LO-period mean.
+    ripples = {name: measure.mean_ripple(t, wave, T_LO, rst_rise - PERIOD, rst_rise, STEP)
+               for name, wave in biases.items()}
 
     # a start that settles in a wrong state fails here
     faults = []
@@ -100,8 +130,13 @@ def main():
         print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")
     for name in biases:
         print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")
-    for name in ripples:
+    for name in ("s", "if_cm"):
         print(f"{name}_clk_ripple_mv = {ripples[name] * 1e3:.2f}")
+    for name in biases:
+        print(f"{name}_ripple_mv = {ripples[name] * 1e3:.2f}")
+    name, largest = measure.largest(ripples)
+    print(f"bias_ripple_mv = {largest * 1e3:.2f}")
+    print(f"largest bias ripple: {name}")
     if faults:
         for fault in faults:
             print(f"start-up fault: {fault}", file=sys.stderr)

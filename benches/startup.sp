@@ -16,14 +16,14 @@ cifp ifp 0 1p
 cifn ifn 0 1p
 xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
 
-.save v(vdd) v(xdut.lia) v(xdut.lib) v(xdut.xbuf.x1a) v(xdut.xbuf.x1b) v(xdut.vb) v(xdut.s) v(ifp) v(ifn) v(xdut.glo) v(xdut.glob)
-+ v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xdut.ia) v(xdut.ib) v(xdut.xdrv.xa) v(xdut.xdrv.xb) v(xdut.xdac.t0)
+* Every node is saved: the gate stress check reads the terminals of every
+* MOSFET in the netlist that signoff supplies, whose names are not known here.
+.save all
 .control
 set num_threads=1
-set wr_singlescale
+set filetype=binary
 option klu
 tran 20p $&tend 0 20p uic
-wrdata startup.txt v(vdd) v(xdut.lia) v(xdut.lib) v(xdut.xbuf.x1a) v(xdut.xbuf.x1b) v(xdut.vb) v(xdut.s) v(ifp) v(ifn) v(xdut.glo) v(xdut.glob)
-+ v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xdut.ia) v(xdut.ib) v(xdut.xdrv.xa) v(xdut.xdrv.xb) v(xdut.xdac.t0)
+write startup.raw
 .endc
 .end
