@@ -464,6 +464,58 @@ into a quarter LSB of its final value, so it could suffer the same fault. It doe
 falls at DONE and the kickback stops. In the tt run of `make review-extracted` VB's mean moves 2.3 mV
 peak to peak in the 50 ns after DONE (the last code step settling) and 0.11 mV in the 18 ns after that.
 
+**Ripple hidden by the trailing mean.** A trailing mean over 100 ns cancels any ripple whose period
+divides 100 ns, so a bias that kept oscillating at 20 or 60 MHz would give the settling time and final
+value of a quiet one. With 20 MHz at +-150 mV, or 60 MHz at +-300 mV, added to S and the IF outputs in
+the raw file of the ss -40 C run, the bench still gave 263.08 ns and exited 0. The bench now also prints, for every bias it
+settles, the peak to peak of its one-LO-period mean over the 100 ns before reset release
+(`vb_ripple_mv` and so on), and the largest of them as `bias_ripple_mv`, with the name of that bias on
+the line below. The two disturbances above read 302 and 610 mV there. Without them the largest is the
+comparator's kickback on the IF output common mode, in mV (`signoff sim` of the start-up bench at each
+corner, extracted core and lo_drv):
+
+| bias | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|---|
+| IF output CM | 27.95 | 19.75 | 31.58 | 30.06 | 40.09 |
+| S | 8.57 | 4.47 | 5.78 | 8.26 | 13.02 |
+| DAC foot | 6.73 | 3.24 | 4.17 | 6.95 | 10.66 |
+| VB | 3.77 | 1.73 | 2.24 | 3.96 | 6.24 |
+| lo_drv inputs (ia, ib) | 1.02 | 0.80 | 0.72 | 1.18 | 0.95 |
+| lo_buf inputs (lia, lib) | 0.16 | 0.16 | 0.15 | 0.14 | 0.17 |
+
+**Gate stress over the start-up run.** No gate may see more than 1.98 V to its channel or body. The
+start-up bench saves every node into a binary raw file, and its post script finds every MOSFET of the
+netlist that was simulated. It reads the run's deck as ngspice does (includes and library sections),
+expands each instance down to the M line inside the kit's device subcircuit, and names the four
+terminals' nodes as ngspice names them. An extracted cell with renumbered devices, or a cell that gains
+devices, therefore needs no change to the bench. It prints the largest |Vgs|, |Vgd| or |Vgb| of any
+device over the whole run, supply ramp included, as `gate_stress_v`, with the device, the terminal pair
+and the time on the line below, and the same for each block. A terminal without a saved node, or a
+subcircuit that no file of the deck defines, stops the bench with an error. lo_drv's inputs after VDD
+reaches 90 % are printed as `drv_input_min_v` and `drv_input_max_v`.
+
+| corner | gate_stress_v | where | lo_drv's worst | drv_input_min_v | drv_input_max_v |
+|---|---|---|---|---|---|
+| tt | 2.050 | duty sensor, latch nfet, gate QP to body, 255 ns | 1.946 | -0.188 | 1.670 |
+| ss -40 C | 2.043 | lo_drv pfet, gate IB to VDD, 24.9 ns | 2.043 | -0.344 | 1.611 |
+| ss 85 C | 1.969 | lo_drv pfet, gate IA to VDD, 25.3 ns | 1.969 | -0.265 | 1.601 |
+| ff -40 C | 2.166 | duty sensor, latch nfet, gate QP to body, 855 ns | 1.960 | -0.105 | 1.736 |
+| ff 85 C | 2.124 | duty sensor, output buffer pfet, gate QP to drain QPI, 855 ns | 1.915 | -0.041 | 1.720 |
+
+Besides lo_drv's input dip at the end of the ramp, the comparator's latch breaks the limit at three
+corners. 5 to 10 ns after each rising CLK edge, the latch node that was high (QP or QN) rises above VDD
+while the other one is precharged from 0 V. Its largest rise over a run goes from 0.22 V at ss 85 C to 0.28 V at
+ff -40 C, which points to coupling through the gate-drain capacitance of the W 64 latch devices. The
+latch nfets see it from gate to body, and the buffers that QP and QN drive see it from gate to drain.
+
+Saving every node does not change the run. At tt, the run folder's deck run by hand with `rusage all`
+had the same 56,773 accepted time points and 245,548 iterations with either save list. Its analysis took
+545.5 s against 509.8 s, of which 11.8 s is load time, which does not depend on the save list, so about
+5 % is the saving. ngspice's peak memory rose from 0.28 to 1.7 GB, and the raw file holds 1,087 vectors
+where 145 nodes are needed, because the kit's body network gives each MOSFET three internal nodes. The
+raw file is 450 to 550 MB a corner. The post script reads the terminal nodes and the bench's own nodes in
+one pass and takes 2.3 s, against 4.3 s for the text file it replaces.
+
 **Tolerances and the drawn-against-schematic gap.** chgtol alone had moved the tt duty by 0.58 %, the
 size of the gap between the drawn cells and their schematics. `make review-extracted-tight` runs both
 sides with reltol 1e-4, abstol 1e-13, vntol 1e-7 and chgtol 1e-15. The drawn cells moved from 49.05 to
