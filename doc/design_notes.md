@@ -504,9 +504,10 @@ reaches 90 % are printed as `drv_input_min_v` and `drv_input_max_v`.
 
 Besides lo_drv's input dip at the end of the ramp, the comparator's latch breaks the limit at three
 corners. 5 to 10 ns after each rising CLK edge, the latch node that was high (QP or QN) rises above VDD
-while the other one is precharged from 0 V. Its largest rise over a run goes from 0.22 V at ss 85 C to 0.28 V at
-ff -40 C, which points to coupling through the gate-drain capacitance of the W 64 latch devices. The
-latch nfets see it from gate to body, and the buffers that QP and QN drive see it from gate to drain.
+while the other one is precharged from 0 V. Its largest rise over a run goes from 0.22 V at ss 85 C to
+0.28 V at ff -40 C, which points to coupling through the gate-drain capacitance of the W 64 latch
+devices. The latch nfets see it from gate to body, and the buffers that QP and QN drive see it from gate
+to drain.
 
 Saving every node does not change the run. At tt, the run folder's deck run by hand with `rusage all`
 had the same 56,773 accepted time points and 245,548 iterations with either save list. Its analysis took
