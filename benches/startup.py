@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up figure from the supply-ramp run, and the code it then calibrates to."""
+"""Start-up, bias ripple and gate stress from the supply-ramp run, and the code it then calibrates to."""
 
 import math
 import os
@@ -23,11 +23,10 @@ SELF_BIAS_TOLERANCE = 0.050
 SWING_PP = (0.40, 1.00)
 VB_RANGE = (0.75, 1.00)
 FOOT_RANGE = (0.45, 0.95)
-
-
-BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp", "ifn",
-         "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia", "xdut.ib",
-         "xdut.xdrv.xa", "xdut.xdrv.xb", "xdut.xdac.t0"]
+# the bench's own nodes, read with every MOSFET terminal
+BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp",
+               "ifn", "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia",
+               "xdut.ib", "xdut.xdrv.xa", "xdut.xdrv.xb", "xdut.xdac.t0"]
 
 
 def describe(worst):
