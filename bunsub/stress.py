@@ -23,14 +23,18 @@ class Stress:
     sharing: int
 
 
+def _terminals(device):
+    return [("gate", device.gate)] + [(name, getattr(device, name)) for name in TERMINALS]
+
+
 def needed_nodes(devices):
     """Every node that a terminal of the devices sits on, ground left out."""
-    nodes = []
+    nodes = {}
     for device in devices:
-        for node in (device.gate,) + tuple(getattr(device, name) for name in TERMINALS):
-            if node != "0" and node not in nodes:
-                nodes.append(node)
-    return nodes
+        for _, node in _terminals(device):
+            if node != "0":
+                nodes.setdefault(node)
+    return list(nodes)
 
 
 def by_block(devices, depth=2):
@@ -53,9 +57,7 @@ def worst(devices, time, waves):
         raise StressError("time must be a vector of 2 or more points")
 
     unmapped = [f"{device.name} ({name} on {node})" for device in devices
-                for name, node in (("gate", device.gate),) + tuple(
-                    (terminal, getattr(device, terminal)) for terminal in TERMINALS)
-                if node != "0" and node not in waves]
+                for name, node in _terminals(device) if node != "0" and node not in waves]
     if unmapped:
         raise StressError(f"{len(unmapped)} terminals have no saved node: {', '.join(unmapped[:5])}")
 
