@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from bunsub import deck, measure, netlist, rawfile, stress  # noqa: E402
+from bunsub import deck, measure, netlist, rawfile, spice, stress  # noqa: E402
 
 T_LO = 1 / 1.21e9
 # The circuit repeats every 100 ns (121 LO periods, two CLK periods), so a mean
@@ -23,10 +24,104 @@ SELF_BIAS_TOLERANCE = 0.050
 SWING_PP = (0.40, 1.00)
 VB_RANGE = (0.75, 1.00)
 FOOT_RANGE = (0.45, 0.95)
-# the bench's own nodes, read with every MOSFET terminal
+# supply ramp start and reset release, as the deck states them
+T_RAMP = "5n"
+RST_RISE = "525n"
+# outputs of lo_drv's last stages, for the self-bias check
+DRIVE_OUTPUTS = ("xdut.xdrv.xa", "xdut.xdrv.xb")
+# the bench's own nodes, saved with every MOSFET terminal
 BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp",
                "ifn", "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia",
-               "xdut.ib", "xdut.xdrv.xa", "xdut.xdrv.xb", "xdut.xdac.t0"]
+               "xdut.ib", *DRIVE_OUTPUTS, "xdut.xdac.t0"]
+# the bench's own limit in signoff/bunsub.toml is 40 minutes
+TIMEOUT = 2400
+
+CIRCUIT = """bunsub startup: supply ramp with the LO running, then calibration at the least reset time
+.include {header}
+.include {netlist}
+.include {top}
+
+* supply ramps 0 to vdd in 20 ns from t_ramp; reset released 500 ns after 90 % at a falling clock edge
+* The run ends 335 ns after reset release, long enough for the calibration, so
+* that moving rst_rise (signoff sim --at) moves the end with it.
+.param t_ramp={t_ramp} rst_rise={rst_rise} tend={{rst_rise+335n}}
+.csparam tend={{tend}}
+.param flo=1.21g lo_amp=0.6325
+{drive}
+vdd vdd 0 pwl(0 0 {{t_ramp}} 0 {{t_ramp+20n}} {{vdd}})
+rsp rfp 0 50
+rsn rfn 0 50
+cifp ifp 0 1p
+cifn ifn 0 1p
+xdut vdd 0 rfp rfn lop lon ifp ifn clk cmp_en d0 d1 d2 d3 d4 duty_hi bunsub
+"""
+
+CONTROL = """.control
+set num_threads=1
+set filetype=binary
+option klu
+tran 20p $&tend 0 20p uic
+write startup.raw
+.endc
+.end
+"""
+
+
+def reset_time():
+    """Reset release as the deck states it: signoff's --at rst_rise, or the bench's own."""
+    text = os.environ.get("SIGNOFF_RST_RISE", "").strip()
+    if text == "":
+        return RST_RISE
+    try:
+        deck.number(text)
+    except deck.DeckError:
+        raise SystemExit(f"rst_rise = {text!r} is not a SPICE number")
+    return text
+
+
+def drive_lines(run):
+    """LO, clock, reset and logic of every whole-circuit bench, with the logic linked into run."""
+    # ngspice lowercases the d_cosim path, so the logic goes into the run folder
+    logic = ROOT / "build" / "rtl" / "sar_cal.vvp"
+    if not logic.exists():
+        raise SystemExit(f"{logic} is missing: run make rtl")
+    link = run / "sar_cal.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(logic)
+    drive = (ROOT / "benches" / "drive.inc").read_text()
+    drive = drive.replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp")
+    if "$ROOT" in drive:
+        raise SystemExit("drive.inc names $ROOT in a way this bench does not resolve")
+    return drive
+
+
+def save_lines(nodes, per_line=8):
+    lines = []
+    for start in range(0, len(nodes), per_line):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + per_line]))
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(path, circuit, own_nodes):
+    """Write the deck at path, saving the own nodes and every MOSFET terminal
+    of the circuit; gives the devices and the saved nodes."""
+    # the circuit alone first, so that its devices are read as ngspice will expand them
+    path = Path(path)
+    path.write_text(circuit + ".end\n")
+    devices = netlist.transistors(path)
+    if not devices:
+        raise SystemExit(f"{path} holds no MOSFET")
+    saved = list(dict.fromkeys(list(own_nodes) + stress.needed_nodes(devices)))
+    path.write_text(circuit + save_lines(saved) + CONTROL)
+    return devices, saved
+
+
+def read_waves(path, nodes):
+    """Time and the saved nodes' voltages from the run's raw file; a node that
+    is not in it fails."""
+    raw = rawfile.Raw(path)
+    return raw.time, dict(zip(nodes, raw.vectors(nodes)))
 
 
 def describe(worst):
@@ -38,21 +133,25 @@ def describe(worst):
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    plan = deck.params(run / "run.sp")
-    t_ramp, rst_rise = deck.need(plan, "t_ramp", "rst_rise")
+    rst_text = reset_time()
+    t_ramp, rst_rise = deck.number(T_RAMP), deck.number(rst_text)
     t90 = t_ramp + 0.9 * 20e-9
 
+    # deck, its save list and the run
+    circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                             top=ROOT / "build" / "netlist" / "bunsub_top.spice", t_ramp=T_RAMP,
+                             rst_rise=rst_text, drive=drive_lines(run))
+    devices, saved = write_deck(run / "startup.sp", circuit, BENCH_NODES)
+    print(f"saved_nodes = {len(saved)}")
+    spice.run("startup.sp", run, timeout=TIMEOUT)
+
     # one pass over the raw file for the figures and every MOSFET terminal
-    devices = netlist.transistors(run / "run.sp")
-    nodes = stress.needed_nodes(devices)
-    raw = rawfile.Raw(run / "startup.raw")
-    t = raw.time
-    waves = dict(zip(BENCH_NODES + nodes, raw.vectors(BENCH_NODES + nodes)))
+    t, waves = read_waves(run / "startup.raw", saved)
     lia, lib, out_a, out_b, vb, node_s, ifp, ifn, glo, glob = (waves[name] for name in BENCH_NODES[:10])
     bits = [waves[name] for name in ("d4", "d3", "d2", "d1", "d0")]
     done = waves["done"]
     drive_in = {"ia": waves["xdut.ia"], "ib": waves["xdut.ib"]}
-    drive_out = {"ia": waves["xdut.xdrv.xa"], "ib": waves["xdut.xdrv.xb"]}
+    drive_out = dict(zip(("ia", "ib"), (waves[name] for name in DRIVE_OUTPUTS)))
     dac_foot = waves["xdut.xdac.t0"]
 
     # gate stress of every MOSFET of the simulated netlist, over the whole run
