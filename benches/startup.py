@@ -33,7 +33,7 @@ DRIVE_OUTPUTS = ("xdut.xdrv.xa", "xdut.xdrv.xb")
 BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp",
                "ifn", "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia",
                "xdut.ib", *DRIVE_OUTPUTS, "xdut.xdac.t0"]
-# the bench's own limit in signoff/bunsub.toml is 40 minutes
+# signoff gives the bench 40 minutes
 TIMEOUT = 2400
 
 CIRCUIT = """bunsub startup: supply ramp with the LO running, then calibration at the least reset time
