@@ -498,15 +498,19 @@ corner, extracted core and lo_drv):
 | lo_buf inputs (lia, lib) | 0.16 | 0.16 | 0.15 | 0.14 | 0.17 |
 
 **Gate stress over the start-up run.** No gate may see more than 1.98 V to its channel or body. The
-start-up bench saves every node into a binary raw file, and its post script finds every MOSFET of the
-netlist that was simulated. It reads the run's deck as ngspice does (includes and library sections),
-expands each instance down to the M line inside the kit's device subcircuit, and names the four
-terminals' nodes as ngspice names them. An extracted cell with renumbered devices, or a cell that gains
-devices, therefore needs no change to the bench. It prints the largest |Vgs|, |Vgd| or |Vgb| of any
-device over the whole run, supply ramp included, as `gate_stress_v`, with the device, the terminal pair
-and the time on the line below, and the same for each block. A terminal without a saved node, or a
-subcircuit that no file of the deck defines, stops the bench with an error. lo_drv's inputs after VDD
-reaches 90 % are printed as `drv_input_min_v` and `drv_input_max_v`.
+start-up bench is a command bench that writes its own deck around the netlist that signoff supplies, and
+finds every MOSFET of that deck before it runs. It reads the deck as ngspice does (includes and library
+sections), expands each instance down to the M line inside the kit's device subcircuit, and names the
+four terminals' nodes as ngspice names them. The deck then saves exactly those nodes and the bench's own,
+whose count is printed as `saved_nodes`. An extracted cell with renumbered devices, or a cell that gains
+devices or nets, therefore needs no change to the bench. The only inner names that the bench reads itself
+are its own nodes, and the two inside lo_drv (the last stages' outputs, for the self-bias check) are kept
+in one constant, `DRIVE_OUTPUTS`. The bench prints the largest |Vgs|, |Vgd| or |Vgb| of any device over
+the whole run, supply ramp included, as `gate_stress_v`, with the device, the terminal pair and the time
+on the line below, and the same for each block. A terminal without a saved node, or a subcircuit that no
+file of the deck defines, stops the bench with an error. Note that ngspice drops a save of a node it does
+not have without a word, so every saved name must also be found in the raw file. lo_drv's inputs after
+VDD reaches 90 % are printed as `drv_input_min_v` and `drv_input_max_v`.
 
 | corner | gate_stress_v | where | lo_drv's worst | drv_input_min_v | drv_input_max_v |
 |---|---|---|---|---|---|
@@ -523,13 +527,29 @@ while the other one is precharged from 0 V. Its largest rise over a run goes fro
 devices. The latch nfets see it from gate to body, and the buffers that QP and QN drive see it from gate
 to drain.
 
-Saving every node does not change the run. At tt, the run folder's deck run by hand with `rusage all`
-had the same 56,773 accepted time points and 245,548 iterations with either save list. Its analysis took
-545.5 s against 509.8 s, of which 11.8 s is load time, which does not depend on the save list, so about
-5 % is the saving. ngspice's peak memory rose from 0.28 to 1.7 GB, and the raw file holds 1,087 vectors
-where 145 nodes are needed, because the kit's body network gives each MOSFET three internal nodes. The
-raw file is 450 to 550 MB a corner. The post script reads the terminal nodes and the bench's own nodes in
-one pass and takes 2.3 s, against 4.3 s for the text file it replaces.
+Saving only these nodes does not change the run. At each of the five corners the bench was run with
+`.save all` and with its own save list (`signoff sim` of each, the benches of commit 63d436f and of
+commit 1feb68e, extracted core and lo_drv). Both had the same time points (56,776 at tt), the saved
+waveforms are equal bit for bit, and every printed figure is the same. So are those of
+`signoff sim --at rst_rise=750n` at ff 85 C, where startup_ns is 153.89 ns as with reset at 525 ns. The
+raw file holds 146 vectors (time and 145 nodes) where it held 1,087, because the kit's body network gives
+each MOSFET three internal nodes. The peak memory is ngspice's, the largest process of the run.
+
+| corner | peak memory, every node | peak memory, own list | run folder, every node | run folder, own list |
+|---|---|---|---|---|
+| tt | 1.70 GB | 0.44 GB | 472 MB | 64 MB |
+| ss -40 C | 1.58 GB | 0.43 GB | 433 MB | 59 MB |
+| ss 85 C | 1.58 GB | 0.43 GB | 433 MB | 59 MB |
+| ff -40 C | 1.86 GB | 0.47 GB | 524 MB | 71 MB |
+| ff 85 C | 1.76 GB | 0.45 GB | 493 MB | 67 MB |
+
+Run side by side at tt, the bench took 562 CPU-seconds (10.5 minutes) with every node saved and 503
+CPU-seconds (9.3 minutes) with its own list. The first runs at each corner, each beside a different run
+on a machine loaded by other runs, differed by between -19 % and +4 %, so only the paired figure
+compares. The tt deck run by hand with `rusage all` had earlier given the same 56,773 accepted time
+points and 245,548 iterations with either save list, and 545.5 s of analysis against 509.8 s. Reading
+the deck's devices and the raw file takes the bench 2.3 CPU-seconds and 0.23 GB, against 3.9 s and
+0.55 GB for the post script that read the whole raw file.
 
 **Tolerances and the drawn-against-schematic gap.** chgtol alone had moved the tt duty by 0.58 %, the
 size of the gap between the drawn cells and their schematics. `make review-extracted-tight` runs both
