@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""Block run of the LO drive with the duty sensor: calibration from reset at each corner and
-with the drive's tau moved by -30 % and +30 %."""
+"""Block run of the LO drive, its swing loop and the duty sensor: calibration from reset at the
+locked corners, at the crossings of the specification's ranges, and with the held swing moved."""
 
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,7 +19,7 @@ from bunsub.sar_timing import RST_RISE, STROBES, T_END  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
-CELLS = ["lo_buf", "lo_drv", "core", "duty_sensor", "bias_dac"]
+CELLS = ["lo_buf", "lo_drv", "swing_ctl", "core", "duty_sensor", "bias_dac"]
 
 # name: process, vdd, temp, res and cap corner
 CORNERS = {
@@ -29,22 +28,33 @@ CORNERS = {
     "ss_hot": ("ss", 1.71, 85, "high"),
     "ff_cold": ("ff", 1.89, -40, "low"),
     "ff_hot": ("ff", 1.89, 85, "low"),
+    "ss_cold_rclow": ("ss", 1.71, -40, "low"),
+    "ff_hot_lowv": ("ff", 1.71, 85, "low"),
+    "ff_cold_rchigh": ("ff", 1.89, -40, "high"),
+    "ff_hot_lowv_rchigh": ("ff", 1.71, 85, "high"),
+    "ss_cold_highv_rclow": ("ss", 1.89, -40, "low"),
 }
-# case: corner, scale of the drive's series resistor R_S
+# case: corner, scale of the swing loop's target
 CASES = {
     "tt": ("tt", 1.0),
+    "tt_swing_m20": ("tt", 0.65),
+    "tt_swing_p20": ("tt", 1.45),
+    "ss_cold_rclow": ("ss_cold_rclow", 1.0),
+    "ff_hot_lowv": ("ff_hot_lowv", 1.0),
+    "ff_cold_rchigh": ("ff_cold_rchigh", 1.0),
+    "ff_hot_lowv_rchigh": ("ff_hot_lowv_rchigh", 1.0),
+    "ss_cold_highv_rclow": ("ss_cold_highv_rclow", 1.0),
     "ss_cold": ("ss_cold", 1.0),
     "ss_hot": ("ss_hot", 1.0),
     "ff_cold": ("ff_cold", 1.0),
     "ff_hot": ("ff_hot", 1.0),
-    "tt_tau_m30": ("tt", 0.7),
-    "tt_tau_p30": ("tt", 1.3),
 }
 
 # nets of the block run; a port not named here takes its own name in lower case
 JOINS = {
     "lo_buf": {"LBA": "lia", "LBB": "lib"},
     "lo_drv": {"FA": "ia", "FB": "ib"},
+    "swing_ctl": {"CTLI": "ctlo"},
 }
 
 NFET = ("sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=18 ad='int((nf+1)/2) * W/nf * 0.29' "
@@ -91,39 +101,46 @@ def instance(name, cell, text):
     return f"{name} {' '.join(nets)} {cell}"
 
 
-def scaled_drive(text, scale):
-    """lo_drv with R_S (the res_high_po between the inverter output and Cc) scaled in length."""
+def scaled_target(text, scale):
+    """swing_ctl with the reference step of its VDD divider (VDET to VREF) scaled in length,
+    and the top resistor shortened by as much, so that VDET stays where it is."""
     lines = text.splitlines()
-    caps = set()
-    for line in lines:
-        words = line.split()
-        if words and "cap_mim" in line and len(words) > 2:
-            caps.update(words[1:3])
-    count = 0
+    found = {}
     for k, line in enumerate(lines):
         words = line.split()
-        if words and "res_high_po" in line and (words[1] in caps or words[2] in caps):
-            if "GLO" in (words[1], words[2]) or "GLOB" in (words[1], words[2]):
-                continue
-            length = float(re.search(r"\bL=([0-9.]+)", line)[1])
-            lines[k] = re.sub(r"\bL=[0-9.]+", f"L={length * scale:.4g}", line)
-            count += 1
-    if count != 2:
-        raise SystemExit(f"found {count} series resistors in lo_drv, expected 2")
+        if words and "res_high_po" in line:
+            pair = {words[1].upper(), words[2].upper()}
+            if pair == {"VREF", "VDET"}:
+                found["step"] = k
+            elif pair == {"VDD", "VREF"}:
+                found["top"] = k
+    if set(found) != {"step", "top"}:
+        raise SystemExit("swing_ctl has no VDD divider with VREF and VDET")
+    length = {key: float(re.search(r"\bL=([0-9.]+)", lines[k])[1]) for key, k in found.items()}
+    added = length["step"] * (scale - 1)
+    if added >= length["top"]:
+        raise SystemExit(f"target scale {scale} leaves no top resistor")
+    for key, value in (("step", length["step"] + added), ("top", length["top"] - added)):
+        lines[found[key]] = re.sub(r"\bL=[0-9.]+", f"L={value:.4g}", lines[found[key]])
     return "\n".join(lines) + "\n"
+
+
+def cells(netlists):
+    """The block run's cells: the peak reference joins them where the netlists hold one."""
+    return CELLS + (["peak_ref"] if (netlists / "peak_ref.spice").exists() else [])
 
 
 def deck(case, folder, netlists):
     corner, scale = CASES[case]
-    texts = {cell: (netlists / f"{cell}.spice").read_text() for cell in CELLS}
-    (folder / "lo_drv.spice").write_text(scaled_drive(texts["lo_drv"], scale))
+    texts = {cell: (netlists / f"{cell}.spice").read_text() for cell in cells(netlists)}
+    (folder / "swing_ctl.spice").write_text(scaled_target(texts["swing_ctl"], scale))
     drive = (ROOT / "benches" / "drive.inc").read_text().replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp")
-    gds = [f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]" for k in range(1, 5)]
+    gds = [f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]" for k in range(1, 9)]
     nodes = ["v(glo)", "v(glob)", "v(vb)", "v(s)", "v(rx)", "v(rr)", "v(xsen.vf)", "v(xsen.vt)",
-             "v(xcore.rga)", "v(xdac.t0)", "v(done)", "v(duty_hi)"] + [f"v(d{k})" for k in range(4, -1, -1)]
+             ("v(rg)" if "peak_ref" in texts else "v(xcore.rga)"), "v(xdac.t0)", "v(done)", "v(duty_hi)"] + [f"v(d{k})" for k in range(4, -1, -1)]
     saves = nodes + gds
-    includes = "\n".join(f".include {folder / 'lo_drv.spice' if cell == 'lo_drv' else netlists / (cell + '.spice')}"
-                         for cell in CELLS)
+    includes = "\n".join(f".include {folder / 'swing_ctl.spice' if cell == 'swing_ctl' else netlists / (cell + '.spice')}"
+                         for cell in cells(netlists))
     body = f"""drive and sensor block run, {case}
 {model_lines(corner)}
 {includes}
@@ -143,7 +160,9 @@ rsn rfn 0 50
 
 {instance("xbuf", "lo_buf", texts["lo_buf"])}
 {instance("xdrv", "lo_drv", texts["lo_drv"])}
+{instance("xctl", "swing_ctl", texts["swing_ctl"])}
 {instance("xcore", "core", texts["core"])}
+{instance("xpk", "peak_ref", texts["peak_ref"]) if "peak_ref" in texts else ""}
 {instance("xsen", "duty_sensor", texts["duty_sensor"])}
 {instance("xdac", "bias_dac", texts["bias_dac"])}
 
@@ -161,6 +180,7 @@ set wr_singlescale
 save {" ".join(saves)}
 option klu
 tran 20p {T_END} 0 20p
+rusage all
 wrdata drive_sensor.txt {" ".join(saves)}
 .endc
 .end
@@ -184,7 +204,7 @@ wrdata threshold.txt i(vd)
     return saves
 
 
-def threshold(folder, vdd):
+def threshold(folder):
     data = np.loadtxt(folder / "threshold.txt", ndmin=2)
     gate, conductance = data[:, 0], -data[:, 1] / 0.01
     slope = np.gradient(conductance, gate)
@@ -206,6 +226,32 @@ def run_case(case, netlists):
     return measure_case(case, folder, saves)
 
 
+def peak_ratio_points(t, pair, vdd):
+    """Duty and the pair's mean conductance over its peak, in the 10 LO periods ahead of each
+    strobe: the figure that a trip referenced to the wave's own peak would compare."""
+    points = []
+    for at in STROBES.values():
+        t0 = at - 10 * T_LO - 0.5e-9
+        duty = np.mean([measure.duty_from_gds(t, g, T_LO, t0, 10) for g in pair])
+        grid, total = measure.resample(t, pair[0] + pair[1], t0, t0 + 10 * T_LO, T_LO / 400)
+        points.append((duty, float(np.mean(total) / np.max(total))))
+    return sorted(points)
+
+
+def pair_ratio_points(t, pair, sensor):
+    """Duty and the replica pair's mean conductance over the reference pair's, ahead of each
+    strobe: the sensor's own comparison without its loads, filters and comparator."""
+    points = []
+    for at in STROBES.values():
+        t0 = at - 10 * T_LO - 0.5e-9
+        duty = np.mean([measure.duty_from_gds(t, g, T_LO, t0, 10) for g in pair])
+        part = (t >= t0) & (t <= t0 + 10 * T_LO)
+        replica = np.trapezoid(sensor[0][part] + sensor[1][part], t[part])
+        reference = np.trapezoid(sensor[2][part] + sensor[3][part], t[part])
+        points.append((duty, float(replica / reference)))
+    return sorted(points)
+
+
 def measure_case(case, folder, saves):
     vdd = CORNERS[CASES[case][0]][1]
     t, columns = spice.read_columns(folder / "drive_sensor.txt", len(saves))
@@ -220,6 +266,7 @@ def measure_case(case, folder, saves):
     start = t_done + 50e-9
     gds = [wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"] for k in range(1, 5)]
     duties = [measure.duty_from_gds(t, g, T_LO, start, 10) for g in gds]
+    sensor = [wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"] for k in range(5, 9)]
 
     def mean(name, t0, t1):
         part = (t >= t0) & (t <= t1)
@@ -228,10 +275,16 @@ def measure_case(case, folder, saves):
     window = (start, start + 10 * T_LO)
     node_s = mean("v(s)", *window)
     vb = mean("v(vb)", *window)
-    foot = mean("v(xdac.t0)", *window)
-    vth = threshold(folder, vdd) - vdd / 2 + node_s
-    swing = measure.cycle_swing(t, wave["v(glo)"], T_LO, *window)
-    swing_ref = measure.cycle_swing(t, wave["v(xcore.rga)"], T_LO, *window)
+    vth = threshold(folder) - vdd / 2 + node_s
+    swing = float(np.mean(measure.cycle_swing(t, wave["v(glo)"], T_LO, *window)))
+    swing_b = float(np.mean(measure.cycle_swing(t, wave["v(glob)"], T_LO, *window)))
+    if "v(rg)" in wave:
+        top = max(float(np.max(wave[name][(t >= window[0]) & (t <= window[1])])) for name in ("v(glo)", "v(glob)"))
+        reference = (top - mean("v(rg)", *window)) * 1e3
+    else:
+        reference = float(np.mean(measure.cycle_swing(t, wave["v(xcore.rga)"], T_LO, *window))) / swing
+    grid, conductance = measure.resample(t, gds[0], *window, T_LO / 400)
+    ron = 1 / float(np.max(conductance))
 
     # sensor gain: VF - VT against duty, each averaged over the 10 LO periods ahead of the
     # strobes of bits 2, 1 and 0, whose codes lie near the trip
@@ -247,11 +300,27 @@ def measure_case(case, folder, saves):
     gain = np.polyfit(duty_points, diff_points, 1)[0] if np.ptp(duty_points) > 0.5 else float("nan")
 
     return {
-        "case": case, "code": code, "duties": duties, "vb": vb, "vth": vth, "foot": foot,
-        "swing": float(np.mean(swing)), "k": float(np.mean(swing_ref) / np.mean(swing)),
+        "case": case, "vdd": vdd, "code": code, "duties": duties, "vb": vb, "vth": vth,
+        "swing": swing, "swing_b": swing_b, "k": reference, "ron": ron,
         "rx": mean("v(rx)", *window) - node_s, "rr": mean("v(rr)", *window) - node_s,
         "gain": gain * 1e3, "done_ns": (t_done - RST_RISE) * 1e9,
+        "peak_points": peak_ratio_points(t, gds[:2], vdd),
+        "pair_points": pair_ratio_points(t, gds[:2], sensor),
     }
+
+
+def peak_referenced_duty(points, ratio):
+    """Duty at which the pair's mean-to-peak conductance ratio equals the given ratio,
+    interpolated between the strobe windows that bracket it."""
+    duty, value = np.array(points).T
+    order = np.argsort(value)
+    duty, value = duty[order], value[order]
+    if value[0] <= ratio <= value[-1]:
+        return float(np.interp(ratio, value, duty))
+    # beyond the strobe windows, along the line through the two nearest
+    near = slice(0, 2) if ratio < value[0] else slice(-2, None)
+    slope = np.polyfit(value[near], duty[near], 1)
+    return float(np.polyval(slope, ratio))
 
 
 def main():
@@ -269,14 +338,28 @@ def main():
     with ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
         results = list(pool.map(lambda case: run_case(case, netlists), args.cases))
 
-    print("| case | code | duty M1 | duty M2 | duty M3 | duty M4 | worst from 50 | VB - Vth (mV) "
-          "| DAC foot - Vth (mV) | GLO pp (V) | k | RX - S (mV) | RR - S (mV) | gain (mV/%) |")
-    print("|---" * 14 + "|")
+    # both comparisons computed from the gds are centred at tt, as the sensor's own trip is
+    reference = next((r for r in results if r["case"] == "tt"), None)
+    ratio = {}
+    if reference is not None:
+        for key in ("peak_points", "pair_points"):
+            duty, value = np.array(reference[key]).T
+            order = np.argsort(duty)
+            ratio[key] = float(np.interp(50.0, duty[order], value[order]))
+
+    print("| case | code | duty M1 | duty M2 | duty M3 | duty M4 | worst from 50 | replica over reference "
+          "| peak-referenced trip "
+          "| VB - Vth (mV) | GLO pp (V) | GLOB pp (V) | pp / VDD | k, or peak - RG (mV) | R_on at peak (ohm) | RX - S (mV) "
+          "| RR - S (mV) | gain (mV/%) |")
+    print("|---" * 18 + "|")
     for r in results:
         worst = max(r["duties"], key=lambda d: abs(d - 50))
+        trips = [peak_referenced_duty(r[key], ratio[key]) if key in ratio else float("nan")
+                 for key in ("pair_points", "peak_points")]
         print(f"| {r['case']} | {r['code']} | " + " | ".join(f"{d:.2f}" for d in r["duties"])
-              + f" | {worst:.2f} | {(r['vb'] - r['vth']) * 1e3:.1f} | {(r['foot'] - r['vth']) * 1e3:.1f}"
-              + f" | {r['swing']:.3f} | {r['k']:.3f} | {r['rx'] * 1e3:.1f} | {r['rr'] * 1e3:.1f} | {r['gain']:.2f} |")
+              + f" | {worst:.2f} | {trips[0]:.2f} | {trips[1]:.2f} | {(r['vb'] - r['vth']) * 1e3:.1f} | {r['swing']:.3f}"
+              + f" | {r['swing_b']:.3f} | {r['swing'] / r['vdd']:.3f} | {r['k']:.3f} | {r['ron']:.1f}"
+              + f" | {r['rx'] * 1e3:.1f} | {r['rr'] * 1e3:.1f} | {r['gain']:.2f} |")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ FOOT_RANGE = (0.45, 0.95)
 T_RAMP = "5n"
 RST_RISE = "525n"
 # outputs of lo_drv's last stages, for the self-bias check
-DRIVE_OUTPUTS = ("xdut.xdrv.xa", "xdut.xdrv.xb")
+DRIVE_OUTPUTS = ("xdut.xdrv.ya", "xdut.xdrv.yb")
 # the bench's own nodes, saved with every MOSFET terminal
 BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp",
                "ifn", "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia",
