@@ -9,10 +9,12 @@ T {input inverter} -1190 -340 0 0 0.25 0.25 {}
 T {true-phase driver} -850 -340 0 0 0.25 0.25 {}
 T {wire est.} -965 -260 0 0 0.2 0.2 {}
 T {wire est.} -705 -260 0 0 0.2 0.2 {}
-T {sets string current, step under 1.2 % of duty} -330 -700 0 0 0.25 0.25 {}
+T {sets string current, short enough to keep
+the step under 1.2 % of duty a code} -330 -720 0 0 0.25 0.25 {}
 T {one LSB, three in parallel for 1 k source} -330 -520 0 0 0.25 0.25 {}
-T {string foot near switch threshold,
-body at S as the switches} -395 -300 0 0 0.2 0.2 {}
+T {gate on T[21] sets the string foot
+21 steps below V_GS, for the larger
+gate swing, body at S as the switches} -395 -300 0 0 0.2 0.2 {}
 T {wire est.} -165 -260 0 0 0.2 0.2 {}
 T {pfets only: every tap sits 1.44 V or more, where an nfet gated from VDD stays off} 60 -880 0 0 0.25 0.25 {}
 T {pass upper or
@@ -84,7 +86,8 @@ N -430 -670 -430 -630 {}
 N -440 -620 -440 -590 {bus=true}
 N -440 -590 -440 -550 {bus=true}
 N -440 -590 -400 -590 {bus=true}
-N -440 -490 -440 -460 {bus=true}
+N -440 -490 -440 -480 {bus=true}
+N -440 -480 -440 -460 {bus=true}
 N -440 -460 -440 -445 {bus=true}
 N -440 -445 -440 -420 {bus=true}
 N -440 -460 -380 -460 {bus=true}
@@ -92,11 +95,10 @@ N -520 -700 -450 -700 {}
 N -520 -700 -520 -520 {}
 N -520 -520 -520 -160 {}
 N -520 -520 -460 -520 {}
-N -430 -410 -430 -390 {}
-N -430 -390 -430 -370 {}
+N -430 -410 -430 -370 {}
 N -490 -340 -470 -340 {}
-N -490 -390 -490 -340 {}
-N -490 -390 -430 -390 {}
+N -450 -470 -490 -470 {}
+N -490 -470 -490 -340 {}
 N -430 -340 -410 -340 {}
 N -410 -340 -410 -290 {}
 N -430 -290 -410 -290 {}
@@ -278,7 +280,7 @@ C {bus_connect.sym} -730 -490 1 0 {name=l10 lab=PB[0]}
 C {capa.sym} -720 -300 0 0 {name=Cw3 m=1 value=20f}
 C {sky130_fd_pr/res_high_po.sym} -430 -700 0 0 {name=RT
 W=1.41
-L=4.4
+L=2.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -307,6 +309,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {bus_connect.sym} -440 -445 1 0 {name=l15 lab=T[16]}
+C {bus_connect.sym} -440 -480 2 0 {name=l40 lab=T[21]}
 C {capa.sym} -180 -300 0 0 {name=Cw4 m=1 value=10f}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -660 2 1 {name=MHP0[15:0]
 L=0.15
