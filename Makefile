@@ -1,6 +1,6 @@
 # bunsub build, tests and sign-off
 
-CELLS := lo_buf lo_drv core if_amp bias_dac duty_sensor swing_ctl peak_ref
+CELLS := lo_buf lo_drv core if_amp bias_dac duty_sensor swing_ctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/bunsub.spice build/netlist/bunsub_top.spice
 PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'

@@ -18,8 +18,7 @@ foot referred to S} -1200 180 0 0 0.25 0.25 {}
 T {gate swing control, loop
 break CTLO-CTLI joined here} -150 220 0 0 0.25 0.25 {}
 T {duty sensor and StrongARM} 710 220 0 0 0.25 0.25 {}
-T {wire loads, estimated} 370 540 0 0 0.25 0.25 {}
-T {peak reference, RG for the reference pair} 200 140 0 0 0.25 0.25 {}
+T {wire loads, estimated} 470 540 0 0 0.25 0.25 {}
 N -1400 -500 1400 -500 {}
 N -1400 800 1400 800 {}
 N -1400 -200 -1120 -200 {}
@@ -86,14 +85,6 @@ N 1280 610 1280 590 {}
 N 1280 670 1280 800 {}
 N 1380 610 1380 590 {}
 N 1380 670 1380 800 {}
-N 400 200 420 200 {}
-N 420 200 420 120 {}
-N 420 120 300 120 {}
-N 300 120 160 120 {}
-N 160 120 160 40 {}
-N 160 40 180 40 {}
-N 380 610 380 590 {}
-N 380 670 380 800 {}
 C {iopin.sym} -1400 -500 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1400 800 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -1400 -360 0 0 {name=p3 lab=RFP}
@@ -183,13 +174,3 @@ C {capa.sym} 1280 640 0 0 {name=Cw9 m=1 value=30f}
 C {lab_pin.sym} 1280 590 0 0 {name=l53 sig_type=std_logic lab=RFN}
 C {capa.sym} 1380 640 0 0 {name=Cw10 m=1 value=10f}
 C {lab_pin.sym} 1380 590 0 0 {name=l54 sig_type=std_logic lab=NB}
-C {peak_ref.sym} 280 300 0 0 {name=xpk}
-C {lab_pin.sym} 160 200 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 160 240 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 280 0 0 {name=l57 sig_type=std_logic lab=GLO}
-C {lab_pin.sym} 160 320 0 0 {name=l58 sig_type=std_logic lab=GLOB}
-C {lab_pin.sym} 160 360 0 0 {name=l59 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 160 400 0 0 {name=l60 sig_type=std_logic lab=CLK}
-C {lab_wire.sym} 300 120 0 0 {name=l61 sig_type=std_logic lab=RG}
-C {capa.sym} 380 640 0 0 {name=Cw11 m=1 value=10f}
-C {lab_pin.sym} 380 590 0 0 {name=l62 sig_type=std_logic lab=RG}

@@ -15,7 +15,6 @@ L 4 -120 -100 -100 -100 {}
 L 4 -120 -60 -100 -60 {}
 L 4 -120 20 -100 20 {}
 L 4 -120 60 -100 60 {}
-L 4 -120 100 -100 100 {}
 L 4 100 -100 120 -100 {}
 L 4 100 -60 120 -60 {}
 L 4 100 -20 120 -20 {}
@@ -28,14 +27,12 @@ B 5 117.5 -22.5 122.5 -17.5 {name=RR dir=inout}
 B 5 -122.5 17.5 -117.5 22.5 {name=GLO dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=GLOB dir=in}
 B 5 117.5 97.5 122.5 102.5 {name=VSS dir=inout}
-B 5 -122.5 97.5 -117.5 102.5 {name=RG dir=in}
 T {@symname} -40 -10 0 0 0.3 0.3 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}
 T {DP} -95 -106 0 0 0.15 0.15 {}
 T {DN} -95 -66 0 0 0.15 0.15 {}
 T {GLO} -95 14 0 0 0.15 0.15 {}
 T {GLOB} -95 54 0 0 0.15 0.15 {}
-T {RG} -95 94 0 0 0.15 0.15 {}
 T {S} 85 -106 0 0 0.15 0.15 {}
 T {RX} 80 -66 0 0 0.15 0.15 {}
 T {RR} 80 -26 0 0 0.15 0.15 {}

@@ -15,7 +15,7 @@ T {2LO ripple filter,
 poles near 250 MHz} -1010 60 0 0 0.2 0.2 {}
 T {CF3, CT3 hold the
 kickback of the large pair} -650 300 0 0 0.2 0.2 {}
-T {reference load, 11 % over RPX} -1370 380 0 0 0.2 0.2 {}
+T {reference load, 13 % over RPX} -1370 380 0 0 0.2 0.2 {}
 T {as CX} -1320 570 0 0 0.2 0.2 {}
 T {equals the divider's source
 resistance, kickback alike} -1215 600 0 0 0.2 0.2 {}
