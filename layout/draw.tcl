@@ -15,10 +15,16 @@ proc iu {v} {
 # contacts, painted after the wiring
 set contacts {}
 
+# Every x below is multiplied by mx, so a cell script can draw one half and
+# set mx to -1 to draw its mirror image about x = 0.
+set mx 1
+
 proc rect {layer x0 y0 x1 y1} {
+    set x0 [expr {$x0 * $::mx}]
+    set x1 [expr {$x1 * $::mx}]
     set b [list [iu [expr {min($x0, $x1)}]] [iu [expr {min($y0, $y1)}]] \
         [iu [expr {max($x0, $x1)}]] [iu [expr {max($y0, $y1)}]]]
-    if {$layer in {via1 via2 via3 viali nsc}} {
+    if {$layer in {via1 via2 via3 viali nsc psc}} {
         lappend ::contacts $layer $b
         return
     }
@@ -49,7 +55,17 @@ proc put {name x y {mirror 0}} {
 proc device {kind name x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$kind $name {*}$args
-    put $name $x $y
+    put $name [expr {$x * $::mx}] $y [expr {$::mx < 0}]
+}
+
+# a device turned a quarter clockwise, so a resistor lies along x
+proc turned {kind name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$args
+    select cell $name
+    clockwise 90
+    select clear
+    put $name [expr {$x * $::mx}] $y [expr {$::mx < 0}]
 }
 
 # contact regions with their metal pads, centred on x y
@@ -78,6 +94,8 @@ proc stack24 {x y} {
 
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
+    set x0 [expr {$x0 * $::mx}]
+    set x1 [expr {$x1 * $::mx}]
     box values [iu [expr {min($x0, $x1)}]] [iu [expr {min($y0, $y1)}]] \
         [iu [expr {max($x0, $x1)}]] [iu [expr {max($y0, $y1)}]]
     label $name center $layer
@@ -86,6 +104,7 @@ proc pin {name layer x0 y0 x1 y1} {
 
 # a name for an inner net that the benches probe, on metal it already has
 proc netname {name layer x y} {
+    set x [expr {$x * $::mx}]
     box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
     label $name center $layer
 }
@@ -152,7 +171,8 @@ proc finish {cell} {
     drc catchup
     set errors 0
     foreach {why boxes} [drc listall why] {
-        puts "$cell: DRC [llength $boxes] x $why, first at [lindex $boxes 0]"
+        set first [lmap v [lindex $boxes 0] {expr {$v / double($::scale)}}]
+        puts "$cell: DRC [llength $boxes] x $why, first at $first um"
         incr errors [llength $boxes]
     }
     puts "$cell: DRC errors $errors"
