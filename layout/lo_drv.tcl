@@ -1,165 +1,304 @@
-# lo_drv: the LO last stages of both phases, mirrored about x = 0, drawn for sky130A
+# lo_drv: both phases' current-limited LO last stages and their bias copies, drawn for sky130A
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Sizes
-set p_w 5.0
-set p_nf 9
-set n_w 4.5
-set n_nf 4
+# Sizes (every MOSFET has 5 um fingers)
+set w 5.0
+set sw_p_nf 8
+set src_p_nf 60
+set src_n_nf 24
+set sw_n_nf 3
 set cd_side 17.9
-set cc_side 27.2
-# res_high_po as PCell, width and length (R_fb, R_S, R_B). The PCell draws only
-# the kit's widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um.
+set cc_side 38.7
+# The kit's PCell clamps a MIM's sides to 30 um unless given larger limits.
+set mim_max {wmax 40 lmax 40}
+# res_high_po as PCell, width and length
 set rfb {0p35 0.35 10.0}
-set rs {2p85 2.85 10.0}
-set rb {1p41 1.41 11.0}
+set rud {1p41 1.41 24.0}
+set rb {1p41 1.41 7.0}
+
+set nmos {sky130_fd_pr__nfet_01v8}
+set pmos {sky130_fd_pr__pfet_01v8}
 
 load lo_drv -silent
 drc off
 
-proc res_half_width {spec} {return [expr {[lindex $spec 1] / 2.0 + 0.775}]}
-proc res_half_height {spec} {return [expr {[lindex $spec 2] / 2.0 + 2.855}]}
-proc pad_offset {spec} {return [expr {[lindex $spec 2] / 2.0 + 1.0}]}
+# PCell outlines: MOSFET half width, resistor length, head offset and half
+# height once turned
+proc mos_half {nf} {return [expr {$nf * $::pitch / 2.0 + 0.835}]}
+proc res_length {spec} {return [expr {[lindex $spec 2] + 5.82}]}
+proc res_head {spec} {return [expr {[lindex $spec 2] / 2.0 + 1.0}]}
+proc res_half_height {spec} {return [expr {[lindex $spec 1] / 2.0 + 0.83}]}
+proc strip_span {cx nf} {
+    return [list [expr {[strip_x $cx $nf 0] - 0.16}] [expr {[strip_x $cx $nf $nf] + 0.16}]]
+}
+proc strip_range {cx nf parity} {
+    set first [expr {$parity ? 1 : 0}]
+    set last [expr {($nf % 2 == $parity) ? $nf : $nf - 1}]
+    return [list [expr {[strip_x $cx $nf $first] - 0.16}] [expr {[strip_x $cx $nf $last] + 0.16}]]
+}
 
-# Floorplan of phase B (x > 0); phase A is its mirror image about x = 0
-set cc_half [expr {$cc_side / 2.0 + 0.93}]
-set cc_hy [expr {$cc_side / 2.0 + 0.2}]
-set cc_x [expr {0.6 + $cc_half}]
-set cc_y [expr {1.0 + $cc_hy}]
-set yr0 [expr {$cc_y + $cc_hy + 2.5}]
+# Floorplan of phase B (x > 0), bottom to top: Cc, R_B, VSS rail, the nfet
+# switch row (R_d, switch), the nfet source row (R_fb, source), the pfet
+# source row, the pfet switch row (R_u, switch), VDD rail, C_d. Phase A is
+# its mirror image. The bias copies sit in the same rows on the centre line,
+# nfets in two columns at nb_x and bp_x.
+set nb_x -1.41
+set bp_x 1.41
+set centre_p [mos_half 1]
+set centre_n [expr {$bp_x + [mos_half 2]}]
+set cc_w [expr {$cc_side + 1.86}]
+set cc_h [expr {$cc_side + 0.4}]
+set cc_x [expr {1.5 + $cc_w / 2.0}]
+set cc_y [expr {$cc_h / 2.0}]
+set cc_top $cc_h
 
-set xb [expr {0.6 + [res_half_width $rb]}]
-set xs [expr {$xb + [res_half_width $rb] + 1.0 + [res_half_width $rs]}]
-set xf [expr {$xs + [res_half_width $rs] + 1.0 + [res_half_width $rfb]}]
-set xx [expr {$xf + [res_half_width $rfb] + 1.5}]
-set p_half [expr {$p_nf * $pitch / 2.0 + 0.835}]
-set n_half [expr {$n_nf * $pitch / 2.0 + 0.78}]
-set xt [expr {$xx + 1.5 + max($p_half, $n_half)}]
+set rb_y [expr {$cc_top + 0.6 + [res_half_height $rb] + 0.18}]
+set rb_x [expr {0.6 + [res_length $rb] / 2.0}]
+set vss_rail [list [expr {$rb_y + [res_half_height $rb] + 0.78}] 0]
+lset vss_rail 1 [expr {[lindex $vss_rail 0] + 4.0}]
 
-set vss_rail [list [expr {$yr0 + 3.2}] [expr {$yr0 + 3.8}]]
-set yn [expr {[lindex $vss_rail 1] + 0.67 + $n_w / 2.0}]
-set yp [expr {$yn + $n_w / 2.0 + 0.995 + 1.0 + $p_w / 2.0 + 1.095}]
-set rb_top [expr {$yr0 + 2 * [res_half_height $rb]}]
-set vdd0 [expr {max($yp + $p_w / 2.0 + 0.715, $rb_top + 0.3)}]
-set vdd_rail [list $vdd0 [expr {$vdd0 + 0.7}]]
-set cd_half [expr {$cd_side / 2.0 + 0.93}]
-set cd_hy [expr {$cd_side / 2.0 + 0.2}]
-set cd_x [expr {$xf + [res_half_width $rfb] + 1.0 + $cd_half}]
-set cd_y [expr {[lindex $vdd_rail 1] + 1.5 + $cd_hy}]
+set yc4 [expr {[lindex $vss_rail 1] + 3.17}]
+set yc3 [expr {$yc4 + 7.1 + 0.8}]
+set yc2 [expr {$yc3 + 3.55 + 1.2 + 3.595}]
+set yc1 [expr {$yc2 + 7.19 + 0.8}]
+set vdd_rail [list [expr {$yc1 + 3.215}] [expr {$yc1 + 7.215}]]
 
-foreach {phase s} {A -1 B 1} {
-    set m [expr {$s < 0}]
-    set D D$phase
-    set I I$phase
-    set F F$phase
+set outer [expr {$centre_p + 0.6 + [res_length $rud] + 1.0 + 2 * [mos_half $sw_p_nf]}]
+set sw_p_x [expr {$outer - [mos_half $sw_p_nf]}]
+set src_p_x [expr {$outer - [mos_half $src_p_nf]}]
+set src_n_x [expr {$outer - [mos_half $src_n_nf]}]
+set sw_n_x [expr {$outer - [mos_half $sw_n_nf]}]
+set ru_x [expr {$centre_p + 0.6 + [res_length $rud] / 2.0}]
+set rd_x [expr {$centre_n + 0.6 + [res_length $rud] / 2.0}]
+set rfb_x [expr {$centre_n + 0.6 + [res_length $rfb] / 2.0}]
+set ia_x [expr {$outer + 0.8}]
+set spine {2.5 8.5}
+
+set cd_w [expr {$cd_side + 1.86}]
+set cd_h [expr {$cd_side + 0.4}]
+set cd_x [expr {$ia_x + 0.3 - $cd_w / 2.0}]
+set cd_y [expr {[lindex $vdd_rail 1] + 1.2 + $cd_h / 2.0}]
+
+# Source and drain straps of one device: strips of parity 0 on the upper
+# half, the others on the lower half
+proc mos_straps {cx cy nf} {
+    sd_strap $cx $cy $::w $nf 0 [expr {$cy + 0.15}] [expr {$cy + $::w / 2.0 - 0.05}]
+    sd_strap $cx $cy $::w $nf 1 [expr {$cy - $::w / 2.0 + 0.05}] [expr {$cy - 0.15}]
+}
+
+# m2 strap under m3 and m4, with via 2 and via 3 over all of it. Wide m3
+# and m4 need 0.4 um to their neighbours, so they stop short where the
+# strap ends at the finger's centre gap.
+proc tripled {x0 y0 x1 y1} {
+    rect metal2 $x0 $y0 $x1 $y1
+    rect metal3 $x0 [expr {$y0 + 0.05}] $x1 [expr {$y1 - 0.05}]
+    rect metal4 $x0 [expr {$y0 + 0.05}] $x1 [expr {$y1 - 0.05}]
+    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.15}] [expr {$x1 - 0.1}] [expr {$y1 - 0.15}]
+    rect via3 [expr {$x0 + 0.15}] [expr {$y0 + 0.2}] [expr {$x1 - 0.15}] [expr {$y1 - 0.2}]
+}
+
+# resistor head up to m4
+proc head_to_m4 {x y} {
+    via via1 $x $y 0.26 0.26
+    via via2 $x $y 0.4 0.4
+    via via3 $x $y 0.6 0.6
+}
+
+foreach {phase s} {B 1 A -1} {
+    set mx $s
     set G [expr {$phase eq "A" ? "GLO" : "GLOB"}]
 
     # devices
-    device sky130_fd_pr__cap_mim_m3_1 Cc$phase [expr {$s * $cc_x}] $cc_y w $cc_side l $cc_side
-    device sky130_fd_pr__cap_mim_m3_1 Cd$phase [expr {$s * $cd_x}] $cd_y w $cd_side l $cd_side
-    foreach {tag spec x} [list B $rb $xb S $rs $xs F $rfb $xf] {
-        device sky130_fd_pr__res_high_po_[lindex $spec 0] R$tag$phase [expr {$s * $x}] \
-            [expr {$yr0 + [res_half_height $spec]}] l [lindex $spec 2]
-    }
-    device sky130_fd_pr__nfet_01v8 MN$phase [expr {$s * $xt}] $yn w $n_w l 0.15 nf $n_nf \
-        guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
-    device sky130_fd_pr__pfet_01v8 MP$phase [expr {$s * $xt}] $yp w $p_w l 0.15 nf $p_nf \
+    device sky130_fd_pr__cap_mim_m3_1 Cc$phase $cc_x $cc_y w $cc_side l $cc_side {*}$mim_max
+    device sky130_fd_pr__cap_mim_m3_1 Cd$phase $cd_x $cd_y w $cd_side l $cd_side
+    turned sky130_fd_pr__res_high_po_[lindex $rb 0] Rb$phase $rb_x $rb_y l [lindex $rb 2]
+    turned sky130_fd_pr__res_high_po_[lindex $rud 0] Ru$phase $ru_x $yc1 l [lindex $rud 2]
+    turned sky130_fd_pr__res_high_po_[lindex $rud 0] Rd$phase $rd_x $yc4 l [lindex $rud 2]
+    turned sky130_fd_pr__res_high_po_[lindex $rfb 0] Rfb$phase $rfb_x $yc3 l [lindex $rfb 2]
+    device $pmos SwP$phase $sw_p_x $yc1 w $w l 0.15 nf $sw_p_nf \
         guard 1 viagb 0 viagt 100 viagl 0 viagr 0 full_metal 1
-    if {$m} {
-        foreach cell [list CcA CdA RBA RSA RFA MNA MPA] {
-            select cell $cell
-            sideways
-        }
-        select clear
+    device $pmos SrcP$phase $src_p_x $yc2 w $w l 0.15 nf $src_p_nf \
+        guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+    device $nmos SrcN$phase $src_n_x $yc3 w $w l 0.15 nf $src_n_nf \
+        guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+    device $nmos SwN$phase $sw_n_x $yc4 w $w l 0.15 nf $sw_n_nf \
+        guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
+
+    # gates: switches linked outward to IA, sources inward to BP and NB
+    gate_straps $sw_p_x $yc1 $w $sw_p_nf 1 0.205
+    gate_straps $src_p_x $yc2 $w $src_p_nf -1 0.205
+    gate_straps $src_n_x $yc3 $w $src_n_nf -1 0.16
+    gate_straps $sw_n_x $yc4 $w $sw_n_nf 1 0.16
+    foreach {cx nf} [list $sw_p_x $sw_p_nf $src_p_x $src_p_nf $src_n_x $src_n_nf $sw_n_x $sw_n_nf] yc [list $yc1 $yc2 $yc3 $yc4] {
+        mos_straps $cx $yc $nf
     }
 
-    # inverter: gates, drains inward to the X spine, sources outward to the rails
-    set cx [expr {$s * $xt}]
-    set spine [expr {$s * $xx}]
-    foreach {dev w nf pad yc rail} [list MN $n_w $n_nf 0.16 $yn $vss_rail MP $p_w $p_nf 0.205 $yp $vdd_rail] {
-        set topodd [expr {($m && $nf % 2 == 0) ? 0 : 1}]
-        gate_straps $cx $yc $w $nf $s $pad $topodd
-        set src_parity [expr {($m && $nf % 2) ? 1 : 0}]
-        set dy0 [expr {$yc + 0.15}]
-        set dy1 [expr {$yc + $w / 2.0 - 0.05}]
-        set sy0 [expr {$yc - $w / 2.0 + 0.05}]
-        set sy1 [expr {$yc - 0.15}]
-        sd_strap $cx $yc $w $nf [expr {1 - $src_parity}] $dy0 $dy1
-        sd_strap $cx $yc $w $nf $src_parity $sy0 $sy1
-        rect metal2 [expr {$spine - $s * 0.35}] $dy0 $cx $dy1
-        set vh [expr {min($dy1 - $dy0 - 0.1, 0.8)}]
-        rect via2 [expr {$spine - 0.2}] [expr {($dy0 + $dy1 - $vh) / 2.0}] [expr {$spine + 0.2}] [expr {($dy0 + $dy1 + $vh) / 2.0}]
-        rect metal3 [expr {$spine - 0.3}] [expr {($dy0 + $dy1 - $vh) / 2.0 - 0.07}] [expr {$spine + 0.3}] [expr {($dy0 + $dy1 + $vh) / 2.0 + 0.07}]
-        set out [expr {$cx + $s * ($nf * $pitch / 2.0 + 1.6)}]
-        rect metal2 $cx $sy0 [expr {$out + 0.35 * $s}] $sy1
-        set ry [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
-        rect metal2 [expr {$out - 0.35}] [expr {min($ry, $sy0)}] [expr {$out + 0.35}] [expr {max($ry, $sy1)}]
-        via via1 $out $ry 0.26 0.4
+    # VDD down to the pfet switch, n1 from it to the source's upper half.
+    # The plates between rows span every strip of the switch.
+    lassign [strip_span $sw_p_x $sw_p_nf] x0 x1
+    tripled $x0 [expr {$yc1 + 0.15}] $x1 [lindex $vdd_rail 1]
+    tripled $x0 [expr {$yc2 + 0.15}] $x1 [expr {$yc1 - 0.15}]
+    lassign [strip_range $src_p_x $src_p_nf 0] x0 x1
+    tripled [expr {max($x0, [lindex $spine 1] + 0.4)}] [expr {$yc2 + 0.15}] $x1 [expr {$yc2 + $w / 2.0 - 0.05}]
+
+    # n2 from the nfet source's lower half to the switch, VSS below it
+    lassign [strip_range $src_n_x $src_n_nf 1] x0 x1
+    tripled $x0 [expr {$yc3 - $w / 2.0 + 0.05}] $x1 [expr {$yc3 - 0.15}]
+    lassign [strip_span $sw_n_x $sw_n_nf] x0 x1
+    tripled $x0 [expr {$yc4 + 0.15}] $x1 [expr {$yc3 - 0.15}]
+    tripled $x0 [lindex $vss_rail 0] $x1 [expr {$yc4 - 0.15}]
+
+    # YA: both source drains in one m3 plate, under an m4 plate that runs
+    # down the spine to Cc's top plate
+    set ya0 [expr {$yc3 + 0.15}]
+    set ya1 [expr {$yc2 - 0.15}]
+    lassign [strip_range $src_p_x $src_p_nf 1] x0 x1
+    rect metal2 $x0 [expr {$yc2 - $w / 2.0 + 0.05}] $x1 $ya1
+    lassign [strip_range $src_n_x $src_n_nf 0] x0 x1
+    rect metal2 $x0 $ya0 $x1 [expr {$yc3 + $w / 2.0 - 0.05}]
+    set plate1 [expr {max([lindex [strip_range $src_p_x $src_p_nf 1] 1], [lindex [strip_range $src_n_x $src_n_nf 0] 1])}]
+    rect metal3 [lindex $spine 0] [expr {$ya0 + 0.05}] $plate1 [expr {$ya1 - 0.05}]
+    rect metal4 [lindex $spine 0] [expr {$ya0 + 0.05}] $plate1 [expr {$ya1 - 0.05}]
+    rect via3 [expr {[lindex $spine 0] + 0.15}] [expr {$ya0 + 0.2}] [expr {$plate1 - 0.15}] [expr {$ya1 - 0.2}]
+    lassign [strip_range $src_p_x $src_p_nf 1] x0 x1
+    rect via2 [expr {$x0 + 0.1}] [expr {$yc2 - $w / 2.0 + 0.15}] [expr {$x1 - 0.1}] [expr {$yc2 - 0.3}]
+    lassign [strip_range $src_n_x $src_n_nf 0] x0 x1
+    rect via2 [expr {$x0 + 0.1}] [expr {$yc3 + 0.3}] [expr {$x1 - 0.1}] [expr {$yc3 + $w / 2.0 - 0.15}]
+    rect metal4 [lindex $spine 0] [expr {$cc_top - 6.0}] [lindex $spine 1] [expr {$yc1 + 0.6}]
+    netname Y$phase metal3 [expr {($plate1 + $src_n_x) / 2.0}] [expr {($ya0 + $ya1) / 2.0}]
+
+    # R_u and R_d: YA heads up to the spine, R_fb's into the plate
+    foreach {x y spec} [list $ru_x $yc1 $rud $rd_x $yc4 $rud] {
+        head_to_m4 [expr {$x - [res_head $spec]}] $y
     }
-    set nt [expr {$yn + $n_w / 2.0 + 0.16}]
-    set pb [expr {$yp - $p_w / 2.0 - 0.205}]
-    rect metal1 [expr {$cx - 0.2}] $nt [expr {$cx + 0.2}] $pb
-    pin $I metal1 [expr {$cx - 0.2}] [expr {($nt + $pb) / 2.0 - 0.2}] [expr {$cx + 0.2}] [expr {($nt + $pb) / 2.0 + 0.2}]
+    set x [expr {$rfb_x - [res_head $rfb]}]
+    via via1 $x $yc3 0.26 0.26
+    via via2 $x $yc3 0.4 0.4
+    set x [expr {$ru_x + [res_head $rud]}]
+    rect metal1 [expr {$x - 0.3}] $yc1 [expr {$x + 0.3}] [lindex $vdd_rail 1]
+    set x [expr {$rd_x + [res_head $rud]}]
+    rect metal1 [expr {$x - 0.3}] [lindex $vss_rail 0] [expr {$x + 0.3}] $yc4
+    set x [expr {$rfb_x + [res_head $rfb]}]
+    pin F$phase metal1 [expr {$x - 0.5}] [expr {$yc3 - 0.125}] [expr {$x + 0.5}] [expr {$yc3 + 0.125}]
 
-    # pfet ring and nfet ring onto their rails
-    set ptop [expr {$yp + $p_w / 2.0 + 0.715}]
-    foreach x [list [expr {$cx - $p_half + 0.3}] [expr {$cx + $p_half - 1.1}]] {
-        rect metal1 $x $ptop [expr {$x + 0.8}] [lindex $vdd_rail 1]
+    # IA: C_d's bottom plate down the outer edge to both switch gates
+    foreach {cx nf yc} [list $sw_p_x $sw_p_nf $yc1 $sw_n_x $sw_n_nf $yc4] {
+        set link [expr {$cx + $nf * $pitch / 2.0 + 0.30}]
+        rect metal1 $link [expr {$yc - 0.15}] [expr {$ia_x + 0.2}] [expr {$yc + 0.15}]
+        via via1 $ia_x $yc 0.26 0.26
+        via via2 $ia_x $yc 0.4 0.4
     }
+    rect metal3 [expr {$ia_x - 0.3}] [expr {$yc4 - 0.33}] [expr {$ia_x + 0.3}] [expr {$cd_y - $cd_h / 2.0 + 1.0}]
+    pin I$phase metal3 [expr {$ia_x - 0.3}] [expr {$yc3 - 0.5}] [expr {$ia_x + 0.3}] [expr {$yc3 + 0.5}]
 
-    # gate up to the bottom plate of C_d, over the VDD rail in m2
-    set pt [expr {$yp + $p_w / 2.0 + 0.205}]
-    rect metal1 [expr {$cx - 0.16}] $pt [expr {$cx + 0.16}] [expr {$pt + 0.36}]
-    set cd_foot [expr {$cd_y - $cd_hy - 0.8}]
-    rect metal2 [expr {$cx - 0.2}] $pt [expr {$cx + 0.2}] $cd_foot
-    rect via1 [expr {$cx - 0.13}] [expr {$pt + 0.05}] [expr {$cx + 0.13}] [expr {$pt + 0.31}]
-    via via2 $cx $cd_foot 0.4 0.4
-    rect metal3 [expr {$cx - 0.5}] [expr {$cd_foot - 0.4}] [expr {$cx + 0.5}] [expr {$cd_y - $cd_hy + 0.1}]
+    # R_B: VB head to the centre, GLO head down into Cc's bottom plate
+    set x [expr {$rb_x + [res_head $rb]}]
+    via via1 $x $rb_y 0.26 0.26
+    via via2 $x $rb_y 0.4 0.4
+    rect metal3 [expr {$x - 0.4}] [expr {$cc_top - 1.0}] [expr {$x + 0.4}] [expr {$rb_y + 0.33}]
+    set x [expr {$rb_x - [res_head $rb]}]
+    via via1 $x $rb_y 0.26 0.26
+    rect metal2 0 [expr {$rb_y - 0.3}] $x [expr {$rb_y + 0.3}]
 
-    # X spine from the R_fb foot to the pfet drain
-    set f_foot [expr {$yr0 + [res_half_height $rfb] - [pad_offset $rfb]}]
-    set s_head [expr {$yr0 + [res_half_height $rs] + [pad_offset $rs]}]
-    set p_drain [expr {$yp + $p_w / 4.0}]
-    rect metal3 [expr {$spine - 0.3}] [expr {$f_foot - 0.4}] [expr {$spine + 0.3}] [expr {$p_drain + 0.3}]
-    netname X$phase metal3 $spine [expr {($f_foot + $p_drain) / 2.0}]
-    foreach {x y} [list [expr {$s * $xf}] $f_foot [expr {$s * $xs}] $s_head] {
-        via via1 $x $y 0.26 0.5
-        rect metal2 $x [expr {$y - 0.3}] $spine [expr {$y + 0.3}]
-        via via2 $spine $y 0.4 0.4
-    }
+    # ports on the plates
+    pin $G metal3 [expr {$cc_x - 1.0}] 0.1 [expr {$cc_x + 1.0}] 0.6
+    pin D$phase metal4 [expr {$cd_x - 1.0}] [expr {$cd_y - 1.0}] [expr {$cd_x + 1.0}] [expr {$cd_y + 1.0}]
+}
+set mx 1
 
-    # R_S foot to the top plate of Cc (m4), R_B foot to its bottom plate (m3)
-    set s_foot [expr {$yr0 + [res_half_height $rs] - [pad_offset $rs]}]
-    set x [expr {$s * $xs}]
-    via via1 $x $s_foot 0.26 0.5
-    stack24 $x $s_foot
-    rect metal4 [expr {$x - 0.6}] [expr {$cc_y + $cc_hy - 4.0}] [expr {$x + 0.6}] [expr {$s_foot + 0.4}]
-    set b_foot [expr {$yr0 + [res_half_height $rb] - [pad_offset $rb]}]
-    set x [expr {$s * $xb}]
-    via via1 $x $b_foot 0.26 0.5
-    via via2 $x $b_foot 0.4 0.4
-    rect metal3 [expr {$x - 0.4}] [expr {$cc_y + $cc_hy - 1.0}] [expr {$x + 0.4}] [expr {$b_foot + 0.3}]
-    set b_head [expr {$yr0 + [res_half_height $rb] + [pad_offset $rb]}]
-    via via1 $x $b_head 0.26 0.5
+# Bias copies on the centre line: the pfet switch copy over the BP diode, the
+# NB diode (left) and the BP mirror (right) over their nfet switch copies
+device $pmos M14 0 $yc1 w $w l 0.15 nf 1 guard 1 viagb 0 viagt 100 viagl 0 viagr 0 full_metal 1
+device $pmos M13 0 $yc2 w $w l 0.15 nf 5 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+device $nmos M9 $nb_x $yc3 w $w l 0.15 nf 2 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+device $nmos M11 $bp_x $yc3 w $w l 0.15 nf 2 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+device $nmos M10 $nb_x $yc4 w $w l 0.15 nf 1 guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
+device $nmos M12 $bp_x $yc4 w $w l 0.15 nf 1 guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
+foreach {cx yc nf} [list 0 $yc1 1 0 $yc2 5 $nb_x $yc3 2 $bp_x $yc3 2 $nb_x $yc4 1 $bp_x $yc4 1] {
+    mos_straps $cx $yc $nf
+}
+gate_straps 0 $yc2 $w 5 -1 0.205
+gate_straps $nb_x $yc3 $w 2 -1 0.16
+gate_straps $bp_x $yc3 $w 2 1 0.16
 
-    # ports
-    pin $G metal3 [expr {$s * $cc_x - 1.0}] 0 [expr {$s * $cc_x + 1.0}] [expr {$cc_y - $cc_hy + 0.5}]
-    set f_head [expr {$yr0 + [res_half_height $rfb] + [pad_offset $rfb]}]
-    pin $F metal1 [expr {$s * $xf - 0.125}] [expr {$f_head - 0.5}] [expr {$s * $xf + 0.125}] [expr {$f_head + 0.5}]
-    set top [expr {$cd_y + $cd_hy + 1.5}]
-    pin $D metal4 [expr {$s * $cd_x - 1.0}] [expr {$cd_y}] [expr {$s * $cd_x + 1.0}] $top
+# BP and NB lines along the bottom gate straps of their rows
+set bp_y [expr {$yc2 - $w / 2.0 - 0.205}]
+set nb_y [expr {$yc3 - $w / 2.0 - 0.16}]
+set bp_end [expr {$src_p_x - $src_p_nf * $pitch / 2.0 - 0.44}]
+set nb_end [expr {$src_n_x - $src_n_nf * $pitch / 2.0 - 0.44}]
+rect metal1 [expr {-$bp_end}] [expr {$bp_y - 0.23}] $bp_end $bp_y
+rect metal1 [expr {-$nb_end}] [expr {$nb_y - 0.23}] $nb_end $nb_y
+netname BP metal1 4.0 [expr {$bp_y - 0.115}]
+pin NB metal1 -0.14 [expr {$nb_y - 0.23}] 0.14 $nb_y
+
+# M14: source up to VDD, drain (n6) down to M13's upper half
+lassign [strip_range 0 1 0] x0 x1
+rect metal2 $x0 [expr {$yc1 + 0.15}] $x1 [lindex $vdd_rail 1]
+lassign [strip_range 0 1 1] x0 x1
+rect metal2 $x0 [expr {$yc2 + 0.15}] $x1 [expr {$yc1 - 0.15}]
+
+# M11's drain up to M13's lower half (BP), with the diode via onto the BP line
+lassign [strip_range $bp_x 2 0] x0 x1
+set x1 [lindex [strip_range 0 5 1] 1]
+rect metal2 $x0 [expr {$yc3 + 0.15}] $x1 [expr {$yc2 - 0.15}]
+set xd [expr {($x0 + $x1) / 2.0}]
+via via1 $xd [expr {$bp_y - 0.6}] 0.26 0.26
+rect metal1 [expr {$xd - 0.185}] [expr {$bp_y - 0.8}] [expr {$xd + 0.185}] $bp_y
+
+# M9's drain onto the NB line beside its lower half
+lassign [strip_range $nb_x 2 0] x0 x1
+set xd [expr {$x1 - 0.16}]
+rect metal2 [expr {$xd - 0.16}] [expr {$nb_y - 0.8}] $x1 [expr {$yc3 + 0.15}]
+via via1 [expr {$xd + 0.05}] [expr {$nb_y - 0.6}] 0.26 0.26
+rect metal1 [expr {$xd - 0.135}] [expr {$nb_y - 0.8}] [expr {$xd + 0.235}] $nb_y
+
+# n5 and n7 from the diodes' lower halves to the switch copies' upper halves,
+# their sources to VSS
+foreach cx [list $nb_x $bp_x] {
+    lassign [strip_range $cx 2 1] x0 x1
+    lassign [strip_range $cx 1 0] u0 u1
+    rect metal2 [expr {min($x0, $u0)}] [expr {$yc4 + 0.15}] [expr {max($x1, $u1)}] [expr {$yc3 - 0.15}]
+    lassign [strip_range $cx 1 1] x0 x1
+    rect metal2 $x0 [lindex $vss_rail 0] $x1 [expr {$yc4 - 0.15}]
 }
 
-# rails shared by both phases
-set reach [expr {$xt + $p_half + 2.0}]
-rect metal1 [expr {-$reach}] [lindex $vss_rail 0] $reach [lindex $vss_rail 1]
-rect metal1 [expr {-$reach}] [lindex $vdd_rail 0] $reach [lindex $vdd_rail 1]
-pin VSS metal1 -0.5 [lindex $vss_rail 0] 0.5 [lindex $vss_rail 1]
-pin VDD metal1 -0.5 [lindex $vdd_rail 0] 0.5 [lindex $vdd_rail 1]
-set b_head [expr {$yr0 + [res_half_height $rb] + [pad_offset $rb]}]
-rect metal2 [expr {-$xb - 0.3}] [expr {$b_head - 0.3}] [expr {$xb + 0.3}] [expr {$b_head + 0.3}]
-pin VB metal2 -0.5 [expr {$b_head - 0.3}] 0.5 [expr {$b_head + 0.3}]
+# always-on gates: M10 and M12 to VDD down the centre in m3, M14 to VSS up
+# beside it. The single-finger pads left unconnected get enough m1 to meet
+# its minimum area.
+set top_pad [expr {$yc4 + $w / 2.0 + 0.16}]
+foreach x [list $nb_x $bp_x] {
+    rect metal1 [expr {$x - 0.3}] [expr {$yc4 - $w / 2.0 - 0.39}] [expr {$x + 0.3}] [expr {$yc4 - $w / 2.0 - 0.16}]
+}
+rect metal1 -0.3 [expr {$yc1 + $w / 2.0 + 0.205}] 0.3 [expr {$yc1 + $w / 2.0 + 0.435}]
+rect metal1 [expr {$nb_x - 0.145}] $top_pad [expr {$bp_x + 0.145}] [expr {$top_pad + 0.23}]
+via via1 0 [expr {$top_pad + 0.115}] 0.26 0.26
+via via2 0 [expr {$top_pad + 0.115}] 0.4 0.4
+rect metal3 -0.2 [expr {$top_pad - 0.1}] 0.2 [lindex $vdd_rail 1]
+set bottom_pad [expr {$yc1 - $w / 2.0 - 0.205}]
+rect metal1 -0.145 [expr {$bottom_pad - 0.23}] 0.145 $bottom_pad
+rect metal1 -1.185 [expr {$bottom_pad - 0.8}] 0.145 [expr {$bottom_pad - 0.23}]
+via via1 -1.0 [expr {$bottom_pad - 0.6}] 0.26 0.26
+via via2 -1.0 [expr {$bottom_pad - 0.6}] 0.4 0.4
+rect metal3 -1.2 [lindex $vss_rail 0] -0.8 [expr {$bottom_pad - 0.4}]
+
+# n-well over both pfet rows, joined between the rows at the switches
+rect nwell [expr {-$outer}] [expr {$yc2 - 3.595}] $outer [expr {$yc2 + 3.595}]
+foreach x [list [expr {-$sw_p_x}] 0 $sw_p_x] half [list [mos_half $sw_p_nf] $centre_p [mos_half $sw_p_nf]] {
+    rect nwell [expr {$x - $half}] [expr {$yc2 + 3.5}] [expr {$x + $half}] [expr {$yc1 - 3.5}]
+}
+
+# rails shared by both phases, m1 to m3 with vias over their length
+foreach rail [list $vss_rail $vdd_rail] name {VSS VDD} {
+    lassign $rail y0 y1
+    foreach layer {metal1 metal2 metal3} {
+        rect $layer [expr {-$outer}] $y0 $outer $y1
+    }
+    rect via1 [expr {-$outer + 0.1}] [expr {$y0 + 0.1}] [expr {$outer - 0.1}] [expr {$y1 - 0.1}]
+    rect via2 [expr {-$outer + 0.15}] [expr {$y0 + 0.15}] [expr {$outer - 0.15}] [expr {$y1 - 0.15}]
+    pin $name metal2 -0.5 $y0 0.5 $y1
+}
+pin VB metal2 -0.5 [expr {$rb_y - 0.3}] 0.5 [expr {$rb_y + 0.3}]
 
 # Write out and report
 finish lo_drv
