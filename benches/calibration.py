@@ -45,16 +45,16 @@ def knob(name, default):
         raise SystemExit(f"{name} = {text!r} is not a number")
 
 
-def review_netlist(netlist, run, rs_scale, rp_scale):
-    """The simulated netlist, or a copy with R_S or the sensor loads scaled."""
-    if rs_scale == 1 and rp_scale == 1:
+def review_netlist(netlist, run, swing_scale, rp_scale):
+    """The simulated netlist, or a copy with the swing target or the sensor loads scaled."""
+    if swing_scale == 1 and rp_scale == 1:
         return netlist
     text = netlist.read_text()
-    if rs_scale != 1:
-        # R_S runs from a last stage's output to its Cc; its length sets the wave's tau and amplitude
-        text, count = variant.scale_devices(text, "lo_drv", "sky130_fd_pr__res_high_po",
-                                            [("XA", "YA"), ("XB", "YB")], "L", rs_scale)
-        print(f"rs_scaled_devices = {count}")
+    if swing_scale != 1:
+        # the VREF step above VDET sets the swing that swing_ctl holds; VDET stays put
+        text = variant.move_tap(text, "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VDET"),
+                                ("VDD", "VREF"), swing_scale)
+        print(f"swing_scale = {swing_scale:g}")
     if rp_scale != 1:
         text, count = variant.scale_devices(text, "duty_sensor", "sky130_fd_pr__res_high_po",
                                             [("VDD", "RX"), ("VDD", "RR")], "L", rp_scale)
@@ -70,11 +70,11 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     top = ROOT / "build" / "netlist" / "bunsub_top.spice"
 
-    # review-run settings: CLK delay (s), R_S and sensor-load scales, LO power (dBm available a side)
+    # review-run settings: CLK delay (s), swing target and sensor-load scales, LO power (dBm available a side)
     clk_delay = knob("clk_delay", 0.0)
     if not 0 <= clk_delay < 1e-9:
         raise SystemExit(f"clk_delay {clk_delay} s is outside 0 to 1 ns")
-    simulated = review_netlist(netlist, run, knob("rs_scale", 1.0), knob("rp_scale", 1.0))
+    simulated = review_netlist(netlist, run, knob("swing_scale", 1.0), knob("rp_scale", 1.0))
     lo_dbm = knob("lo_dbm", 0.0)
     if not -12 <= lo_dbm <= 6:
         raise SystemExit(f"lo_dbm {lo_dbm} is outside -12 to 6 dBm")

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunsub import measure, spice  # noqa: E402
+from bunsub import measure, spice, variant  # noqa: E402
 from bunsub.sar_timing import RST_RISE, STROBES, T_END  # noqa: E402
 
 F_LO = 1.21e9
@@ -37,8 +37,8 @@ CORNERS = {
 # case: corner, scale of the swing loop's target
 CASES = {
     "tt": ("tt", 1.0),
-    "tt_swing_m20": ("tt", 0.65),
-    "tt_swing_p20": ("tt", 1.45),
+    "tt_swing_m20": ("tt", 0.69),
+    "tt_swing_p20": ("tt", 1.55),
     "ss_cold_rclow": ("ss_cold_rclow", 1.0),
     "ff_hot_lowv": ("ff_hot_lowv", 1.0),
     "ff_cold_rchigh": ("ff_cold_rchigh", 1.0),
@@ -104,43 +104,24 @@ def instance(name, cell, text):
 def scaled_target(text, scale):
     """swing_ctl with the reference step of its VDD divider (VDET to VREF) scaled in length,
     and the top resistor shortened by as much, so that VDET stays where it is."""
-    lines = text.splitlines()
-    found = {}
-    for k, line in enumerate(lines):
-        words = line.split()
-        if words and "res_high_po" in line:
-            pair = {words[1].upper(), words[2].upper()}
-            if pair == {"VREF", "VDET"}:
-                found["step"] = k
-            elif pair == {"VDD", "VREF"}:
-                found["top"] = k
-    if set(found) != {"step", "top"}:
-        raise SystemExit("swing_ctl has no VDD divider with VREF and VDET")
-    length = {key: float(re.search(r"\bL=([0-9.]+)", lines[k])[1]) for key, k in found.items()}
-    added = length["step"] * (scale - 1)
-    if added >= length["top"]:
-        raise SystemExit(f"target scale {scale} leaves no top resistor")
-    for key, value in (("step", length["step"] + added), ("top", length["top"] - added)):
-        lines[found[key]] = re.sub(r"\bL=[0-9.]+", f"L={value:.4g}", lines[found[key]])
-    return "\n".join(lines) + "\n"
-
-
-def cells(netlists):
-    """The block run's cells: the peak reference joins them where the netlists hold one."""
-    return CELLS + (["peak_ref"] if (netlists / "peak_ref.spice").exists() else [])
+    try:
+        return variant.move_tap(text, "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VDET"),
+                                ("VDD", "VREF"), scale)
+    except variant.VariantError as error:
+        raise SystemExit(f"swing target: {error}")
 
 
 def deck(case, folder, netlists):
     corner, scale = CASES[case]
-    texts = {cell: (netlists / f"{cell}.spice").read_text() for cell in cells(netlists)}
+    texts = {cell: (netlists / f"{cell}.spice").read_text() for cell in CELLS}
     (folder / "swing_ctl.spice").write_text(scaled_target(texts["swing_ctl"], scale))
     drive = (ROOT / "benches" / "drive.inc").read_text().replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp")
     gds = [f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]" for k in range(1, 9)]
     nodes = ["v(glo)", "v(glob)", "v(vb)", "v(s)", "v(rx)", "v(rr)", "v(xsen.vf)", "v(xsen.vt)",
-             ("v(rg)" if "peak_ref" in texts else "v(xcore.rga)"), "v(xdac.t0)", "v(done)", "v(duty_hi)"] + [f"v(d{k})" for k in range(4, -1, -1)]
+             "v(xcore.rga)", "v(xdac.t0)", "v(done)", "v(duty_hi)"] + [f"v(d{k})" for k in range(4, -1, -1)]
     saves = nodes + gds
     includes = "\n".join(f".include {folder / 'swing_ctl.spice' if cell == 'swing_ctl' else netlists / (cell + '.spice')}"
-                         for cell in cells(netlists))
+                         for cell in CELLS)
     body = f"""drive and sensor block run, {case}
 {model_lines(corner)}
 {includes}
@@ -162,7 +143,6 @@ rsn rfn 0 50
 {instance("xdrv", "lo_drv", texts["lo_drv"])}
 {instance("xctl", "swing_ctl", texts["swing_ctl"])}
 {instance("xcore", "core", texts["core"])}
-{instance("xpk", "peak_ref", texts["peak_ref"]) if "peak_ref" in texts else ""}
 {instance("xsen", "duty_sensor", texts["duty_sensor"])}
 {instance("xdac", "bias_dac", texts["bias_dac"])}
 
@@ -173,6 +153,7 @@ cw3 rx 0 20f
 cw4 da 0 20f
 cw5 db 0 20f
 cw6 rr 0 20f
+cw10 nb 0 10f
 
 .control
 set num_threads=1
@@ -278,11 +259,8 @@ def measure_case(case, folder, saves):
     vth = threshold(folder) - vdd / 2 + node_s
     swing = float(np.mean(measure.cycle_swing(t, wave["v(glo)"], T_LO, *window)))
     swing_b = float(np.mean(measure.cycle_swing(t, wave["v(glob)"], T_LO, *window)))
-    if "v(rg)" in wave:
-        top = max(float(np.max(wave[name][(t >= window[0]) & (t <= window[1])])) for name in ("v(glo)", "v(glob)"))
-        reference = (top - mean("v(rg)", *window)) * 1e3
-    else:
-        reference = float(np.mean(measure.cycle_swing(t, wave["v(xcore.rga)"], T_LO, *window))) / swing
+    # k: the reference pair's gate swing over the switches'
+    k = float(np.mean(measure.cycle_swing(t, wave["v(xcore.rga)"], T_LO, *window))) / swing
     grid, conductance = measure.resample(t, gds[0], *window, T_LO / 400)
     ron = 1 / float(np.max(conductance))
 
@@ -301,7 +279,7 @@ def measure_case(case, folder, saves):
 
     return {
         "case": case, "vdd": vdd, "code": code, "duties": duties, "vb": vb, "vth": vth,
-        "swing": swing, "swing_b": swing_b, "k": reference, "ron": ron,
+        "swing": swing, "swing_b": swing_b, "k": k, "ron": ron,
         "rx": mean("v(rx)", *window) - node_s, "rr": mean("v(rr)", *window) - node_s,
         "gain": gain * 1e3, "done_ns": (t_done - RST_RISE) * 1e9,
         "peak_points": peak_ratio_points(t, gds[:2], vdd),
@@ -349,7 +327,7 @@ def main():
 
     print("| case | code | duty M1 | duty M2 | duty M3 | duty M4 | worst from 50 | replica over reference "
           "| peak-referenced trip "
-          "| VB - Vth (mV) | GLO pp (V) | GLOB pp (V) | pp / VDD | k, or peak - RG (mV) | R_on at peak (ohm) | RX - S (mV) "
+          "| VB - Vth (mV) | GLO pp (V) | GLOB pp (V) | pp / VDD | k | R_on at peak (ohm) | RX - S (mV) "
           "| RR - S (mV) | gain (mV/%) |")
     print("|---" * 18 + "|")
     for r in results:

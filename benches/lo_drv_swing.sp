@@ -1,7 +1,8 @@
-lo_drv gate swing: lo_buf from a 0 dBm LO, the core's gates as the load
+lo_drv gate swing: lo_buf from a 0 dBm LO, the core's gates as the load, swing_ctl holding the swing
 
 .include $ROOT/build/netlist/lo_buf.spice
 .include $ROOT/build/netlist/core.spice
+.include $ROOT/build/netlist/swing_ctl.spice
 
 * LO through 50 ohm a side, 0.6325 V EMF is 0 dBm available
 * VB where the whole circuit calibrates to, because the switches' gate capacitance follows it
@@ -30,17 +31,20 @@ rs ss s 540
 cs s 0 160f
 cws s 0 30f
 xbuf vdd 0 lop lon da db lia lib lia lib lo_buf
-xdut vdd 0 da db vb glo glob ia ib ia ib lo_drv
+xdut vdd 0 da db vb glo glob ia ib ia ib nb lo_drv
+xctl vdd 0 glo glob nb ctli ctli swing_ctl
+cwnb nb 0 10f
 xcore s s s s s glo glob 0 core
 
 .save v(glo) v(glob)
 .control
 set num_threads=1
-tran 2p 40n 0 5p
-meas tran glo_hi max v(glo) from=30n to=40n
-meas tran glo_lo min v(glo) from=30n to=40n
-meas tran glob_hi max v(glob) from=30n to=40n
-meas tran glob_lo min v(glob) from=30n to=40n
+* swing_ctl holds the swing within 0.5 % from about 100 ns on
+tran 2p 120n 0 5p
+meas tran glo_hi max v(glo) from=110n to=120n
+meas tran glo_lo min v(glo) from=110n to=120n
+meas tran glob_hi max v(glob) from=110n to=120n
+meas tran glob_lo min v(glob) from=110n to=120n
 let pp_a = glo_hi - glo_lo
 let pp_b = glob_hi - glob_lo
 echo "gate_pp_v = $&pp_a"

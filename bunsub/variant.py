@@ -95,3 +95,62 @@ def expose_ports(text, cell, name, nets):
                 raise VariantError(f"{cell} has no nets {missing}")
             return "\n".join(lines) + "\n"
     raise VariantError(f"no .subckt {cell} in the netlist")
+
+
+def move_tap(text, cell, model, step, top, factor):
+    """Scale the length of the resistor between the nets step in .subckt cell by
+    factor, and shorten the resistor between the nets top by the length added, so
+    that the divider's lower tap stays where it is and the upper tap moves.
+
+    step and top are pairs of net names (order free) that share the moving tap.
+    Returns the new text."""
+    if not factor > 0:
+        raise VariantError(f"scale must be positive, not {factor}")
+    wanted = {"step": frozenset(n.upper() for n in step), "top": frozenset(n.upper() for n in top)}
+    raw, lines = _logical_lines(text)
+    inside = False
+    found = {}
+    length = re.compile(r"(\bL\s*=\s*)([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE)
+    for first, last, line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] != "x":
+            continue
+        fields = [w for w in words[1:] if "=" not in w]
+        if not any(f.lower() == model.lower() or f.lower().startswith(model.lower() + "_") for f in fields):
+            continue
+        for key, pair in wanted.items():
+            if frozenset(n.upper() for n in fields[:2]) == pair:
+                if key in found:
+                    raise VariantError(f"more than one {model} between {sorted(pair)} in .subckt {cell}")
+                matches = length.findall(line)
+                if len(matches) != 1:
+                    raise VariantError(f"{words[0]} in {cell} has {len(matches)} L= fields, expected one")
+                found[key] = (first, last, line, float(matches[0][1]))
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise VariantError(f"no {model} between {sorted(wanted[missing[0]])} in .subckt {cell}")
+    added = found["step"][3] * (factor - 1)
+    if added >= found["top"][3]:
+        raise VariantError(f"scale {factor} leaves no resistor between {sorted(wanted['top'])}")
+    new = {}
+    for key, value in (("step", found["step"][3] + added), ("top", found["top"][3] - added)):
+        first, last, line, _ = found[key]
+        new[first] = (last, length.sub(lambda m: f"{m.group(1)}{value:.6g}", line))
+    out = []
+    skip = set()
+    for first, (last, _) in new.items():
+        skip.update(range(first + 1, last + 1))
+    for k, line in enumerate(raw):
+        if k in skip:
+            continue
+        out.append(new[k][1] if k in new else line)
+    return "\n".join(out) + "\n"

@@ -2,10 +2,10 @@
 
 .PHONY: review-swing review-strobe review-load review-extracted review-extracted-tight review-lo-level
 
-# gate amplitude and tau moved together through R_S: x0.8 and x1.25 move the
-# amplitude by about +20 % and -20 %, x0.7 and x1.3 move tau by -30 % and +30 %
+# the swing that swing_ctl holds, moved by its VREF step: x0.69 and x1.55 move
+# the gate swing by about -20 % and +20 % at tt
 review-swing: deps all
-	$(PYTHON) benches/review.py swing --at rs_scale=0.7,0.8,1.25,1.3
+	$(PYTHON) benches/review.py swing --at swing_scale=0.69,1.55
 
 # CLK delayed against the fixed 2LO phase
 review-strobe: deps all

@@ -1,6 +1,6 @@
 import pytest
 
-from bunsub.variant import VariantError, scale_devices
+from bunsub.variant import VariantError, move_tap, scale_devices
 
 NETLIST = """* two cells
 .subckt lo_drv VDD VSS DA DB VB GLO GLOB
@@ -63,3 +63,42 @@ def test_scales_extracted_width_named_resistors():
     assert "X13 ya xa VSS sky130_fd_pr__res_high_po_2p85 l=7" in text
     assert "X14 xb yb VSS sky130_fd_pr__res_high_po_2p85 l=7" in text
     assert "X12 FA xa VSS sky130_fd_pr__res_high_po_0p35 l=10" in text
+
+
+DIVIDER = """.subckt swing_ctl VDD VSS GLO GLOB NB CTLO CTLI
+XRD1 VDD VREF VSS sky130_fd_pr__res_high_po W=0.69 L=5.27 mult=1 m=1
+XRD2 VREF VDET VSS sky130_fd_pr__res_high_po
++ W=0.69 L=2.8 mult=1 m=1
+XRD3 VDET VSS VSS sky130_fd_pr__res_high_po W=0.69 L=20.7 mult=1 m=1
+.ends
+.subckt other VDD VREF VDET
+XRD2 VREF VDET VSS sky130_fd_pr__res_high_po W=0.69 L=2.8 mult=1 m=1
+.ends
+"""
+
+
+def test_move_tap_keeps_the_total_and_the_lower_tap():
+    text = move_tap(DIVIDER, "swing_ctl", "sky130_fd_pr__res_high_po", ("VDET", "VREF"), ("VREF", "VDD"), 1.5)
+    assert "XRD2 VREF VDET VSS sky130_fd_pr__res_high_po  W=0.69 L=4.2 " in text
+    assert "XRD1 VDD VREF VSS sky130_fd_pr__res_high_po W=0.69 L=3.87 " in text
+    assert "XRD3 VDET VSS VSS sky130_fd_pr__res_high_po W=0.69 L=20.7 " in text
+    # the other cell's copy stays
+    assert text.count("L=2.8 ") == 1
+
+
+def test_move_tap_downward():
+    text = move_tap(DIVIDER, "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VDET"), ("VDD", "VREF"), 0.5)
+    assert "L=1.4 " in text
+    assert "L=6.67 " in text
+
+
+def test_move_tap_fails_on_missing_nets_and_bad_scales():
+    with pytest.raises(VariantError):
+        move_tap(DIVIDER, "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VX"), ("VDD", "VREF"), 1.2)
+    with pytest.raises(VariantError):
+        move_tap(DIVIDER, "lo_drv", "sky130_fd_pr__res_high_po", ("VREF", "VDET"), ("VDD", "VREF"), 1.2)
+    with pytest.raises(VariantError):
+        move_tap(DIVIDER, "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VDET"), ("VDD", "VREF"), 0)
+    # a step of 2.8 um grown by 2.9x needs more than the top's 5.27 um
+    with pytest.raises(VariantError):
+        move_tap(DIVIDER, "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VDET"), ("VDD", "VREF"), 2.9)

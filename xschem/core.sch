@@ -159,8 +159,8 @@ C {lab_pin.sym} 240 300 2 0 {name=l26 sig_type=std_logic lab=S}
 T {replica, other phase} 140 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M7
 L=0.15
-W=30
-nf=6
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,11 +179,11 @@ N 420 330 420 350 {lab=S}
 C {lab_pin.sym} 420 350 2 0 {name=l29 sig_type=std_logic lab=S}
 N 420 300 440 300 {lab=S}
 C {lab_pin.sym} 440 300 2 0 {name=l30 sig_type=std_logic lab=S}
-T {reference at VB with wave k, 2x replica for trip ratio} 340 370 0 0 0.2 0.2 {}
+T {reference at VB with wave k, 4/3 of the replica} 340 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M8
 L=0.15
-W=30
-nf=6
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,13 +203,13 @@ C {lab_pin.sym} 620 350 2 0 {name=l33 sig_type=std_logic lab=S}
 N 620 300 640 300 {lab=S}
 C {lab_pin.sym} 640 300 2 0 {name=l34 sig_type=std_logic lab=S}
 T {reference, other phase} 540 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CR1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CR1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 N 0 570 0 550 {lab=GLO}
 C {lab_pin.sym} 0 550 2 0 {name=l35 sig_type=std_logic lab=GLO}
 N 0 630 0 650 {lab=RGA}
 C {lab_pin.sym} 0 650 2 0 {name=l36 sig_type=std_logic lab=RGA}
-T {upper arm of wave divider, k 0.67} -60 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=CK1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {upper arm of wave divider, k 0.72} -60 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=CK1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 N 200 570 200 550 {lab=RGA}
 C {lab_pin.sym} 200 550 2 0 {name=l37 sig_type=std_logic lab=RGA}
 N 200 630 200 650 {lab=S}
@@ -228,13 +228,13 @@ C {lab_pin.sym} 400 650 2 0 {name=l40 sig_type=std_logic lab=RGA}
 N 380 600 360 600 {lab=VSS}
 C {lab_pin.sym} 360 600 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {DC at VB through GLO, RC about 15 ns} 340 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CR2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CR2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 N 600 570 600 550 {lab=GLOB}
 C {lab_pin.sym} 600 550 2 0 {name=l42 sig_type=std_logic lab=GLOB}
 N 600 630 600 650 {lab=RGB}
 C {lab_pin.sym} 600 650 2 0 {name=l43 sig_type=std_logic lab=RGB}
 T {same as CR1} 540 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CK2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CK2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 N 800 570 800 550 {lab=RGB}
 C {lab_pin.sym} 800 550 2 0 {name=l44 sig_type=std_logic lab=RGB}
 N 800 630 800 650 {lab=S}

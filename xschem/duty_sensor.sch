@@ -15,7 +15,7 @@ T {2LO ripple filter,
 poles near 250 MHz} -1010 60 0 0 0.2 0.2 {}
 T {CF3, CT3 hold the
 kickback of the large pair} -650 300 0 0 0.2 0.2 {}
-T {reference load, 13 % over RPX} -1370 380 0 0 0.2 0.2 {}
+T {reference load, sets the trip at 50 % at tt} -1370 380 0 0 0.2 0.2 {}
 T {as CX} -1320 570 0 0 0.2 0.2 {}
 T {equals the divider's source
 resistance, kickback alike} -1215 600 0 0 0.2 0.2 {}
@@ -32,9 +32,9 @@ high from overshooting VDD at each reset
 T {input pair,
 0.9 mV 3 sigma} -540 480 0 0 0.2 0.2 {}
 T {matched to MI1} 280 480 0 0 0.2 0.2 {}
-T {VF on MI1 and VT on MI2, since with the
-reference pair at the peak the replica-to-
-reference ratio rises with duty} -540 620 0 0 0.2 0.2 {}
+T {VT on MI1 and VF on MI2, since with the
+reference pair on k times the wave the
+replica-to-reference ratio falls with duty} -540 620 0 0 0.2 0.2 {}
 T {tail, fast decision} 40 620 0 0 0.2 0.2 {}
 T {strobe} -1500 780 0 0 0.3 0.3 {}
 T {enable inverter} -1440 820 0 0 0.2 0.2 {}
@@ -50,7 +50,7 @@ T {SR latch, NOR pair,
 Q low on QN low} 160 840 0 0 0.2 0.2 {}
 T {QB low on QP low} 720 840 0 0 0.2 0.2 {}
 T {output, high if
-VT above VF} 1200 820 0 0 0.2 0.2 {}
+VF above VT} 1200 820 0 0 0.2 0.2 {}
 T {as MBP1, MBN1} 480 840 0 0 0.2 0.2 {}
 N -1560 0 -1560 900 {}
 N 1500 760 1500 1400 {}
@@ -92,7 +92,6 @@ N -860 280 -790 280 {}
 N -790 280 -720 280 {}
 N -720 280 -650 280 {}
 N -650 160 -600 160 {}
-N -600 160 -560 160 {}
 N -1400 420 -1400 400 {}
 N -1420 450 -1440 450 {}
 N -1500 520 -1400 520 {}
@@ -191,7 +190,8 @@ N 200 400 200 430 {}
 N -200 400 -30 400 {}
 N 30 400 200 400 {}
 N -200 460 -180 460 {}
-N -560 160 -560 460 {}
+N -600 520 -560 520 {}
+N -560 520 -560 460 {}
 N -560 460 -240 460 {}
 N 200 460 180 460 {}
 N 240 460 260 460 {}
@@ -478,7 +478,7 @@ C {lab_pin.sym} -1020 280 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -600 160 1 0 {name=l8 sig_type=std_logic lab=VF}
 C {sky130_fd_pr/res_high_po.sym} -1400 450 0 0 {name=RPR
 W=1.41
-L=12.4
+L=17.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -702,7 +702,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 180 460 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 460 0 1 {name=l33 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 260 460 0 1 {name=l33 sig_type=std_logic lab=VF}
 C {sky130_fd_pr/nfet_01v8.sym} -20 610 0 0 {name=MT
 L=0.15
 W=16

@@ -402,6 +402,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 830 270 0 0 {name=l14 sig_type=std_logic lab=VDET}
+C {lab_pin.sym} 860 155 0 1 {name=l16 sig_type=std_logic lab=VREF}
 C {sky130_fd_pr/res_high_po.sym} 1120 110 2 0 {name=RTB
 W=0.35
 L=12.0
