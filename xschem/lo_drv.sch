@@ -7,10 +7,10 @@ E {}
 T {phase A} -420 30 0 0 0.3 0.3 {}
 T {C_d, 4x the switch gates} -300 300 0 0 0.2 0.2 {}
 T {drops under 60 mV at 2 mA} 120 70 0 0 0.2 0.2 {}
-T {12x M13, same 5 um fingers,
+T {10x M13,
 about 2 mA with V_DS
 down to 0.25 V} 120 160 0 0 0.2 0.2 {}
-T {12x M9, same 5 um fingers} 120 310 0 0 0.2 0.2 {}
+T {10x M9} 120 310 0 0 0.2 0.2 {}
 T {drops under 60 mV at 2 mA} 120 410 0 0 0.2 0.2 {}
 T {R_fb, self-bias
 about 6 ns with C_d} 390 370 0 0 0.2 0.2 {}
@@ -34,15 +34,15 @@ T {as R3} 720 980 0 0 0.2 0.2 {}
 T {as C2} 700 850 0 0 0.2 0.2 {}
 T {as R4} 960 910 0 0 0.2 0.2 {}
 T {bias copies} -420 1310 0 0 0.3 0.3 {}
-T {diode, 1/12 of M3} -540 1590 0 0 0.2 0.2 {}
+T {diode, 1/10 of M3} -540 1590 0 0 0.2 0.2 {}
 T {always-on switch copy} -540 1690 0 0 0.2 0.2 {}
 T {always-on switch copy} 200 1350 0 0 0.2 0.2 {}
-T {diode, 1/12 of M2} 200 1450 0 0 0.2 0.2 {}
+T {diode, 1/10 of M2} 200 1450 0 0 0.2 0.2 {}
 T {mirror, as M9} 200 1590 0 0 0.2 0.2 {}
 T {always-on switch copy} 200 1690 0 0 0.2 0.2 {}
-T {Each copy sits behind an always-on
-copy of a switch, so its V_DS
-matches the stage's.} -420 1370 0 0 0.2 0.2 {}
+T {Each copy sits behind a 1/10 copy
+of its stage's switch, always on,
+so its V_DS matches the stage's.} -420 1370 0 0 0.2 0.2 {}
 T {FA and FB are joined to IA and IB at the top level. The stability bench breaks the loop there.} -600 -120 0 0 0.3 0.3 {}
 N -560 0 620 0 {}
 N 0 500 1140 500 {}
@@ -212,7 +212,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -20 420 0 0 {name=M4
 L=0.15
-W=15
+W=16
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,7 +303,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -20 1060 0 0 {name=M8
 L=0.15
-W=15
+W=16
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -354,8 +354,8 @@ C {iopin.sym} -600 0 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -600 1780 0 1 {name=p11 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -180 1600 0 1 {name=M9
 L=0.15
-W=10
-nf=2
+W=12
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,7 +368,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -180 1700 0 1 {name=M10
 L=0.15
-W=5
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,7 +384,7 @@ C {ipin.sym} -420 1550 0 0 {name=p12 lab=NB}
 C {lab_pin.sym} -140 1700 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 40 1360 0 0 {name=M14
 L=0.15
-W=5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -398,8 +398,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 40 1460 0 0 {name=M13
 L=0.15
-W=25
-nf=5
+W=30
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -412,8 +412,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 40 1600 0 0 {name=M11
 L=0.15
-W=10
-nf=2
+W=12
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -426,7 +426,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 40 1700 0 0 {name=M12
 L=0.15
-W=5
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
