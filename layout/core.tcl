@@ -6,11 +6,11 @@ source [file join [file dirname [info script]] draw.tcl]
 set w 5.0
 set sw_nf 9
 set rep_nf 3
-set ref_nf 6
+set ref_nf 4
 set dum_nf 2
 set dec_side 30.0
-set cr_side 12.0
-set ck_side 7.0
+set cr_side 17.0
+set ck_side 10.0
 set rb_l 40.0
 
 set gap 0.3
@@ -86,7 +86,9 @@ foreach net $above {
     incr i
 }
 set base [expr {[lindex [dict get $rail_y GLOB] 1] + 1.5}]
-set ref_y [expr {$base - 0.8}]
+# Reference gate vias sit 0.5 um under C_r, where M7's via clears the GLOB
+# crossover beside it at the centre
+set ref_y [expr {$base - 0.5}]
 proc rail_at {net x} {
     set pair {GLO GLOB GLOB GLO}
     if {$x > 0 && [dict exists $pair $net]} {set net [dict get $pair $net]}
@@ -221,11 +223,12 @@ foreach {tag s wave gnet} {A -1 GLO RGA B 1 GLOB RGB} {
     dict lappend spans $wave $xw
 
     # C_k: top plate from C_r's bottom-plate strip, bottom plate out to S
-    set strip [expr {$xr + $s * 6.67}]
-    set ck_top [expr {$xk - $s * 3.0}]
+    set strip [expr {$xr + $s * ($cr_side / 2.0 + 0.67)}]
+    set ck_top [expr {$xk - $s * ($ck_side / 2.0 - 0.5)}]
     rect metal4 $strip [expr {$yk - 0.5}] $ck_top [expr {$yk + 0.5}]
-    rect metal3 [expr {$xk + $s * 4.0}] [expr {$yk - 0.5}] [expr {$s * ($dnw_x + 1.8)}] [expr {$yk + 0.5}]
+    rect metal3 $xk [expr {$yk - 0.5}] [expr {$s * ($dnw_x + 1.8)}] [expr {$yk + 0.5}]
     dict set ck_feed $tag $yk
+    dict set ck_outer $tag [expr {abs($xk) + $ck_half}]
 
     # R_b halves: gate foot to C_r's bottom plate, wave foot to the wave rail,
     # heads joined
@@ -288,10 +291,10 @@ foreach {s tag} {-1 A 1 B} {
     rect metal4 [expr {$s * ($dec_x - 6.0)}] [expr {$plate_y - 1.0}] [expr {$xs + 0.6 * $s}] [expr {$plate_y + 1.0}]
     rect metal3 [expr {$xs - 0.5}] $ys [expr {$xs + 0.5}] [expr {[dict get $ck_feed $tag] + 0.5}]
 
-    # bottom plates out and up to the substrate tie on the outer R_b ring
+    # bottom plates out past C_k and up to the substrate tie on the outer R_b ring
     set xv [expr {$s * $vss_end}]
     lassign [dict get $substrate_tie $tag] xring yring
-    set xv [expr {$s * max(abs($xv), abs($xring) + 2.0)}]
+    set xv [expr {$s * max(abs($xv), abs($xring) + 2.0, [dict get $ck_outer $tag] + 1.0)}]
     rect metal3 [expr {$s * ($dec_x + 10.0)}] [expr {$dec_y0 - 1.0}] [expr {$xv + 0.5 * $s}] [expr {$dec_y0 + 1.0}]
     rect metal3 [expr {$xv - 0.5}] [expr {$dec_y0 - 1.0}] [expr {$xv + 0.5}] [expr {$yring + 0.5}]
     rect metal3 $xring [expr {$yring - 0.5}] [expr {$xv + 0.5 * $s}] [expr {$yring + 0.5}]
