@@ -335,6 +335,38 @@ waveform model (a script kept out of the repository) on the extracted switch's g
 alone does not remove it. The landed circuits' figures, 0.55 % and 0.70 % with tighter tolerances, stay
 in signoff/pending.
 
+**Reference pair and divider redrawn at the block run's sizes.** The drive-sensor block run set the
+reference pair to W 20 um (4/3 of the replica) and the divider to a 17 um C_r and a 10 um C_k, for k = 0.72.
+The drawn pair is now four 5 um fingers a device where it was six, and C_r and C_k are drawn at their new
+sides in their old places. Each C_r still sits over its reference device, R_b keeps its length, and C_k has
+moved outwards with C_r. Magic's DRC found two spacing errors on the way.
+
+| error | cause | fix |
+|---|---|---|
+| met3.2 at the centre | The narrower pair brought M7's gate 0.48 um closer to the centre, and its via 2 pad came 0.24 um from the pad where GLOB crosses under the GLO jog. | The reference gate vias of both phases sit 0.5 um under C_r instead of 0.8 um. |
+| met3.2 and met3.3d beside each C_k | C_k's wider bottom plate came within 0.2 um of the metal 3 riser that takes the decoupling's bottom plates up to R_b's substrate tie. | The riser stands 1 um outside C_k's plate, which now sets the cell's width. |
+
+The table gives the extracted capacitance from `signoff extract signoff/core.toml core`, before (the redrawn
+feeds of the note above) and after. `signoff run signoff/core.toml --only drawn` passes DRC, LVS and
+extraction, and the gate-via fault still fails LVS.
+
+| Net | Before (fF) | After (fF) | After, split by the other net (fF) |
+|---|---|---|---|
+| GLO | 50.7 | 63.7 | RGA 26.6, S 17.0, VSS 7.1, GLOB 4.0, DP 3.7, DN 3.7, RX 1.1, RGB 0.6 |
+| GLOB | 50.7 | 63.7 | RGB 26.6, S 17.0, VSS 7.1, GLO 4.0, DN 3.7, DP 3.7, RX 1.0, RGA 0.6 |
+| RGA | 31.3 | 51.1 | GLO 26.6, S 12.2, VSS 10.2, RGB 0.9, GLOB 0.6, RR 0.5 |
+| RGB | 31.2 | 51.0 | GLOB 26.6, S 12.2, VSS 10.2, RGA 0.9, GLO 0.6, RR 0.5 |
+| RR | 20.7 | 15.0 | S 11.1, RX 1.3, VSS 0.8, RGA 0.5, RGB 0.5 |
+
+The phases stay matched. GLO and GLOB differ by 0.01 fF, RGA and RGB by 0.05 fF, and GLOB couples 0.60 fF
+into RGA against 0.56 fF from GLO into RGB. Nearly all of the growth is the capacitors' own plates as Magic
+extracts them beside the kit's model. A lone 17 um C_r gives 26.2 fF between its plates and 7.7 fF from its
+bottom plate to the substrate, and a lone 10 um C_k 9.5 fF between its plates. Counted from these figures, the
+extra load on RGA lowers the drawn divider's k by about 0.02 and C_r's extra 26.6 fF raise it by about 0.01,
+so the drawn reference gates should see about 0.01 less of the wave than the schematic's. This was not
+simulated. The cell is 83.9 by 113.0 um (9486 um2, against 9635 um2 before), because the shorter pair takes
+1.9 um off the row and the capacitors still fit within R_b's height.
+
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, at three crossings of the specification's ranges
