@@ -1,4 +1,5 @@
-# block run of the LO drive with the duty sensor, five corners and tau moved by -30 % and +30 %
+# block run of the LO drive, its swing loop and the duty sensor: the locked corners, the five
+# crossings, and the held swing moved by -20 % and +20 % at tt
 
 .PHONY: drive-sensor-run
 
