@@ -30,15 +30,26 @@ def single_loop(run, name):
     return freqs, measure.probe_loop_gain(v, i)
 
 
-def self_bias_margins(run, name):
-    """Margins of a pair of self-biased LO stages, differential and common, and the worse."""
+def self_bias_pair(run, name):
+    """Margins of a pair of self-biased LO stages, differential and common."""
     freqs, dm = pair_loop(run, f"{name}_dm", -1)
     freqs, cm = pair_loop(run, f"{name}_cm", +1)
-    dm_margin, _ = measure.phase_margin(freqs, dm)
-    cm_margin, _ = measure.phase_margin(freqs, cm)
-    print(f"pm_{name}_dm_deg = {dm_margin:.2f}")
-    print(f"pm_{name}_cm_deg = {cm_margin:.2f}")
-    print(f"pm_{name}_deg = {measure.worst([dm_margin, cm_margin]):.2f}")
+    return measure.phase_margin(freqs, dm)[0], measure.phase_margin(freqs, cm)[0]
+
+
+def self_bias_margins(run, name, cases):
+    """Margins of self-biased LO stages, differential and common, each the worse
+    over the cases, and the worse of both."""
+    margins = {case: self_bias_pair(run, case) for case in cases}
+    if len(cases) > 1:
+        for case, (dm, cm) in margins.items():
+            print(f"pm_{case}_dm_deg = {dm:.2f}")
+            print(f"pm_{case}_cm_deg = {cm:.2f}")
+    dm = measure.worst([dm for dm, _ in margins.values()])
+    cm = measure.worst([cm for _, cm in margins.values()])
+    print(f"pm_{name}_dm_deg = {dm:.2f}")
+    print(f"pm_{name}_cm_deg = {cm:.2f}")
+    print(f"pm_{name}_deg = {measure.worst([dm, cm]):.2f}")
 
 
 def report(name, freqs, loop):
@@ -68,9 +79,9 @@ def main():
     report("pm_cm_deg", *single_loop(run, "cmfb"))
     report("pm_vcm_deg", *single_loop(run, "vcm"))
 
-    # LO input stages, then LO last stages
-    self_bias_margins(run, "lo")
-    self_bias_margins(run, "drv")
+    # LO input stages, then LO last stages at both ends of the swing loop's CTLI
+    self_bias_margins(run, "lo", ["lo"])
+    self_bias_margins(run, "drv", ["drv_weak", "drv_strong"])
 
 if __name__ == "__main__":
     main()

@@ -2,12 +2,22 @@ bunsub stability: Middlebrook loop gains at the loop-break ports
 * The leaves are wired as in bunsub.sch, but each join of a loop break is a
 * probe: a series source from the loop input to the driven node and a current
 * source into the driven node. Each pair of runs injects voltage, then current.
+* The gate swing loop has no operating point with the LO quiet, so its break is
+* left open and CTLI is held by a source (the swing loop bench runs that loop).
 
 .param flo=1.21g
 .param a_vp=0 a_ip=0 a_vn=0 a_in=0 a_vc=0 a_ic=0 a_vs=0 a_is=0 a_va=0 a_ia=0 a_vb=0 a_ib=0
 .param a_vda=0 a_ida=0 a_vdb=0 a_idb=0
 
 vdd vdd 0 {vdd}
+
+* CTLI held where the running swing loop leaves it, as VDD - CTLI, the source to
+* gate voltage of the pfet that feeds NB. The swing loop bench (ctl_drop_v, mean
+* over the 40 LO periods before its first step, schematics) settles it at 1.333 V
+* at ff 85 C, 1.375 V at ss 85 C, 1.413 V at tt, 1.474 V at ff -40 C and 1.512 V
+* at ss -40 C. The last stages run at both ends of that range, rounded outward.
+.param ctl_weak=1.30 ctl_strong=1.55 ctl_end=0
+vctl vdd ctli dc {ctl_weak + ctl_end*(ctl_strong - ctl_weak)}
 
 * LO and RF sources quiet, through their source resistance
 rlop lop 0 50
@@ -28,8 +38,10 @@ vclk clk 0 0
 xcacp rfp dp sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xcacn rfn dn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xbuf vdd 0 lop lon da db lia lib lba lbb lo_buf
-xdrv vdd 0 da db vb glo glob ia ib fa fb lo_drv
-xcore dp dn s rx rr glo glob 0 core
+xdrv vdd 0 da db vb glo glob ia ib fa fb nb lo_drv
+xctl vdd 0 glo glob nb ctlo ctli swing_ctl
+xcore dp dn s rx rr glo glob 0 rg core
+xpk vdd 0 glo glob vb clk rg peak_ref
 xamp vdd 0 dp dn ifp ifn s fbp fbn cma cmb vbf if_amp
 xdac vdd 0 d0 d1 d2 d3 d4 vb s bias_dac
 xsen vdd 0 rx s clk cmp_en duty_hi rr duty_sensor
@@ -46,6 +58,8 @@ cw6 ifp 0 20f
 cw7 ifn 0 20f
 cw8 rfp 0 30f
 cw9 rfn 0 30f
+cw10 nb 0 10f
+cw11 rg 0 10f
 
 * differential and common feedback through R_F: driven node is the output
 vprp fbp ifp dc 0 ac {a_vp}
@@ -151,34 +165,64 @@ alterparam a_ib=0.5
 reset
 ac dec 20 1k 20g
 wrdata lo_cm_i.txt v(lia) v(lib) v(lba) v(lbb) i(vpra) i(vprb)
-* LO last stages, differential then common
+* LO last stages, differential then common, at the weak end of CTLI
 alterparam a_ia=0
 alterparam a_ib=0
 alterparam a_vda=0.5
 alterparam a_vdb=-0.5
 reset
 ac dec 20 1k 20g
-wrdata drv_dm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+wrdata drv_weak_dm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
 alterparam a_vda=0
 alterparam a_vdb=0
 alterparam a_ida=0.5
 alterparam a_idb=-0.5
 reset
 ac dec 20 1k 20g
-wrdata drv_dm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+wrdata drv_weak_dm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
 alterparam a_ida=0
 alterparam a_idb=0
 alterparam a_vda=0.5
 alterparam a_vdb=0.5
 reset
 ac dec 20 1k 20g
-wrdata drv_cm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+wrdata drv_weak_cm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
 alterparam a_vda=0
 alterparam a_vdb=0
 alterparam a_ida=0.5
 alterparam a_idb=0.5
 reset
 ac dec 20 1k 20g
-wrdata drv_cm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+wrdata drv_weak_cm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+* the same at the strong end
+alterparam a_ida=0
+alterparam a_idb=0
+alterparam ctl_end=1
+alterparam a_vda=0.5
+alterparam a_vdb=-0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_strong_dm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+alterparam a_vda=0
+alterparam a_vdb=0
+alterparam a_ida=0.5
+alterparam a_idb=-0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_strong_dm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+alterparam a_ida=0
+alterparam a_idb=0
+alterparam a_vda=0.5
+alterparam a_vdb=0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_strong_cm_v.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
+alterparam a_vda=0
+alterparam a_vdb=0
+alterparam a_ida=0.5
+alterparam a_idb=0.5
+reset
+ac dec 20 1k 20g
+wrdata drv_strong_cm_i.txt v(ia) v(ib) v(fa) v(fb) i(vprda) i(vprdb)
 .endc
 .end
