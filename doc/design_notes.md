@@ -462,6 +462,51 @@ as three do, so the wall time follows the total work.
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
 bench uses both injections (Middlebrook), which the RC-loop test checks.
 
+**The swing loop needs the LO.** With the LO quiet the detector sees no swing and CTLO rails, so the
+gate swing loop has no operating point for an .ac run. The stability bench therefore leaves the CTLO to
+CTLI break open and holds CTLI with a source, and the last stages' self-bias loops are run at both ends
+of the range that the running loop settles to. As the source-to-gate voltage of the pfet that feeds NB
+(VDD - CTLI) that range is 1.333 V at ff 85 C to 1.512 V at ss -40 C (swing loop bench, below), and the
+bench takes 1.30 and 1.55 V. `pm_drv_deg` is the worst of both loops at both ends. The strong end gives
+the lower margin at every corner, from 76.1 deg at ss 85 C to 116.4 deg at ss -40 C (`signoff sim` of the
+stability bench at the five corners, schematics).
+
+**Swing loop bench.** The loop itself runs in a transient bench of its own: lo_buf, lo_drv, swing_ctl,
+the core and peak_ref from a 0 dBm LO, with bias_dac held at code 16 and CLK running. The swing is read
+per LO period, with each top and bottom taken through a parabola on ngspice's own points. With the 20 ps
+step limit of the whole-circuit benches the bare points cut the peaks by 3 mV at tt (1.0818 V, against
+1.0852 V with a 10 ps limit), and the parabolas give 1.0846 V. Two kinds of step follow once the loop has
+settled:
+
+- The LO's available power goes up by 3 dB and back. lo_buf limits, so this barely reaches the gates:
+  the held swing moves by under 0.1 %. The gate wave's edges move by about 20 ps at each step, and the
+  one half-period that is shortened or lengthened carries about 25 mV less or more swing. The bench
+  prints the residual (`swing_step_pct`).
+- CTLI steps by 60 mV at the break and back, which moves the swing by 8 to 12 % before the loop takes
+  it back. The swing's excursion past its final value, in percent of that first jump, is the overshoot
+  of the closed loop's step response, because the jump's decay is one minus that response. CTLO, on the
+  loop's side of the break, gives the same response directly (`ctlo_overshoot_pct`). The swing's figure
+  is the higher of the two at every corner, by 0.6 to 5.6 points.
+
+`signoff sim` of the bench at each corner, schematics (the drawn core and lo_drv do not have RG and NB
+yet), gave:
+
+| figure | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|---|
+| settled swing, GLO, V pp (`swing_pp_v`) | 1.085 | 1.000 | 0.978 | 1.156 | 1.135 |
+| swing over VDD | 0.603 | 0.585 | 0.572 | 0.612 | 0.601 |
+| LO start to within 2 %, ns (`swing_start_ns`) | 52.3 | 61.5 | 96.9 | 52.0 | 52.2 |
+| change for the LO 3 dB up, % (`swing_step_pct`) | 0.018 | 0.076 | -0.032 | -0.019 | 0.047 |
+| overshoot after the drive step, % (`swing_overshoot_pct`) | 6.7 | 3.7 | 1.7 | 16.3 | 6.6 |
+| the same on CTLO, % | 5.4 | 3.1 | 0.7 | 10.6 | 3.9 |
+| ringing half-cycles past 2 % | 1 | 1 | 0 | 2 | 1 |
+| drive step to within 2 %, ns | 66.3 | 71.2 | 67.0 | 45.5 | 48.8 |
+| VDD - CTLI, V (`ctl_drop_v`) | 1.413 | 1.512 | 1.375 | 1.474 | 1.333 |
+
+The start is slowest at ss 85 C, where the swing comes down from 1.23 V without overshoot, and it ends
+78 ns before reset release. At ss 85 C the swing stays under the 1.0 V pp that the plan asks
+for at that corner. Each run takes 87 to 128 s of analysis for 580 ns (29,200 to 30,000 time points).
+
 **Start-up read on a ripple.** While the comparator strobes during reset, its kickback reaches S, and
 the VCM buffer cannot hold S at the CLK rate, so the IF output common mode carries a ripple of 20 to
 40 mV peak to peak at 20 MHz after the one-LO-period mean. The start-up figure at ff 85 C was the last
