@@ -40,8 +40,7 @@ xcacn rfn dn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xbuf vdd 0 lop lon da db lia lib lba lbb lo_buf
 xdrv vdd 0 da db vb glo glob ia ib fa fb nb lo_drv
 xctl vdd 0 glo glob nb ctlo ctli swing_ctl
-xcore dp dn s rx rr glo glob 0 rg core
-xpk vdd 0 glo glob vb clk rg peak_ref
+xcore dp dn s rx rr glo glob 0 core
 xamp vdd 0 dp dn ifp ifn s fbp fbn cma cmb vbf if_amp
 xdac vdd 0 d0 d1 d2 d3 d4 vb s bias_dac
 xsen vdd 0 rx s clk cmp_en duty_hi rr duty_sensor
@@ -59,7 +58,6 @@ cw7 ifn 0 20f
 cw8 rfp 0 30f
 cw9 rfn 0 30f
 cw10 nb 0 10f
-cw11 rg 0 10f
 
 * differential and common feedback through R_F: driven node is the output
 vprp fbp ifp dc 0 ac {a_vp}

@@ -1,5 +1,5 @@
 bunsub swing loop: gate swing from the LO's start, the LO stepped by 3 dB, the drive stepped at the loop break
-* lo_buf, lo_drv, swing_ctl, core and peak_ref as joined in bunsub.sch
+* lo_buf, lo_drv, swing_ctl and core as joined in bunsub.sch
 
 * Events fall on whole LO periods, 121 periods (100 ns) apart after 218 (180 ns) of start.
 .param flo=1.21g lo_amp=0.6325
@@ -26,10 +26,6 @@ vlonu slonu slon sin(0 {lo_up} {flo} {t_up} 0 180)
 vlond slond slonu sin(0 {-lo_up} {flo} {t_down} 0 180)
 rlon slond lon 50
 
-* clock through 50 ohm with 1 ns edges, as in the whole-circuit benches
-vclk sclk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-rclk sclk clk 50
-
 vdd vdd 0 {vdd}
 
 * bias_dac held at code 16
@@ -48,8 +44,7 @@ xbuf vdd 0 lop lon da db lia lib lia lib lo_buf
 xdrv vdd 0 da db vb glo glob ia ib ia ib nb lo_drv
 xctl vdd 0 glo glob nb ctlo ctli swing_ctl
 * the core's channels at S, as in the gate swing bench: only its gates load the drive
-xcore s s s s s glo glob 0 rg core
-xpk vdd 0 glo glob vb clk rg peak_ref
+xcore s s s s s glo glob 0 core
 xdac vdd 0 d0 d1 d2 d3 d4 vb s bias_dac
 
 * CTLO to CTLI as in bunsub.sch, with a step of the drive once the loop has settled
@@ -61,7 +56,6 @@ cw2 s 0 30f
 cw4 da 0 20f
 cw5 db 0 20f
 cw10 nb 0 10f
-cw11 rg 0 10f
 
 .save v(glo) v(glob) v(ctlo) v(ctli)
 .control

@@ -30,7 +30,8 @@ T {reference follower, as MFA} 540 140 0 0 0.2 0.2 {}
 T {same tail as MTM,
 so the V_GS cancel} 560 420 0 0 0.2 0.2 {}
 T {RD1 to RD3 set the held
-swing as a fraction of VDD} 910 420 0 0 0.2 0.2 {}
+swing as a fraction of VDD,
+1.0 V pp at ss 85 C} 910 420 0 0 0.2 0.2 {}
 T {tail bias} 1180 300 0 0 0.2 0.2 {}
 T {about 170 uA into lo_drv's
 bias copy at the held swing} 1400 100 0 0 0.2 0.2 {}
@@ -385,13 +386,13 @@ C {lab_pin.sym} 620 230 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 360 0 0 {name=l13 sig_type=std_logic lab=TB}
 C {sky130_fd_pr/res_high_po.sym} 860 100 2 0 {name=RD1
 W=0.69
-L=5.27
+L=5.02
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 860 210 2 0 {name=RD2
 W=0.69
-L=2.8
+L=3.05
 model=res_high_po
 spiceprefix=X
 mult=1}

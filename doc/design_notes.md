@@ -504,7 +504,7 @@ the lower margin at every corner, from 76.1 deg at ss 85 C to 116.4 deg at ss -4
 stability bench at the five corners, schematics).
 
 **Swing loop bench.** The loop itself runs in a transient bench of its own: lo_buf, lo_drv, swing_ctl,
-the core and peak_ref from a 0 dBm LO, with bias_dac held at code 16 and CLK running. The swing is read
+and the core from a 0 dBm LO, with bias_dac held at code 16. The swing is read
 per LO period, with each top and bottom taken through a parabola on ngspice's own points. With the 20 ps
 step limit of the whole-circuit benches the bare points cut the peaks by 3 mV at tt (1.0818 V, against
 1.0852 V with a 10 ps limit), and the parabolas give 1.0846 V. Two kinds of step follow once the loop has
@@ -520,8 +520,7 @@ settled:
   loop's side of the break, gives the same response directly (`ctlo_overshoot_pct`). The swing's figure
   is the higher of the two at every corner, by 0.6 to 5.6 points.
 
-`signoff sim` of the bench at each corner, schematics (the drawn core and lo_drv do not have RG and NB
-yet), gave:
+`signoff sim` of the bench at each corner, schematics, gave:
 
 | figure | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|
