@@ -2,12 +2,20 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Sizes (every MOSFET has 5 um fingers)
+# Sizes (5 um fingers unless given)
 set w 5.0
 set sw_p_nf 8
 set src_p_nf 60
 set src_n_nf 24
 set sw_n_nf 3
+# 16 um in three fingers would be 5.333 um, but the PCell puts each half of a
+# finger on the 5 nm grid, so it draws 5.333 as 5.33 (W 15.99 um, within LVS's 1 %).
+set sw_n_w 5.33
+# bias copies: M14, M13 (two fingers), M9 and M11, M10 and M12
+set m14_w 4.0
+set m13_w 15.0
+set copy_w 12.0
+set on_w 1.6
 set cd_side 17.9
 set cc_side 38.7
 # The kit's PCell clamps a MIM's sides to 30 um unless given larger limits.
@@ -26,6 +34,8 @@ drc off
 # PCell outlines: MOSFET half width, resistor length, head offset and half
 # height once turned
 proc mos_half {nf} {return [expr {$nf * $::pitch / 2.0 + 0.835}]}
+proc pfet_length {w} {return [expr {$w + 2.19}]}
+proc nfet_length {w} {return [expr {$w + 2.1}]}
 proc res_length {spec} {return [expr {[lindex $spec 2] + 5.82}]}
 proc res_head {spec} {return [expr {[lindex $spec 2] / 2.0 + 1.0}]}
 proc res_half_height {spec} {return [expr {[lindex $spec 1] / 2.0 + 0.83}]}
@@ -41,12 +51,16 @@ proc strip_range {cx nf parity} {
 # Floorplan of phase B (x > 0), bottom to top: Cc, R_B, VSS rail, the nfet
 # switch row (R_d, switch), the nfet source row (R_fb, source), the pfet
 # source row, the pfet switch row (R_u, switch), VDD rail, C_d. Phase A is
-# its mirror image. The bias copies sit in the same rows on the centre line,
-# nfets in two columns at nb_x and bp_x.
+# its mirror image. The bias copies sit in the same rows on the centre line:
+# M14 upright in the pfet switch row, M13 turned across the pfet source row,
+# M11 over M9 turned across the nfet source row, and M10 and M12 upright at
+# nb_x and bp_x just above the VSS rail.
 set nb_x -1.41
 set bp_x 1.41
 set centre_p [mos_half 1]
-set centre_n [expr {$bp_x + [mos_half 2]}]
+set centre_n [expr {$bp_x + [mos_half 1]}]
+set m13_half [expr {[pfet_length $m13_w] / 2.0}]
+set copy_half [expr {[nfet_length $copy_w] / 2.0}]
 set cc_w [expr {$cc_side + 1.86}]
 set cc_h [expr {$cc_side + 0.4}]
 set cc_x [expr {1.5 + $cc_w / 2.0}]
@@ -58,20 +72,22 @@ set rb_x [expr {0.6 + [res_length $rb] / 2.0}]
 set vss_rail [list [expr {$rb_y + [res_half_height $rb] + 0.78}] 0]
 lset vss_rail 1 [expr {[lindex $vss_rail 0] + 4.0}]
 
-set yc4 [expr {[lindex $vss_rail 1] + 3.17}]
-set yc3 [expr {$yc4 + 7.1 + 0.8}]
+set yc3 [expr {[lindex $vss_rail 1] + 3.17 + 7.9}]
+set yc4 [expr {[lindex $vss_rail 1] + $sw_n_w / 2.0 + 0.67}]
 set yc2 [expr {$yc3 + 3.55 + 1.2 + 3.595}]
 set yc1 [expr {$yc2 + 7.19 + 0.8}]
 set vdd_rail [list [expr {$yc1 + 3.215}] [expr {$yc1 + 7.215}]]
 
-set outer [expr {$centre_p + 0.6 + [res_length $rud] + 1.0 + 2 * [mos_half $sw_p_nf]}]
+# The turned M13 sets the width of the pfet source row.
+set outer [expr {max($centre_p + 0.6 + [res_length $rud] + 1.0 + 2 * [mos_half $sw_p_nf], \
+    $m13_half + 0.4 + 2 * [mos_half $src_p_nf])}]
 set sw_p_x [expr {$outer - [mos_half $sw_p_nf]}]
 set src_p_x [expr {$outer - [mos_half $src_p_nf]}]
 set src_n_x [expr {$outer - [mos_half $src_n_nf]}]
 set sw_n_x [expr {$outer - [mos_half $sw_n_nf]}]
 set ru_x [expr {$centre_p + 0.6 + [res_length $rud] / 2.0}]
 set rd_x [expr {$centre_n + 0.6 + [res_length $rud] / 2.0}]
-set rfb_x [expr {$centre_n + 0.6 + [res_length $rfb] / 2.0}]
+set rfb_x [expr {$copy_half + 0.6 + [res_length $rfb] / 2.0}]
 set ia_x [expr {$outer + 0.8}]
 set spine {2.5 8.5}
 
@@ -82,9 +98,25 @@ set cd_y [expr {[lindex $vdd_rail 1] + 1.2 + $cd_h / 2.0}]
 
 # Source and drain straps of one device: strips of parity 0 on the upper
 # half, the others on the lower half
-proc mos_straps {cx cy nf} {
-    sd_strap $cx $cy $::w $nf 0 [expr {$cy + 0.15}] [expr {$cy + $::w / 2.0 - 0.05}]
-    sd_strap $cx $cy $::w $nf 1 [expr {$cy - $::w / 2.0 + 0.05}] [expr {$cy - 0.15}]
+proc mos_straps {cx cy nf w} {
+    sd_strap $cx $cy $w $nf 0 [expr {$cy + 0.15}] [expr {$cy + $w / 2.0 - 0.05}]
+    sd_strap $cx $cy $w $nf 1 [expr {$cy - $w / 2.0 + 0.05}] [expr {$cy - 0.15}]
+}
+
+# The same for a turned device, whose strips run along x with strip 0 on
+# top: the strips of one parity strapped over the half on side (+1 or -1)
+proc turned_strap {cx cy w nf parity side} {
+    set ys {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == $parity} {lappend ys [expr {$cy + ($nf / 2.0 - $k) * $::pitch}]}
+    }
+    set x0 [expr {$cx + $side * 0.15}]
+    set x1 [expr {$cx + $side * ($w / 2.0 - 0.05)}]
+    rect metal2 $x0 [expr {[lindex $ys end] - 0.16}] $x1 [expr {[lindex $ys 0] + 0.16}]
+    foreach y $ys {
+        rect metal1 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+        rect via1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+    }
 }
 
 # m2 strap under m3 and m4, with via 2 and via 3 over all of it. Wide m3
@@ -122,16 +154,17 @@ foreach {phase s} {B 1 A -1} {
         guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
     device $nmos SrcN$phase $src_n_x $yc3 w $w l 0.15 nf $src_n_nf \
         guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
-    device $nmos SwN$phase $sw_n_x $yc4 w $w l 0.15 nf $sw_n_nf \
+    device $nmos SwN$phase $sw_n_x $yc4 w $sw_n_w l 0.15 nf $sw_n_nf \
         guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
 
     # gates: switches linked outward to IA, sources inward to BP and NB
     gate_straps $sw_p_x $yc1 $w $sw_p_nf 1 0.205
     gate_straps $src_p_x $yc2 $w $src_p_nf -1 0.205
     gate_straps $src_n_x $yc3 $w $src_n_nf -1 0.16
-    gate_straps $sw_n_x $yc4 $w $sw_n_nf 1 0.16
-    foreach {cx nf} [list $sw_p_x $sw_p_nf $src_p_x $src_p_nf $src_n_x $src_n_nf $sw_n_x $sw_n_nf] yc [list $yc1 $yc2 $yc3 $yc4] {
-        mos_straps $cx $yc $nf
+    gate_straps $sw_n_x $yc4 $sw_n_w $sw_n_nf 1 0.16
+    foreach {cx nf} [list $sw_p_x $sw_p_nf $src_p_x $src_p_nf $src_n_x $src_n_nf $sw_n_x $sw_n_nf] \
+        yc [list $yc1 $yc2 $yc3 $yc4] width [list $w $w $w $sw_n_w] {
+        mos_straps $cx $yc $nf $width
     }
 
     # VDD down to the pfet switch, n1 from it to the source's upper half.
@@ -207,20 +240,32 @@ foreach {phase s} {B 1 A -1} {
 }
 set mx 1
 
-# Bias copies on the centre line: the pfet switch copy over the BP diode, the
-# NB diode (left) and the BP mirror (right) over their nfet switch copies
-device $pmos M14 0 $yc1 w $w l 0.15 nf 1 guard 1 viagb 0 viagt 100 viagl 0 viagr 0 full_metal 1
-device $pmos M13 0 $yc2 w $w l 0.15 nf 5 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
-device $nmos M9 $nb_x $yc3 w $w l 0.15 nf 2 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
-device $nmos M11 $bp_x $yc3 w $w l 0.15 nf 2 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
-device $nmos M10 $nb_x $yc4 w $w l 0.15 nf 1 guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
-device $nmos M12 $bp_x $yc4 w $w l 0.15 nf 1 guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
-foreach {cx yc nf} [list 0 $yc1 1 0 $yc2 5 $nb_x $yc3 2 $bp_x $yc3 2 $nb_x $yc4 1 $bp_x $yc4 1] {
-    mos_straps $cx $yc $nf
+# Bias copies on the centre line. M13, M11 and M9 are turned, so their long
+# fingers lie across the gaps that the phases leave in the source rows. M14's
+# top is level with the switches', so its guard ring meets the VDD rail.
+set m14_y [expr {$yc1 + ([pfet_length $w] - [pfet_length $m14_w]) / 2.0}]
+set m11_y [expr {$yc3 + 2.6}]
+set m9_y [expr {$yc3 - 0.4}]
+set on_y [expr {[lindex $vss_rail 1] + [nfet_length $on_w] / 2.0 - 0.38}]
+device $pmos M14 0 $m14_y w $m14_w l 0.15 nf 1 guard 1 viagb 0 viagt 100 viagl 0 viagr 0 full_metal 1
+turned $pmos M13 0 $yc2 w $m13_w l 0.15 nf 2 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+turned $nmos M11 0 $m11_y w $copy_w l 0.15 nf 1 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+turned $nmos M9 0 $m9_y w $copy_w l 0.15 nf 1 guard 1 viagb 0 viagt 0 viagl 0 viagr 0 full_metal 1
+device $nmos M10 $nb_x $on_y w $on_w l 0.15 nf 1 guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
+device $nmos M12 $bp_x $on_y w $on_w l 0.15 nf 1 guard 1 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1
+mos_straps 0 $m14_y 1 $m14_w
+foreach cx [list $nb_x $bp_x] {
+    mos_straps $cx $on_y 1 $on_w
 }
-gate_straps 0 $yc2 $w 5 -1 0.205
-gate_straps $nb_x $yc3 $w 2 -1 0.16
-gate_straps $bp_x $yc3 $w 2 1 0.16
+
+# Turned straps: M13's source (outer strips) left, drain right; M11's drain
+# (upper strip) left, source right; M9's source (upper strip) left, drain right
+turned_strap 0 $yc2 $m13_w 2 0 -1
+turned_strap 0 $yc2 $m13_w 2 1 1
+turned_strap 0 $m11_y $copy_w 1 0 -1
+turned_strap 0 $m11_y $copy_w 1 1 1
+turned_strap 0 $m9_y $copy_w 1 0 -1
+turned_strap 0 $m9_y $copy_w 1 1 1
 
 # BP and NB lines along the bottom gate straps of their rows
 set bp_y [expr {$yc2 - $w / 2.0 - 0.205}]
@@ -232,61 +277,75 @@ rect metal1 [expr {-$nb_end}] [expr {$nb_y - 0.23}] $nb_end $nb_y
 netname BP metal1 4.0 [expr {$bp_y - 0.115}]
 pin NB metal1 -0.14 [expr {$nb_y - 0.23}] 0.14 $nb_y
 
-# M14: source up to VDD, drain (n6) down to M13's upper half
+# gate pads at the ends of the turned devices down to their lines. M13's
+# two gates have one pad each, below the middle at the right end and above
+# it at the left.
+set x [expr {$m13_w / 2.0 + 0.205}]
+rect metal1 $x [expr {$bp_y - 0.23}] [expr {$x + 0.23}] [expr {$yc2 - 0.095}]
+rect metal1 [expr {-$x - 0.23}] [expr {$bp_y - 0.23}] [expr {-$x}] [expr {$yc2 + 0.385}]
+set x [expr {$copy_w / 2.0 + 0.16}]
+foreach side {1 -1} {
+    rect metal1 [expr {$side * $x}] [expr {$nb_y - 0.23}] [expr {$side * ($x + 0.23)}] [expr {$m11_y + 0.145}]
+}
+
+# M11's drain up and M13's drain down onto the BP line, one on each side
+foreach xd {-3.0 3.0} y [list [expr {$m11_y + 0.08}] [expr {$yc2 - 0.16}]] {
+    rect metal2 [expr {$xd - 0.16}] [expr {$bp_y - 0.115}] [expr {$xd + 0.16}] $y
+    via via1 $xd [expr {$bp_y - 0.115}] 0.26 0.26
+}
+
+# M9's drain down onto the NB line
+set xd 3.0
+rect metal2 [expr {$xd - 0.16}] [expr {$nb_y - 0.335}] [expr {$xd + 0.16}] [expr {$m9_y - 0.08}]
+via via1 $xd [expr {$nb_y - 0.115}] 0.26 0.26
+
+# M14: source up to VDD, drain (n6) down to M13's source
 lassign [strip_range 0 1 0] x0 x1
-rect metal2 $x0 [expr {$yc1 + 0.15}] $x1 [lindex $vdd_rail 1]
+rect metal2 $x0 [expr {$m14_y + 0.15}] $x1 [lindex $vdd_rail 1]
 lassign [strip_range 0 1 1] x0 x1
-rect metal2 $x0 [expr {$yc2 + 0.15}] $x1 [expr {$yc1 - 0.15}]
+rect metal2 $x0 [expr {$yc2 + 0.32}] $x1 [expr {$m14_y - 0.15}]
+rect metal2 -0.5 [expr {$yc2 + 0.32}] $x1 [expr {$yc2 + 0.64}]
 
-# M11's drain up to M13's lower half (BP), with the diode via onto the BP line
-lassign [strip_range $bp_x 2 0] x0 x1
-set x1 [lindex [strip_range 0 5 1] 1]
-rect metal2 $x0 [expr {$yc3 + 0.15}] $x1 [expr {$yc2 - 0.15}]
+# n5 from M9 down to M10 in m2, n7 from M11 down to M12 in m3 over M9, the
+# switch copies' sources to VSS
+set drain_y [expr {$on_y + 0.05 + $on_w / 4.0}]
+lassign [strip_range $nb_x 1 0] x0 x1
+rect metal2 $x0 [expr {$on_y + 0.15}] $x1 [expr {$m9_y + 0.4}]
+lassign [strip_range $bp_x 1 0] x0 x1
 set xd [expr {($x0 + $x1) / 2.0}]
-via via1 $xd [expr {$bp_y - 0.6}] 0.26 0.26
-rect metal1 [expr {$xd - 0.185}] [expr {$bp_y - 0.8}] [expr {$xd + 0.185}] $bp_y
-
-# M9's drain onto the NB line beside its lower half
-lassign [strip_range $nb_x 2 0] x0 x1
-set xd [expr {$x1 - 0.16}]
-rect metal2 [expr {$xd - 0.16}] [expr {$nb_y - 0.8}] $x1 [expr {$yc3 + 0.15}]
-via via1 [expr {$xd + 0.05}] [expr {$nb_y - 0.6}] 0.26 0.26
-rect metal1 [expr {$xd - 0.135}] [expr {$nb_y - 0.8}] [expr {$xd + 0.235}] $nb_y
-
-# n5 and n7 from the diodes' lower halves to the switch copies' upper halves,
-# their sources to VSS
+via via2 $xd [expr {$m11_y - 0.24}] 0.4 0.4
+via via2 $xd $drain_y 0.4 0.4
+rect metal3 [expr {$xd - 0.2}] $drain_y [expr {$xd + 0.2}] [expr {$m11_y - 0.24}]
 foreach cx [list $nb_x $bp_x] {
-    lassign [strip_range $cx 2 1] x0 x1
-    lassign [strip_range $cx 1 0] u0 u1
-    rect metal2 [expr {min($x0, $u0)}] [expr {$yc4 + 0.15}] [expr {max($x1, $u1)}] [expr {$yc3 - 0.15}]
     lassign [strip_range $cx 1 1] x0 x1
-    rect metal2 $x0 [lindex $vss_rail 0] $x1 [expr {$yc4 - 0.15}]
+    rect metal2 $x0 [lindex $vss_rail 0] $x1 [expr {$on_y - 0.15}]
 }
 
 # always-on gates: M10 and M12 to VDD down the centre in m3, M14 to VSS up
 # beside it. The single-finger pads left unconnected get enough m1 to meet
 # its minimum area.
-set top_pad [expr {$yc4 + $w / 2.0 + 0.16}]
+set top_pad [expr {$on_y + $on_w / 2.0 + 0.16}]
 foreach x [list $nb_x $bp_x] {
-    rect metal1 [expr {$x - 0.3}] [expr {$yc4 - $w / 2.0 - 0.39}] [expr {$x + 0.3}] [expr {$yc4 - $w / 2.0 - 0.16}]
+    rect metal1 [expr {$x - 0.3}] [expr {$on_y - $on_w / 2.0 - 0.39}] [expr {$x + 0.3}] [expr {$on_y - $on_w / 2.0 - 0.16}]
 }
-rect metal1 -0.3 [expr {$yc1 + $w / 2.0 + 0.205}] 0.3 [expr {$yc1 + $w / 2.0 + 0.435}]
+rect metal1 -0.3 [expr {$m14_y + $m14_w / 2.0 + 0.205}] 0.3 [expr {$m14_y + $m14_w / 2.0 + 0.435}]
 rect metal1 [expr {$nb_x - 0.145}] $top_pad [expr {$bp_x + 0.145}] [expr {$top_pad + 0.23}]
 via via1 0 [expr {$top_pad + 0.115}] 0.26 0.26
 via via2 0 [expr {$top_pad + 0.115}] 0.4 0.4
 rect metal3 -0.2 [expr {$top_pad - 0.1}] 0.2 [lindex $vdd_rail 1]
-set bottom_pad [expr {$yc1 - $w / 2.0 - 0.205}]
+set bottom_pad [expr {$m14_y - $m14_w / 2.0 - 0.205}]
 rect metal1 -0.145 [expr {$bottom_pad - 0.23}] 0.145 $bottom_pad
 rect metal1 -1.185 [expr {$bottom_pad - 0.8}] 0.145 [expr {$bottom_pad - 0.23}]
 via via1 -1.0 [expr {$bottom_pad - 0.6}] 0.26 0.26
 via via2 -1.0 [expr {$bottom_pad - 0.6}] 0.4 0.4
 rect metal3 -1.2 [lindex $vss_rail 0] -0.8 [expr {$bottom_pad - 0.4}]
 
-# n-well over both pfet rows, joined between the rows at the switches
+# n-well over both pfet rows, joined between the rows at the switches and M14
 rect nwell [expr {-$outer}] [expr {$yc2 - 3.595}] $outer [expr {$yc2 + 3.595}]
-foreach x [list [expr {-$sw_p_x}] 0 $sw_p_x] half [list [mos_half $sw_p_nf] $centre_p [mos_half $sw_p_nf]] {
-    rect nwell [expr {$x - $half}] [expr {$yc2 + 3.5}] [expr {$x + $half}] [expr {$yc1 - 3.5}]
+foreach x [list [expr {-$sw_p_x}] $sw_p_x] {
+    rect nwell [expr {$x - [mos_half $sw_p_nf]}] [expr {$yc2 + 3.5}] [expr {$x + [mos_half $sw_p_nf]}] [expr {$yc1 - 3.5}]
 }
+rect nwell [expr {-$centre_p}] [expr {$yc2 + 3.5}] $centre_p [expr {$m14_y - [pfet_length $m14_w] / 2.0 + 0.1}]
 
 # rails shared by both phases, m1 to m3 with vias over their length
 foreach rail [list $vss_rail $vdd_rail] name {VSS VDD} {
