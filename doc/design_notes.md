@@ -367,6 +367,40 @@ so the drawn reference gates should see about 0.01 less of the wave than the sch
 simulated. The cell is 83.9 by 113.0 um (9486 um2, against 9635 um2 before), because the shorter pair takes
 1.9 um off the row and the capacitors still fit within R_b's height.
 
+**lo_drv redrawn at the new switch and bias-copy sizes.** The schematic now has nfet switches of 16 um in
+three fingers, the bias copies M9 and M11 at 12 um in one finger and M13 at 30 um in two, and the always-on
+copies M10 and M12 at 1.6 um and M14 at 4 um. Fingers of 12 and 15 um do not fit the 5 um rows, so we turned
+M13 to lie across the centre gap of the pfet source row, and M11 and M9 to lie one over the other across the
+gap of the nfet source row. Their gate pads are at the finger ends and are strapped down to the BP and NB
+lines there. M10 and M12 sit just above the VSS rail and M14 stays in the pfet switch row. The phases, rows,
+labels and current straps are as before. The turned M13 is 17.2 um long, so the phase devices moved 1.47 um
+outwards, which fits inside the width that Cc sets, and R_fb moved 4.3 um outwards to clear M11 and M9. The cell is still 84.1 by 101.9 um (8568 um2).
+
+A 16 um switch in three fingers has 5.333 um fingers. The PCell puts each half of a finger on the 5 nm grid
+and draws 5.333 as 5.33, so the script asks for 5.33 (W 15.99 um, 0.06 % under the schematic, which LVS
+accepts). The longer fingers would have left the switch's bottom gate strap 0.115 um from the VSS rail, under
+metal 1's 0.14 um spacing, so the nfet switch row is 0.165 um higher and the n2 plate above it that much
+shorter.
+
+In the first cut, M13's drain strap and M11's drain riser were both on phase A's side of the centre line,
+under YA's spine and plate. BP then coupled 10.45 fF to YA against 9.17 fF to YB, and this 1.3 fF difference
+lets the antiphase outputs reach BP. M13's drain is now strapped on phase B's side and dropped onto the BP
+line there, with its source strap on phase A's side, which brings the two to 9.76 and 9.94 fF. The table gives
+the extracted capacitance from `signoff extract signoff/lo_drv.toml`, before (the layout and schematic of
+commit b8e50ca) and after.
+
+| Net | to VSS, before (fF) | to VSS, after (fF) | total, after (fF) | after, largest parts by the other net (fF) |
+|---|---|---|---|---|
+| GLO | 27.85 | 27.85 | 159.4 | YA 130.6, VSS 27.9, GLOB 0.9 |
+| GLOB | 27.85 | 27.85 | 159.4 | YB 130.6, VSS 27.9, GLO 0.9 |
+| NB | 15.35 | 15.58 | 36.1 | VSS 15.6, YB 5.0, YA 4.8, net2 3.3, net4 3.3, net5 2.7 |
+| BP | 5.89 | 5.99 | 72.6 | VDD 19.7, YB 9.9, YA 9.8, net1 8.6, net3 8.6, net6 6.7, VSS 6.0 |
+
+GLO and GLOB do not change, because Cc, R_B and the gate ports were left where they were. The extracted
+netlist has 197 transistors (one a finger) against 202 before, and 947.4 fF of wiring capacitance against
+934.8 fF. `signoff run signoff/lo_drv.toml --only drawn` passes DRC, LVS and extraction. The gate swing
+bench was not rerun for this change.
+
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, at three crossings of the specification's ranges
