@@ -38,7 +38,7 @@ CORNERS = {
 CASES = {
     "tt": ("tt", 1.0),
     "tt_swing_m20": ("tt", 0.69),
-    "tt_swing_p20": ("tt", 1.55),
+    "tt_swing_p20": ("tt", 1.8),
     "ss_cold_rclow": ("ss_cold_rclow", 1.0),
     "ff_hot_lowv": ("ff_hot_lowv", 1.0),
     "ff_cold_rchigh": ("ff_cold_rchigh", 1.0),

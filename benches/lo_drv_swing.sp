@@ -6,7 +6,7 @@ lo_drv gate swing: lo_buf from a 0 dBm LO, the core's gates as the load, swing_c
 
 * LO through 50 ohm a side, 0.6325 V EMF is 0 dBm available
 * VB where the whole circuit calibrates to, because the switches' gate capacitance follows it
-.param flo=1.21g lo_amp=0.6325 vbias={vdd/2+0.70}
+.param flo=1.21g lo_amp=0.6325 vbias={vdd/2+0.59}
 vlop slop 0 sin(0 {lo_amp} {flo} 0 0 0)
 vlon slon 0 sin(0 {lo_amp} {flo} 0 0 180)
 rlop slop lop 50

@@ -1,9 +1,11 @@
 bunsub swing loop: gate swing from the LO's start, the LO stepped by 3 dB, the drive stepped at the loop break
 * lo_buf, lo_drv, swing_ctl and core as joined in bunsub.sch
 
-* Events fall on whole LO periods, 121 periods (100 ns) apart after 218 (180 ns) of start.
+* Events fall on whole LO periods after 218 (180 ns) of start: the LO steps 121 periods
+* (100 ns) apart, the drive steps 182 (150 ns) apart, since the loop's tail at ss 85 C
+* still moves 100 ns after a drive step.
 .param flo=1.21g lo_amp=0.6325
-.param n_up=218 n_down=339 n_ctl_up=460 n_ctl_down=581 n_end=702
+.param n_up=218 n_down=339 n_ctl_up=460 n_ctl_down=642 n_end=824
 .param t_up={n_up/flo} t_down={n_down/flo} t_ctl_up={n_ctl_up/flo} t_ctl_down={n_ctl_down/flo}
 * the run ends half a period late, because ngspice rounds its stop time to six digits
 .param t_stop={(n_end+0.5)/flo}

@@ -37,6 +37,10 @@ ROWS = [
     ("final code", "calibration", "code", "2 to 29", 0, True, CORNERS),
     ("duty step per code", "calibration", "duty_step_pct", "<= 1.2 %", 2, True, CORNERS),
     ("gate swing", "calibration", "gate_pp_glo_v", "", 3, True, CORNERS),
+    ("held swing, code 16", "swing_loop", "swing_pp_v", ">= 1.0 V", 3, False, CORNERS),
+    ("swing loop overshoot after a drive step", "swing_loop", "swing_overshoot_pct", "<= 25 %", 1, False, CORNERS),
+    ("LO start to the swing within 2 %", "swing_loop", "swing_start_ns", "<= 125 ns", 1, False, CORNERS),
+    ("held swing moved by the LO 3 dB up", "swing_loop", "swing_step_pct", "-1 to 1 %", 3, False, CORNERS),
     ("LO leakage at the RF pins, stretch", "calibration", "lo_leak_dbm", "<= -50 dBm", 1, True, CORNERS),
     ("IF amplifier phase margin", "stability", "pm_dm_deg", ">= 45 deg", 1, False, CORNERS),
     ("CMFB phase margin", "stability", "pm_cm_deg", ">= 45 deg", 1, False, CORNERS),
@@ -49,12 +53,15 @@ ROWS = [
     ("code after the ramp", "startup", "ramp_code", "", 0, False, CORNERS),
     ("LO last stage self-bias error", "startup", "drv_self_bias_mv", "<= 50 mV", 2, False, CORNERS),
     ("DAC foot above S", "startup", "dac_foot_above_s_v", "0.45 to 0.95 V", 3, False, CORNERS),
+    ("largest bias ripple after start-up", "startup", "bias_ripple_mv", "<= 45 mV", 1, False, CORNERS),
+    ("gate stress, any MOSFET", "startup", "gate_stress_v", "<= 1.98 V", 3, False, CORNERS),
     ("DSB noise figure, stretch, estimate", "noise", "nf_dsb_db", "<= 14 dB at tt", 1, False, ["tt"]),
     ("model against transistors", "model", "cg_error_db", "<= 1 dB", 2, False, CORNERS),
     ("model's gain at 20 MHz", "model", "cg_model_db", ">= 3 dB at tt", 2, False, CORNERS),
     ("transistors' gain, code held", "model", "cg_transistor_db", "", 2, False, CORNERS),
     ("code nearest 50 % in the model", "model", "code", "", 0, False, CORNERS),
-    ("R_on at the gate peak", "model", "ron_ohm", "", 1, False, CORNERS),
+    ("R_on at the gate peak", "model", "ron_ohm", "<= 25 ohm", 1, False, CORNERS),
+    ("IF pole, model", "model", "if_pole_mhz", "", 1, False, CORNERS),
     ("SAR bench, one RTL run", "sar_bench", "failures", "0", 0, False, ["tt"]),
     ("reset test, one RTL run", "sar_reset", "failures", "0", 0, False, ["tt"]),
     ("setup slack, slow and fast, 5 % derate", "sar_flow", "setup_slack_ns", ">= 0 ns", 2, False, ["tt"]),
@@ -65,7 +72,7 @@ ROWS = [
 # the drawn cells' own rows: (label, configuration, row, limit, decimals)
 CELL_ROWS = [
     ("switch on-resistance, gate at 2.1 V (core)", "core", "switch_on_resistance", "<= 22 ohm", 1),
-    ("gate swing into the core (lo_drv)", "lo_drv", "gate_swing", "0.42 to 0.90 V", 3),
+    ("gate swing into the core (lo_drv)", "lo_drv", "gate_swing", "0.90 to 1.35 V", 3),
 ]
 CELL_CORNERS = ["tt", "ss_hot", "ff_cold"]
 
@@ -176,6 +183,7 @@ SOURCES = {
     "calibration": WHOLE,
     "startup": WHOLE,
     "stability": WHOLE,
+    "swing_loop": "transistors, core and lo_drv extracted, bias_dac at code 16",
     "noise": WHOLE + ", .noise estimate",
     "model": "model, against transistors",
     "sar_bench": "RTL in Icarus",
@@ -195,13 +203,14 @@ KEY_PARAMETERS = [
     ("switch duty after calibration", ["duty", "duty_mismatch"]),
     ("start-up after the supply ramp", ["startup"]),
     ("model against transistors", ["model_agreement"]),
+    ("held gate swing", ["swing_level"]),
+    ("R_on at the calibrated gate peak", ["switch_on_resistance"]),
     ("DSB noise figure, estimate", ["noise_figure"]),
     ("LO leakage at the RF pins", ["lo_leakage"]),
 ]
 # figures that no row judges at every corner, printed beside the rows: (label, bench, figure, unit, source)
 KEY_FIGURES = [
     ("supply power at every corner", "conversion", "power_mw", "mW", WHOLE),
-    ("R_on at the gate peak, code nearest 50 %", "model", "ron_ohm", "ohm", "block run of the extracted switch"),
     ("gate swing after calibration", "calibration", "gate_pp_glo_v", "V pp", WHOLE),
 ]
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")

@@ -2,10 +2,10 @@
 
 .PHONY: review-swing review-strobe review-load review-extracted review-extracted-tight review-lo-level
 
-# the swing that swing_ctl holds, moved by its VREF step: x0.69 and x1.55 move
+# the swing that swing_ctl holds, moved by its VREF step: x0.69 and x1.8 move
 # the gate swing by about -20 % and +20 % at tt
 review-swing: deps all
-	$(PYTHON) benches/review.py swing --at swing_scale=0.69,1.55
+	$(PYTHON) benches/review.py swing --at swing_scale=0.69,1.8
 
 # CLK delayed against the fixed 2LO phase
 review-strobe: deps all

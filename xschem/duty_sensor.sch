@@ -478,7 +478,7 @@ C {lab_pin.sym} -1020 280 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -600 160 1 0 {name=l8 sig_type=std_logic lab=VF}
 C {sky130_fd_pr/res_high_po.sym} -1400 450 0 0 {name=RPR
 W=1.41
-L=17.9
+L=19.0
 model=res_high_po
 spiceprefix=X
 mult=1}

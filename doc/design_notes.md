@@ -99,6 +99,43 @@ more at ff -40 C sets this spread.
 kit's res_high_po PCell draws only 0.35, 0.69, 1.41, 2.85 and 5.73 um, and LVS compares widths within
 1 %. R_S is 2.85 by 10 um and R_B 1.41 by 11 um, at nearly the same resistance.
 
+### Held swing
+
+The gate swing used to follow R_S, Cc and the gate capacitance, from 0.45 V pp at ss 85 C to 0.69 V at
+ff -40 C, and the calibrated duty followed the swing. The last stage is now a current-limited inverter:
+per phase a pfet switch and a 300 um pfet source above YA, a 120 um nfet source and an nfet switch below
+it, so YA ramps at I/Cc and the gate wave is close to a triangle. swing_ctl holds the swing at a fixed
+fraction of VDD. A 5 um over 3 um MIM divider on each gate feeds a max follower, which is compared with
+a follower of a VDD divider tap (VREF), and a pfet OTA integrates the difference on a 15 um MIM (CTLO,
+joined to CTLI on the top sheet). CTLI sets the current of the pfet that feeds NB, and the nfet and
+pfet sources mirror NB at ten times their bias copies. Each copy sits behind a 1/10 copy of its stage's
+switch, which is always on, so its V_DS matches the stage's.
+
+The entries below are from the block run of the drive with the sensor (`make drive-sensor-run`,
+benches/drive_sensor.py, schematics) and from the swing loop bench, unless they say otherwise.
+
+**Bias copies at another ratio than the stage.** The first drawn sheet put the copies at 1/12 of the
+sources but behind switch copies of 5 um, a third of the nfet switch and an eighth of the pfet switch.
+The up and down currents then differed, the triangle leaned, and with the swing loop closed the
+calibrated duty at tt rose from 49.5 % to 57.3 % (block run, netlists of the prototype against those
+of the sheet, kept out of the repository). The copies and their switches are now 1/10 of the stage
+throughout, as in the prototype.
+
+**Swing under 1.0 V pp at ss 85 C.** With VREF 0.0973 VDD above the detector's tap the loop held
+0.981 V pp at ss 85 C and 0.60 VDD elsewhere. The tap step is now 3.05 um of 28.77 um, which holds
+1.02 V at ss 85 C and 1.15 V at tt (`signoff sim` of the swing loop bench at the five corners,
+schematics).
+
+**The swing loop's tail at ss 85 C.** After a drive step at the loop break the swing at ss 85 C was
+still 2 mV off its final level 100 ns later, so the bench could not read a settled level. The drive
+steps are now 150 ns apart.
+
+**Loop dynamics.** The swing loop bench steps the drive by 60 mV at the CTLO to CTLI break once the
+loop has settled. The swing's overshoot is 6.9 % at ss -40 C and up to 21.8 % at ff -40 C (two
+ringing half-cycles), and the swing is within 2 % of its level 60 to 110 ns after the LO starts,
+ahead of reset release at 175 ns. A 3 dB step of the LO's power moves the held swing by under 0.1 %,
+because lo_buf limits.
+
 ## IF amplifier
 
 **Cold PMOS cannot trip an inverter at VDD/2.** The pfet_01v8 carries about 0.1 uA/um with its gate
@@ -243,6 +280,66 @@ between calibrations.
 **Residual spread from the gate amplitude.** The calibrated duty follows the gate amplitude: 47.5 % at
 ss 85 C (0.44 V peak to peak) and 52.8 % at ff 85 C (0.64 V) in the CI run of commit 6f45cf7. This uses most of the 4 % line before
 mismatch. Holding the amplitude within +-10 %, or a reference that scales with it, would recover it.
+
+### Trip referenced to the wave's peak, set aside
+
+The plan left two ways open for a duty that holds at every crossing: a trip that ignores the
+amplitude, by comparing the replica's mean conductance with a fixed fraction of its conductance at
+the wave's own peak, or a held amplitude. The block run decided between them. With the held swing
+and the k-referenced sensor it gave:
+
+| case | code | calibrated duty (%) | swing (V pp) | swing over VDD | R_on at the peak (ohm) |
+|---|---|---|---|---|---|
+| tt | 12 | 50.50 | 1.149 | 0.638 | 14.9 |
+| ss 85 C | 15 | 53.95 | 1.022 | 0.598 | 22.0 |
+| ff -40 C | 12 | 49.21 | 1.231 | 0.651 | 9.4 |
+| ss -40 C | 7 | 51.40 | 1.041 | 0.609 | 14.4 |
+| ff 85 C | 15 | 55.10 | 1.234 | 0.653 | 19.0 |
+| ss -40 C 1.71 V rc low | 7 | 54.64 | 1.047 | 0.612 | 14.0 |
+| ff 85 C 1.71 V rc low | 17 | 54.40 | 1.078 | 0.631 | 21.7 |
+| ff -40 C 1.89 V rc high | 14 | 47.30 | 1.235 | 0.653 | 9.2 |
+| ff 85 C 1.71 V rc high | 16 | 50.16 | 1.079 | 0.631 | 22.9 |
+| ss -40 C 1.89 V rc low | 6 | 52.60 | 1.216 | 0.643 | 12.0 |
+| tt, swing target x0.69 | 16 | 46.10 | 0.929 | 0.516 | 18.4 |
+| tt, swing target x1.55 | 3 | 60.30 | 1.329 | 0.738 | 13.4 |
+
+(`make drive-sensor-run` at commit cefe12f, reference load 17.9 um.) The same run computes, from the
+switches' own gds, the trip that an ideal peak reference would give (centred at tt): 49.7 % to 51.0 %
+at every case with data, so the peak reference would remove most of the spread if the peak could be
+taken to within a few millivolts. The sensor's own comparison of the replica with the k-referenced
+pair, from the same gds, spreads from 49.2 % to 54.7 % at the locked corners, so the spread is the
+k-reference's and not the comparator's. It moves by about +0.5 % of duty for +1 % of swing.
+
+A peak reference (cell peak_ref, three recorded attempts with block runs on netlists kept out of the
+repository) took the peak of GLO and GLOB with nfet followers onto a held node, took VB through a
+matched follower, and set the reference pair's gate RG at VB plus the difference with a switched
+capacitor at the CLK rate. RG had to sit within about 4 mV of the peak, because the trip moved by
+about 0.25 % of duty a millivolt of RG. It missed by far more:
+
+- Equal bleed currents on both followers put RG 87 to 120 mV under the peak, because the peak
+  follower conducts only near the top of the wave and needs the larger gate drive. Trips spread from
+  40.2 % (ss 85 C, code 0) to 51.4 %.
+- Bleeding the VB follower 20 and 7 times harder put RG 79 to 117 mV over the peak, then 12 to 55 mV
+  over it at the calibrated codes (63 mV at the larger swing). The error grows with temperature,
+  which fits followers in strong inversion: the peak follower's gate drive goes as the cube root of
+  its mean current and the DC follower's as the square root, so mobility moves them apart. Calibrated duty
+  49.0 % to 57.5 % over the corners and crossings, and code 0 at the +20 % swing.
+- The switch that sets RG injected 15 to 27 mV when CLK fell, ahead of every comparator decision.
+
+A weak-inversion follower pair would leave an error of (n kT/q) ln(N mean(exp((v - peak)/(n kT/q))))
+that a fixed bleed ratio N nulls at one corner only: from the block run's gate waves it spreads RG by
+about +-13 mV over the corners (an idealised estimate, not simulated), still three times the allowance. The peak reference is therefore set
+aside, and the held swing with the k-referenced sensor is kept. The duty's move with the swing alone
+(-4.4 % and +9.8 % of duty for the swing moved by -19 % and +16 %) stays far from the plan's +-1 %, and its spread
+over the corners and crossings (47.3 % to 55.1 % before centring) is about what the unheld drive gave.
+
+**Larger load resistors do not help.** With both sensor loads twice as long (22 and 35.8 um), so that
+RX stands half as far above S, the four extreme cases spread from 46.0 % to 54.3 %, against 47.3 % to
+55.1 % (block run on a netlist variant kept out of the repository). The spread does not come from the
+pairs' V_DS.
+
+**Centring.** The reference load is 19.0 um, which moves the trip by about -1.2 % from the block run
+above and centres the locked corners and the crossings together.
 
 ## Drawn cells
 
