@@ -27,11 +27,13 @@ CODE_WAVE = 16
 # -40 dBm available a tone: 8.944 mV differential EMF, 4.472 mV a side
 TONE = 4.472e-3
 # The gate wave settles with the coupling capacitors' bias over some tens of ns
-# (at ss -40 C its duty still falls by 0.4 % after 60 ns, design review LR-3). It
-# is read from the last ten LO periods of a 120 ns run, and the ten before must
+# (at ss -40 C its duty still falls by 0.4 % after 60 ns, design review LR-3), and
+# with the swing loop's slow tail at ss 85 C a 120 ns run still moved the duty by
+# 0.55 % between folds. It is read from the last ten LO periods of a 200 ns run,
+# and the ten before must
 # give every switch the same duty within FOLD_TOLERANCE_PCT, under a quarter of
 # one code's duty step.
-T_WAVE = 120e-9
+T_WAVE = 200e-9
 FOLD_PERIODS = 10
 FOLD_TOLERANCE_PCT = 0.1
 T_HELD = 160e-9

@@ -13,10 +13,11 @@ vdd vdd 0 {vdd}
 
 * CTLI held where the running swing loop leaves it, as VDD - CTLI, the source to
 * gate voltage of the pfet that feeds NB. The swing loop bench (ctl_drop_v, mean
-* over the 40 LO periods before its first step, schematics) settles it at 1.333 V
-* at ff 85 C, 1.375 V at ss 85 C, 1.413 V at tt, 1.474 V at ff -40 C and 1.512 V
-* at ss -40 C. The last stages run at both ends of that range, rounded outward.
-.param ctl_weak=1.30 ctl_strong=1.55 ctl_end=0
+* over the 40 LO periods before its first step, core and lo_drv extracted) settles
+* it at 1.246 V at ff 85 C, 1.288 V at ss 85 C, 1.339 V at tt, 1.393 V at ff -40 C
+* and 1.449 V at ss -40 C. The last stages run at both ends of that range, rounded
+* outward.
+.param ctl_weak=1.20 ctl_strong=1.50 ctl_end=0
 vctl vdd ctli dc {ctl_weak + ctl_end*(ctl_strong - ctl_weak)}
 
 * LO and RF sources quiet, through their source resistance

@@ -21,7 +21,8 @@ STEP = T_LO / 50
 # end values that a good start must reach, besides settling
 CM_TOLERANCE = 0.020
 SELF_BIAS_TOLERANCE = 0.050
-SWING_PP = (0.40, 1.00)
+# the gate swing that swing_ctl holds, as lo_drv's gate_swing row bounds it
+SWING_PP = (0.90, 1.35)
 VB_RANGE = (0.75, 1.00)
 FOOT_RANGE = (0.45, 0.95)
 # supply ramp start and reset release, as the deck states them

@@ -4,18 +4,18 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Sizes (5 um fingers unless given)
 set w 5.0
-set sw_p_nf 8
+set sw_p_nf 12
 set src_p_nf 60
 set src_n_nf 24
-set sw_n_nf 3
-# 16 um in three fingers would be 5.333 um, but the PCell puts each half of a
-# finger on the 5 nm grid, so it draws 5.333 as 5.33 (W 15.99 um, within LVS's 1 %).
+set sw_n_nf 5
+# The nfet switch is five 5.33 um fingers (W 26.65 um): a 6 um finger breaks the
+# spacing to the bias copies above the VSS rail.
 set sw_n_w 5.33
 # bias copies: M14, M13 (two fingers), M9 and M11, M10 and M12
-set m14_w 4.0
+set m14_w 6.0
 set m13_w 15.0
 set copy_w 12.0
-set on_w 1.6
+set on_w 2.65
 set cd_side 17.9
 set cc_side 38.7
 # The kit's PCell clamps a MIM's sides to 30 um unless given larger limits.

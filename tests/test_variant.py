@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from bunsub.variant import VariantError, move_tap, scale_devices
@@ -102,3 +104,11 @@ def test_move_tap_fails_on_missing_nets_and_bad_scales():
     # a step of 2.8 um grown by 2.9x needs more than the top's 5.27 um
     with pytest.raises(VariantError):
         move_tap(DIVIDER, "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VDET"), ("VDD", "VREF"), 2.9)
+
+
+def test_move_tap_on_the_built_swing_ctl():
+    built = Path(__file__).resolve().parent.parent / "build" / "netlist" / "swing_ctl.spice"
+    assert built.exists(), "run make netlists first"
+    text = move_tap(built.read_text(), "swing_ctl", "sky130_fd_pr__res_high_po", ("VREF", "VDET"),
+                    ("VDD", "VREF"), 1.2)
+    assert text != built.read_text()

@@ -5,13 +5,15 @@ V {}
 S {}
 E {}
 T {phase A} -420 30 0 0 0.3 0.3 {}
-T {C_d, 4x the switch gates} -300 300 0 0 0.2 0.2 {}
-T {drops under 60 mV at 2 mA} 120 70 0 0 0.2 0.2 {}
+T {C_d, 2.7x the switch gates} -300 300 0 0 0.2 0.2 {}
+T {W 60: the swing reaches the loop's
+target at ss 85 C with the drawn wiring} 120 70 0 0 0.2 0.2 {}
 T {10x M13,
 about 2 mA with V_DS
 down to 0.25 V} 120 160 0 0 0.2 0.2 {}
 T {10x M9} 120 310 0 0 0.2 0.2 {}
-T {drops under 60 mV at 2 mA} 120 410 0 0 0.2 0.2 {}
+T {W 26.65 in five 5.33 um fingers,
+for the swing at ss 85 C as M1} 120 410 0 0 0.2 0.2 {}
 T {R_fb, self-bias
 about 6 ns with C_d} 390 370 0 0 0.2 0.2 {}
 T {R_u and R_d hold YA's mean
@@ -170,8 +172,8 @@ N 160 1600 160 1780 {}
 N 60 1700 160 1700 {}
 C {sky130_fd_pr/pfet_01v8.sym} -20 80 0 0 {name=M1
 L=0.15
-W=40
-nf=8
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -212,8 +214,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -20 420 0 0 {name=M4
 L=0.15
-W=16
-nf=3
+W=26.65
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -261,8 +263,8 @@ C {opin.sym} 1020 250 0 0 {name=p4 lab=GLO}
 C {ipin.sym} 860 380 0 0 {name=p5 lab=VB}
 C {sky130_fd_pr/pfet_01v8.sym} -20 720 0 0 {name=M5
 L=0.15
-W=40
-nf=8
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -303,8 +305,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -20 1060 0 0 {name=M8
 L=0.15
-W=16
-nf=3
+W=26.65
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,7 +370,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -180 1700 0 1 {name=M10
 L=0.15
-W=1.6
+W=2.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,7 +386,7 @@ C {ipin.sym} -420 1550 0 0 {name=p12 lab=NB}
 C {lab_pin.sym} -140 1700 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 40 1360 0 0 {name=M14
 L=0.15
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,7 +428,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 40 1700 0 0 {name=M12
 L=0.15
-W=1.6
+W=2.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

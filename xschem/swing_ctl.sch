@@ -427,8 +427,8 @@ spiceprefix=X
 C {lab_wire.sym} 1090 190 0 0 {name=l15 sig_type=std_logic lab=TB}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 150 0 0 {name=MS
 L=0.5
-W=20.0
-nf=2
+W=40.0
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
