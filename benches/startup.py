@@ -24,16 +24,19 @@ SELF_BIAS_TOLERANCE = 0.050
 # the gate swing that swing_ctl holds, as lo_drv's gate_swing row bounds it
 SWING_PP = (0.90, 1.35)
 VB_RANGE = (0.75, 1.00)
-FOOT_RANGE = (0.45, 0.95)
+DIODE_RANGE = (0.45, 0.95)
 # supply ramp start and reset release, as the deck states them
 T_RAMP = "5n"
 RST_RISE = "525n"
 # outputs of lo_drv's last stages, for the self-bias check
 DRIVE_OUTPUTS = ("xdut.xdrv.ya", "xdut.xdrv.yb")
+# The DAC's foot diode has its gate on tap 24, so the string's foot T0 sits 24 steps
+# below the diode's V_GS; the diode's gate is the node that sits one threshold above S.
+DAC_DIODE_GATE = "xdut.xdac.t[24]"
 # the bench's own nodes, saved with every MOSFET terminal
 BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp",
                "ifn", "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia",
-               "xdut.ib", *DRIVE_OUTPUTS, "xdut.xdac.t0"]
+               "xdut.ib", *DRIVE_OUTPUTS, "xdut.xdac.t0", DAC_DIODE_GATE]
 # signoff gives the bench 40 minutes
 TIMEOUT = 2400
 
@@ -154,6 +157,7 @@ def main():
     drive_in = {"ia": waves["xdut.ia"], "ib": waves["xdut.ib"]}
     drive_out = dict(zip(("ia", "ib"), (waves[name] for name in DRIVE_OUTPUTS)))
     dac_foot = waves["xdut.xdac.t0"]
+    dac_gate = waves[DAC_DIODE_GATE]
 
     # gate stress of every MOSFET of the simulated netlist, over the whole run
     worst = stress.worst(devices, t, waves)
@@ -174,7 +178,7 @@ def main():
         raise SystemExit(f"run ends at {t[-1] * 1e9:.1f} ns, before reset release")
     if_cm = 0.5 * (ifp + ifn)
     biases = {"lia": lia, "lib": lib, "vb": vb, "s": node_s, "if_cm": if_cm,
-              "ia": drive_in["ia"], "ib": drive_in["ib"], "dac_foot": dac_foot}
+              "ia": drive_in["ia"], "ib": drive_in["ib"], "dac_foot": dac_foot, "dac_gate": dac_gate}
     times, finals = {}, {}
     for name, wave in biases.items():
         times[name], finals[name] = measure.trailing_settle(t, wave, PERIOD, 0.01 * vdd, t90,
@@ -214,16 +218,17 @@ def main():
     for name in ("lia", "lib", "ia", "ib"):
         if abs(finals[name] - stage_out[name]) > SELF_BIAS_TOLERANCE:
             faults.append(f"LO stage {name} ends {finals[name] - stage_out[name]:+.3f} V from its output")
-    # the DAC's foot diode sits about one threshold above S
-    foot = finals["dac_foot"] - finals["s"]
-    if not FOOT_RANGE[0] <= foot <= FOOT_RANGE[1]:
-        faults.append(f"DAC foot ends {foot:.3f} V above S, outside {FOOT_RANGE}")
+    # the DAC's foot diode's gate sits about one threshold above S
+    diode = finals["dac_gate"] - finals["s"]
+    if not DIODE_RANGE[0] <= diode <= DIODE_RANGE[1]:
+        faults.append(f"DAC diode's gate ends {diode:.3f} V above S, outside {DIODE_RANGE}")
 
     for name in biases:
         print(f"final_{name}_v = {finals[name]:.4f}")
     drift = max(abs(finals[name] - stage_out[name]) for name in ("ia", "ib"))
     print(f"drv_self_bias_mv = {drift * 1e3:.2f}")
-    print(f"dac_foot_above_s_v = {foot:.4f}")
+    print(f"dac_foot_above_s_v = {finals['dac_foot'] - finals['s']:.4f}")
+    print(f"dac_diode_vgs_v = {diode:.4f}")
     for name in ("glo", "glob"):
         print(f"final_{name}_pp_v = {finals[name]:.4f}")
         print(f"settle_{name}_ns = {times[name] * 1e9:.2f}")

@@ -573,3 +573,149 @@ Findings on the logic, and what covers each:
   logic_hold_slack).
 - OpenROAD takes every core unless told. The flow script sets NUM_CORES to 2, and TMPDIR=/tmp for
   Yosys's abc.
+
+Review of the built specification
+---------------------------------
+
+A reader with no part in the design read the landed downconverter as at a design review: a fresh-clone CI
+run with an empty HOME (SIGNOFF PASS bunsub, core and lo_drv), the model's code and tests, the logic's
+benches and flow reports, the datasheet and the pending list, with short runs of its own (the start-up
+measure on the CI's waveforms with disturbances added, the model's gate-wave deck run longer, a copy of
+the model with its Fourier kernel reversed, copies of sar_cal with an output left unreset).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - LR-1
+     - serious
+     - Every bias was a trailing 100 ns mean, so a disturbance whose period divides 100 ns cancelled out of
+       its settling time and final value: with 20 MHz at +-150 mV, or 60 MHz at +-300 mV, added to S and
+       the IF outputs of the ss -40 C start-up run, the bench still printed 263.08 ns and exited 0.
+     - The start-up bench prints each bias's ripple (peak to peak of its one-LO-period mean over the
+       100 ns before reset release) for S, VB, the IF output CM, the LO stages' inputs and the DAC foot,
+       and the largest as bias_ripple_mv. Row bias_ripple holds it to 45 mV, just above the CLK
+       kickback on the IF output CM (40 mV at ff 85 C).
+     - startup at every corner (row bias_ripple); tests/test_startup_measure.py: a synthetic bias with
+       20 MHz at +-150 mV reads 300 mV and fails the 45 mV row, 60 MHz is read too, a clean bias reads
+       nothing, a garbled input fails
+   * - LR-2
+     - serious
+     - The model printed neither the conductance's 2LO coefficient against code nor an IF pole.
+     - The model bench prints, for every code, the 2LO coefficient of each RF node's pair (mS, and over
+       the mean conductance), and at the picked code the model's own -3 dB frequency (if_pole_mhz)
+       beside band_gain; the results table prints the pole beside the conversion bench's bandwidth.
+     - model at every corner; tests/test_model_mixer.py: the pole of a first-order network with a
+       known pole, a -3 dB search on a known function, a network with no pole in range fails
+   * - LR-3
+     - moderate
+     - The model's gate wave was read from 50 to 60 ns of an unsettled run: at ss -40 C the duty read
+       from it fell from 48.26 % (30 ns) to 46.49 % (60 ns) and settled near 46.1 % from 90 ns on.
+     - The wave is read from the last ten LO periods of a 200 ns run (120 ns until the swing loop's tail
+       at ss 85 C moved the duty by 0.55 % between folds), and the ten periods before must give every
+       switch the same duty within 0.1 %, or the bench stops. The direct duty is read over 60 LO periods,
+       the 20 MHz IF's period to within one 2LO period.
+     - model at every corner (wave_fold_early_duty_pct, wave_fold_late_duty_pct, wave_fold_change_pct);
+       tests/test_model_bench.py: settled folds pass and moving ones fail
+   * - LR-4
+     - moderate
+     - Every test pulse was symmetric about its centre, so the model's tests passed with the Fourier
+       kernel reversed, and nothing tested the Mixer class.
+     - Tests of a pulse from zero and of a ramp against their closed-form coefficients (a reversed kernel
+       gives the conjugate and fails), and of time reversal giving the conjugate; Mixer tests on a
+       synthetic law, wave and capacitance: the VB - S shift per code, duty per code against its closed
+       form, R_on as the weakest switch at the peak, the pair coefficient of a clipped cosine, the node
+       capacitance and C_off.
+     - tests/test_model.py, tests/test_model_mixer.py
+   * - LR-6
+     - minor
+     - Every schematic joined its devices by net labels on stubs in a grid, so a signal could not be
+       followed through a sheet.
+     - The sheets that the drive and sensor work changed (lo_drv, swing_ctl, duty_sensor, bias_dac,
+       core and the top sheet bunsub) are drawn with wires in signal flow, inputs left, outputs right,
+       supplies top and bottom, and labels only for ports and long runs.
+     - the sheets as committed, read in xschem; make netlists builds each from them
+
+LR-5 (CI time) is the next step's work and was not taken here. What was done for it on the way: the
+start-up bench saves only the nodes that its figures need, the extracted core and lo_drv are simulated
+with their fingers merged (`make pex`, bunsub/fingers.py: 197 lo_drv fingers into 14 devices and 90 core
+fingers into 9), and .ci/run prints its wall time and CPU-minutes.
+
+The lesser findings: the lo_drv_input_dip row gave way to the row gate_stress, which takes every MOSFET of
+the start-up run at every corner, supply ramp included; doc/results.py refuses a clone with changes in its
+work tree (tests/test_results.py); the flow's SDC times RST_N from the falling CLK edge, as the datasheet
+has it rise; the datasheet says that conversion gain is referred to the RF pins' voltage, so that the
+ideal pair gives 2/pi (-3.9 dB); the README keeps no CI-time history (the design notes do). The model is
+still compared with the transistors at its own 50 % code, not at the calibrated code, as the design notes
+say.
+
+Review of the changed plan for the gate drive
+---------------------------------------------
+
+The plan for a duty that holds at every crossing (a current-limited last stage, swing_ctl, a peak
+reference cell peak_ref, the DAC's range) was read before design work by a reader with no part in it,
+who worked concrete cases through block runs and the kit's models. Its findings, and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - GR-1, GR-2, GR-6
+     - serious
+     - Faults of peak_ref: its followers' error against the peak, the switch that sets RG, and its clock
+       phases.
+     - peak_ref was built, missed the peak by 12 to 63 mV over the corners in three recorded attempts
+       (the trip moves about 0.25 % a millivolt), and was removed. The sensor keeps the k-referenced
+       pair with the held swing (design notes, Trip referenced to the wave's peak, set aside).
+     - `make drive-sensor-run`, its table in the design notes
+   * - GR-3
+     - serious
+     - With the larger swing VB moves down, and the DAC's codes ran toward its ends at some corners and
+       crossings.
+     - The reference load and the DAC are centred so that the locked corners end at codes 7 to 15
+       (calibration, core and lo_drv extracted); rows dac_range and dac_range_mismatch hold two codes to
+       spare at each end, and the crossings are run by `make crossed`.
+     - calibration at every corner and seed (rows dac_range, dac_range_mismatch, duty_step); make crossed
+   * - GR-4
+     - serious
+     - R_on at the calibrated gate peak reached about 30 ohm at ss 85 C, over the 25 ohm asked for.
+     - The held swing was raised to about 0.6 VDD, swing_ctl's NB feed widened to W 40 and lo_drv's
+       switches to W 60 and W 26.65, so that the loop holds the swing at ss 85 C with the drawn wiring
+       (it had railed at 0.98 V); row switch_on_resistance at 25 ohm.
+     - model at every corner (row switch_on_resistance); swing_loop (rows swing_level, swing_loop_*)
+   * - GR-5
+     - serious
+     - The lo_drv pfet switches saw 1.999 V from gate to source at ss -40 C, from the inputs' dip of
+       -0.29 V at the end of the supply ramp.
+     - Row gate_stress takes the largest |Vgs|, |Vgd| or |Vgb| of every MOSFET of the start-up run at
+       every corner, ramp included, and replaces the lo_drv_input_dip pending row.
+     - startup at every corner (row gate_stress)
+   * - GR-7
+     - minor
+     - The review knob that scales the swing target moved a resistor found by position in the netlist.
+     - swing_ctl's divider tap is labelled VREF on the sheet, and bunsub/variant.py moves the tap between
+       named nets, failing on a missing net or a step that the top resistor cannot give.
+     - tests/test_variant.py, including a move on the built swing_ctl netlist
+   * - GR-8
+     - serious
+     - The drawn lo_drv extracted with one device a finger doubled the cost of a whole-circuit run.
+     - `make pex` merges parallel fingers of the extraction (bunsub/fingers.py) and the benches simulate
+       the merged netlists; .ci/run prints its CPU-minutes.
+     - tests/test_fingers.py; .ci/run's printed CPU-minutes
+   * - GR-9
+     - moderate
+     - At ss -40 C, VB and the reference gates settle with a time constant of about 17 ns after the
+       code steps of bits 1 and 0, so the comparator reads them about 0.5 LSB short of settled.
+     - Not changed. The calibration bench's duty rows judge the result at every corner and seed, and
+       calibration prints VB at each strobe.
+     - calibration at every corner and seed (rows duty, duty_mismatch)

@@ -52,7 +52,7 @@ ROWS = [
     ("CLK-rate ripple on the IF output CM during reset", "startup", "if_cm_clk_ripple_mv", "", 1, False, CORNERS),
     ("code after the ramp", "startup", "ramp_code", "", 0, False, CORNERS),
     ("LO last stage self-bias error", "startup", "drv_self_bias_mv", "<= 50 mV", 2, False, CORNERS),
-    ("DAC foot above S", "startup", "dac_foot_above_s_v", "0.45 to 0.95 V", 3, False, CORNERS),
+    ("DAC foot diode's V_GS, gate on tap 24", "startup", "dac_diode_vgs_v", "0.45 to 0.95 V", 3, False, CORNERS),
     ("largest bias ripple after start-up", "startup", "bias_ripple_mv", "<= 45 mV", 1, False, CORNERS),
     ("gate stress, any MOSFET", "startup", "gate_stress_v", "<= 1.98 V", 3, False, CORNERS),
     ("DSB noise figure, stretch, estimate", "noise", "nf_dsb_db", "<= 14 dB at tt", 1, False, ["tt"]),
@@ -173,8 +173,9 @@ def table(run, commit, log):
 CONFIGS = ["bunsub", "core", "lo_drv"]
 CORNER_TITLES = {"tt": "tt", "ss_cold": "ss -40 C", "ss_hot": "ss 85 C", "ff_cold": "ff -40 C",
                  "ff_hot": "ff 85 C"}
-CROSSED_TITLES = {"ss_cold_rclow": "ss -40 C 1.71 V, rc low", "ff_hot_lowv": "ff 85 C 1.71 V",
-                  "ff_cold_rchigh": "ff -40 C 1.89 V, rc high"}
+CROSSED_TITLES = {"ss_cold_rclow": "ss -40 C 1.71 V, rc low", "ff_hot_lowv": "ff 85 C 1.71 V, rc low",
+                  "ff_cold_rchigh": "ff -40 C 1.89 V, rc high", "ff_hot_lowv_rchigh": "ff 85 C 1.71 V, rc high",
+                  "ss_cold_highv_rclow": "ss -40 C 1.89 V, rc low"}
 # the crossings of least and greatest gate amplitude, where make crossed also runs seeds
 CROSSED_SEEDS = ["ss_cold_rclow", "ff_cold_rchigh"]
 WHOLE = "transistors, core and lo_drv extracted"

@@ -1,7 +1,7 @@
 # crossed corners, outside CI: each block's shortest bench once at each crossing,
 # and 10 mismatch seeds at the crossings of least and greatest gate amplitude
 
-CROSSED := ss_cold_rclow,ff_hot_lowv,ff_cold_rchigh
+CROSSED := ss_cold_rclow,ff_hot_lowv,ff_cold_rchigh,ff_hot_lowv_rchigh,ss_cold_highv_rclow
 CROSSED_SEEDS := ss_cold_rclow,ff_cold_rchigh
 
 .PHONY: crossed

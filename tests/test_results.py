@@ -191,7 +191,7 @@ def test_crossed_table(tmp_path):
         text = "\n".join(results.crossed_table(crossed, run))
         line = next(row for row in text.splitlines() if "duty_seeds" in row)
         cells = [cell.strip() for cell in line.split("|")[1:-1]]
-        assert cells[2] == "54.7" and cells[5] == "" and cells[6] == "45.3 to 47 (2 seeds)" and cells[-1] == "missed (2 of 3)"
+        assert cells[2] == "54.7" and cells[7] == "" and cells[8] == "45.3 to 47 (2 seeds)" and cells[-1] == "missed (2 of 3)"
         assert "revision abc1234" in text
     finally:
         results.CONFIGS = saved

@@ -12,9 +12,10 @@ T {wire est.} -705 -260 0 0 0.2 0.2 {}
 T {sets string current, short enough to keep
 the step under 1.2 % of duty a code} -330 -720 0 0 0.25 0.25 {}
 T {one LSB, three in parallel for 1 k source} -330 -520 0 0 0.25 0.25 {}
-T {gate on T[21] sets the string foot
-21 steps below V_GS, for the larger
-gate swing, body at S as the switches} -395 -300 0 0 0.2 0.2 {}
+T {gate on T[24] sets the string foot
+24 steps below V_GS: codes 3 or more at
+ss -40 C with the larger gate swing;
+body at S as the switches} -395 -300 0 0 0.2 0.2 {}
 T {wire est.} -165 -260 0 0 0.2 0.2 {}
 T {pfets only: every tap sits 1.44 V or more, where an nfet gated from VDD stays off} 60 -880 0 0 0.25 0.25 {}
 T {pass upper or
@@ -309,7 +310,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {bus_connect.sym} -440 -445 1 0 {name=l15 lab=T[16]}
-C {bus_connect.sym} -440 -480 2 0 {name=l40 lab=T[21]}
+C {bus_connect.sym} -440 -480 2 0 {name=l40 lab=T[24]}
 C {capa.sym} -180 -300 0 0 {name=Cw4 m=1 value=10f}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -660 2 1 {name=MHP0[15:0]
 L=0.15

@@ -15,7 +15,7 @@ T {2LO ripple filter,
 poles near 250 MHz} -1010 60 0 0 0.2 0.2 {}
 T {CF3, CT3 hold the
 kickback of the large pair} -650 300 0 0 0.2 0.2 {}
-T {reference load, sets the trip at 50 % at tt} -1370 380 0 0 0.2 0.2 {}
+T {reference load, centres the drawn cells' corners and seeds} -1370 380 0 0 0.2 0.2 {}
 T {as CX} -1320 570 0 0 0.2 0.2 {}
 T {equals the divider's source
 resistance, kickback alike} -1215 600 0 0 0.2 0.2 {}
@@ -478,7 +478,7 @@ C {lab_pin.sym} -1020 280 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -600 160 1 0 {name=l8 sig_type=std_logic lab=VF}
 C {sky130_fd_pr/res_high_po.sym} -1400 450 0 0 {name=RPR
 W=1.41
-L=19.0
+L=20.8
 model=res_high_po
 spiceprefix=X
 mult=1}

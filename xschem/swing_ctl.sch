@@ -33,8 +33,8 @@ T {RD1 to RD3 set the held
 swing as a fraction of VDD,
 1.0 V pp at ss 85 C} 910 420 0 0 0.2 0.2 {}
 T {tail bias} 1180 300 0 0 0.2 0.2 {}
-T {about 170 uA into lo_drv's
-bias copy at the held swing} 1400 100 0 0 0.2 0.2 {}
+T {W 40: room to hold the swing
+at ss 85 C, CTLI 0.26 to 0.64 V} 1400 100 0 0 0.2 0.2 {}
 T {CTLO is joined to CTLI at the top level, so a bench can break the loop there.} -1200 -120 0 0 0.3 0.3 {}
 N -1200 0 1380 0 {}
 N -1200 800 1380 800 {}

@@ -15,12 +15,16 @@ capacitance extraction), and every whole-circuit bench simulates their extracted
 blocks are schematics with sizes, reasons, junction areas and estimated wire loads. The whole circuit
 calibrates from reset and converts in ngspice at every corner of the specification.
 
-The gate wave is shaped by passives: each phase's last inverter is AC-coupled and self-biased, and a
-series resistor R_S, the coupling capacitor Cc and the gate capacitance round its square into a
-near-triangle (omega tau 2.6 to 3.8), so the wave moves only with the resistor and capacitor corners.
-The duty sensor compares the replica pair's mean conductance with that of a reference pair at the same
-VB, driven by the same wave through a capacitive divider (k about 0.67), so the switch threshold and beta
-divide out. The switches, replica and reference pair sit in an isolated p-well in a deep n-well with
+The gate swing is held by a loop. Each phase's last stage is a current-limited inverter: a pfet switch
+and a 300 um pfet source above its output YA, a 120 um nfet source and an nfet switch below it, so YA
+ramps at a set current and the gate wave, coupled through Cc and biased from VB through R_B, is close
+to a triangle. swing_ctl takes the peak of both gate waves through capacitive dividers and a max
+follower, compares it with a tap of a VDD divider and integrates the difference onto the current that
+feeds the sources' bias copies, so the swing stays near 0.6 VDD peak to peak at every corner (1.03 V at
+ss 85 C). The duty sensor compares the replica pair's mean conductance with that of a reference pair,
+4/3 of the replica, at the same VB and driven by the same wave through a capacitive divider (k about
+0.72), so the switch threshold and beta divide out; with the swing held, the amplitude does not move
+the trip. The switches, replica and reference pair sit in an isolated p-well in a deep n-well with
 their bodies at S. The DAC's string hangs from a diode-connected nfet at S, so its taps follow the
 switch threshold.
 
@@ -33,11 +37,12 @@ switch threshold.
  RFN o---||---+---- DN ----+--[M3, gate GLO ]--+
               |            +--[M4, gate GLOB]--+
               |            replica M5 (GLO), M6 (GLOB): RX -- S
-              |            reference M7, M8 (2x): RR -- S, gates from GLO, GLOB through C_r/C_k, DC at VB
+              |            reference M7, M8 (4/3x): RR -- S, gates from GLO, GLOB through C_r/C_k (k 0.72), DC at VB
               +--> DP, DN --R_in--> if_amp (cascoded inverter a side, R_F, CMFB) --> IFP, IFN
 
  LOP, LON --> lo_buf (C_in, self-biased inverter, taper at fan-out 3.7) --> DA, DB
- DA, DB --> lo_drv (drawn; C_d, self-biased last inverter, R_S, Cc, bias tee R_B from VB) --> GLO, GLOB
+ DA, DB --> lo_drv (drawn; C_d, self-biased current-limited inverter, Cc, bias tee R_B from VB) --> GLO, GLOB
+ GLO, GLOB --> swing_ctl (dividers, max follower against a VDD tap, OTA on CTLO) --> NB current of lo_drv
  bias_dac (diode foot at S, 31-step res_high_po string, top resistor to VDD, pfet tree) --> VB
  duty_sensor: VDD --R_P--> RX --divider--3 RC--> VF ; VDD --R_P--> RR --3 RC--> VT
               StrongARM (VF, VT) while CLK low and CMP_EN high --> SR latch --> DUTY_HI
@@ -160,7 +165,7 @@ gate wave gives more gain at lower duty (9.1 dB at 40 % against 7.2 dB at 50 % a
 
 | view | path |
 |---|---|
-| schematics and symbols (xschem), one a cell | `xschem/` (lo_buf, lo_drv, core, if_amp, bias_dac, duty_sensor, top bunsub) |
+| schematics and symbols (xschem), one a cell | `xschem/` (lo_buf, lo_drv, swing_ctl, core, if_amp, bias_dac, duty_sensor, top bunsub) |
 | SPICE netlists, made by `make netlists` | `build/netlist/` (not committed) |
 | layout of core and lo_drv, one Magic script a cell, made by `make layout` | `layout/`, GDS in `build/layout/` (not committed) |
 | layout pictures, made by `make layout-plots` (`doc/plots.py --layout`) | `doc/core_layout.png`, `doc/lo_drv_layout.png` |

@@ -136,6 +136,40 @@ ringing half-cycles), and the swing is within 2 % of its level 60 to 110 ns afte
 ahead of reset release at 175 ns. A 3 dB step of the LO's power moves the held swing by under 0.1 %,
 because lo_buf limits.
 
+**The loop railed at ss 85 C with the drawn wiring.** In the CI run of commit 8bffd09 the swing loop
+bench failed at ss 85 C ("never settles"): with core and lo_drv extracted the swing stood at 0.975 V and
+CTLI at 0.21 V, the pfet that feeds NB fully on. Widening that pfet from W 20 to W 40 gave 1.003 V with
+CTLI still drifting, and a 60 mV step of CTLI moved the swing by 0.2 %: the stage, not its bias, was at
+its limit (`signoff sim` of the swing loop bench at ss 85 C). Variants of the merged extraction, run from
+copies of the same run folder (kept out of the repository), gave at ss 85 C:
+
+| variant of the drawn lo_drv | held swing (V pp) | CTLI (V) |
+|---|---|---|
+| as drawn (switches W 40 and W 16) | 1.003 | 0.29, still moving |
+| switches x1.5 | 1.033 | 0.49 |
+| switches x1.5, sources x1.33 | 1.020 | 0.48 |
+| switches x2, sources x1.5 | 1.036 | 0.52 |
+| sources x1.5 alone | 0.903 | 0.12 |
+
+The switches set the limit, since the larger sources alone lose swing. The pfet switches are now W 60
+(twelve 5 um fingers) and the nfet switches W 26.65 (five 5.33 um fingers; 6 um fingers broke the
+diffusion spacing to the bias copies), with the copies at 1/10 (M14 W 6, M10 and M12 W 2.65). C_d is
+now 2.7 times the switch gates. With the drawn cell at these sizes the loop holds (swing loop bench,
+core and lo_drv extracted, `signoff sim` in the work tree):
+
+| corner | swing (V pp) | over VDD | start (ns) | overshoot (%) | VDD - CTLI (V) |
+|---|---|---|---|---|---|
+| tt | 1.156 | 0.643 | 84.8 | 21.0 | 1.339 |
+| ss -40 C | 1.036 | 0.606 | 83.2 | 13.7 | 1.449 |
+| ss 85 C | 1.032 | 0.604 | 95.5 | 11.8 | 1.288 |
+| ff -40 C | 1.242 | 0.657 | 64.4 | 22.3 | 1.393 |
+| ff 85 C | 1.238 | 0.655 | 74.7 | 22.7 | 1.246 |
+
+The stability bench holds VDD - CTLI at 1.20 and 1.50 V, outside that range; at ss 85 C the last
+stages' phase margin is 55.4 degrees, against 71.7 before the change, because the wider switches and
+the wider feed raise the loop's gain. R_on at the calibrated peak at ss 85 C is 24.73 ohm (model bench,
+extracted), against 28.22 ohm in the CI run of commit 8bffd09 with the loop railed.
+
 ## IF amplifier
 
 **Cold PMOS cannot trip an inverter at VDD/2.** The pfet_01v8 carries about 0.1 uA/um with its gate
@@ -338,8 +372,30 @@ RX stands half as far above S, the four extreme cases spread from 46.0 % to 54.3
 55.1 % (block run on a netlist variant kept out of the repository). The spread does not come from the
 pairs' V_DS.
 
-**Centring.** The reference load is 19.0 um, which moves the trip by about -1.2 % from the block run
-above and centres the locked corners and the crossings together.
+**Centring on the drawn cells.** With the reference load at 19.0 um and the drive as it now stands
+(wider lo_drv switches), the calibration bench with core and lo_drv extracted gave tt 50.74 % (code 12),
+ss -40 C 52.95 % (7), ss 85 C 54.16 % (15), ff -40 C 50.70 % (14) and ff 85 C 54.40 % (15), and the ten
+mismatch seeds at tt 50.40 % to 52.68 % (`signoff sim` in the work tree). With the load at 21.0 um tt
+fell to 47.60 %, ff -40 C to 46.81 % and ff 85 C to 52.04 %: about -0.15 % of duty per 1 % of the
+load at tt, but -0.19 % at ff -40 C and -0.11 % at ff 85 C, so a longer load also widens the spread
+over temperature. The block run with the sensor on schematics does not predict these shifts (tt
+46.32 %, code 7, at 19.0 um, where the drawn cells give 50.74 %), so the load was set from runs on the
+drawn cells. At 20.6 um the corners spread from 47.50 % (ff -40 C) to 53.62 % (ff 85 C), and ss -40 C
+ended at code 1, under the DAC range row's 2. The foot diode's gate moved from tap 21 to tap 24, which
+puts the string's foot three steps lower, so every corner ends about three codes higher, and the load
+is 20.8 um: tt 48.86 % (code 12), ss -40 C 51.60 % (7), ss 85 C 52.05 % (14), ff -40 C 48.73 % (14),
+ff 85 C 52.31 % (15) (`signoff sim` of the calibration bench in the work tree, core and lo_drv
+extracted). The CI run in the README gives the figures that stand.
+
+**A load that drifts with temperature, not taken.** The hot corners calibrate about 3.5 % above the
+cold ones. A replica load of res_high_po (+514 ppm/K) in series with a res_xhigh_po part (-1470 ppm/K),
+equal to the old load at 27 C, would make the load ratio drift by about +16 % from -40 to 85 C. In the
+block run it lowered ff 85 C by 1.56 % and left tt and ff -40 C where they were. On the drawn cells,
+with the reference load at 20.4 um (foot diode's gate on tap 21), ss 85 C and ff 85 C calibrated to 49.50 % and 52.08 %, but at tt,
+ss -40 C and ff -40 C ngspice's operating point came out with S at 3.45 V and RX at 191 V (tt), and
+the SAR ran to its end: the 5 um long xhigh_po part, whose resistance grows with its voltage, admits a
+second, false solution. A res_generic_nd reference load would give at most 60 % of that drift and
+brings the diffusion's own corners into the ratio; it was not tried.
 
 ## Drawn cells
 
@@ -703,6 +759,19 @@ corner, extracted core and lo_drv):
 | VB | 3.77 | 1.73 | 2.24 | 3.96 | 6.24 |
 | lo_drv inputs (ia, ib) | 1.02 | 0.80 | 0.72 | 1.18 | 0.95 |
 | lo_buf inputs (lia, lib) | 0.16 | 0.16 | 0.15 | 0.14 | 0.17 |
+
+**The start-up swing check predated the held swing.** The start-up bench still took 0.40 to 1.00 V peak
+to peak as a good end state of the gate swing, the unheld drive's range, and stopped three corners of the
+CI run of commit 8bffd09 (tt ended at 1.112 V). It now takes lo_drv's gate_swing row, 0.90 to 1.35 V.
+
+**The start-up check read the string's foot, not the diode.** Since the foot diode's gate moved to tap
+21 (for the DAC's range with the larger swing), the string's foot T0 sits 21 steps under the diode's V_GS.
+The start-up bench still judged T0 against the diode's range (0.45 to 0.95 V above S), so at ff 85 C it
+stopped on a circuit that calibrates normally: T0 ended 0.390 V above S, with the diode's gate 0.591 V
+above S (`signoff sim` of the start-up bench at ff 85 C, core and lo_drv extracted, and the same run's
+raw file read again). The wrong-state check and the row dac_foot_startup now read the diode's gate
+(dac_diode_vgs_v), within the same range; T0's level is still printed, and its ripple is one of the
+biases'.
 
 **Gate stress over the start-up run.** No gate may see more than 1.98 V to its channel or body. The
 start-up bench is a command bench that writes its own deck around the netlist that signoff supplies, and
