@@ -542,7 +542,8 @@ table.
      - serious
      - A slip in a drawn cell's schematic is never simulated, because the benches use the extraction,
        and the replica does not enter the model.
-     - The planted slip is the IF amplifier's R_F at half its length, a schematic-only block that the
+     - The planted slip is the IF amplifier's R_F at half its length (a quarter since the held swing raised
+       the model's gain at tt to 10.70 dB, design notes), a schematic-only block that the
        model reads. It moves the model and the transistors together, so the agreement row cannot see it.
        The row model_gain holds the model's own gain at tt to the specification's 3 dB, and the slip
        takes it from 7.17 to 1.64 dB.
@@ -600,7 +601,9 @@ the model with its Fourier kernel reversed, copies of sar_cal with an output lef
      - The start-up bench prints each bias's ripple (peak to peak of its one-LO-period mean over the
        100 ns before reset release) for S, VB, the IF output CM, the LO stages' inputs and the DAC foot,
        and the largest as bias_ripple_mv. Row bias_ripple holds it to 45 mV, just above the CLK
-       kickback on the IF output CM (40 mV at ff 85 C).
+       kickback on the IF output CM with the unheld drive (40 mV at ff 85 C). With the held swing the
+       kickback reaches 79.4 mV there, so the row is missed and stands in signoff/pending with its
+       figures (design notes, The CLK's ripple on the IF output grew with the held swing).
      - startup at every corner (row bias_ripple); tests/test_startup_measure.py: a synthetic bias with
        20 MHz at +-150 mV reads 300 mV and fails the 45 mV row, 60 MHz is read too, a clean bias reads
        nothing, a garbled input fails

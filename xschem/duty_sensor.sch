@@ -315,6 +315,8 @@ N 20 1140 120 1140 {}
 N 120 1140 140 1140 {}
 N 340 1290 320 1290 {}
 N 380 1200 420 1200 {}
+N 420 1260 420 1400 {}
+N 1100 1260 1100 1400 {}
 N 580 960 580 940 {}
 N 580 940 580 900 {}
 N 580 990 600 990 {}
@@ -412,12 +414,14 @@ N 20 1400 220 1400 {}
 N 220 1400 380 1400 {}
 N -790 760 -720 760 {}
 N -720 760 -650 760 {}
-N 380 1400 580 1400 {}
+N 380 1400 420 1400 {}
+N 420 1400 580 1400 {}
 N 580 1400 780 1400 {}
 N -1000 1400 -860 1400 {}
 N -860 1400 -600 1400 {}
 N 780 1400 940 1400 {}
-N 940 1400 1260 1400 {}
+N 940 1400 1100 1400 {}
+N 1100 1400 1260 1400 {}
 N -1580 1400 -1340 1400 {}
 N -1340 1400 -1000 1400 {}
 C {iopin.sym} -1580 0 0 1 {name=p1 lab=VDD}
@@ -1031,3 +1035,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_wire.sym} 1100 1140 1 0 {name=l61 sig_type=std_logic lab=QB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1230 0 0 {name=CQ model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1230 0 0 {name=CQB model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+T {CQ, CQB: hold Q and QB against
+the other's edge through the gate-drain
+overlap (QB dipped to -0.10 V at ff -40 C)} 450 1300 0 0 0.2 0.2 {}
