@@ -694,14 +694,18 @@ who worked concrete cases through block runs and the kit's models. Its findings,
      - R_on at the calibrated gate peak reached about 30 ohm at ss 85 C, over the 25 ohm asked for.
      - The held swing was raised to about 0.6 VDD, swing_ctl's NB feed widened to W 40 and lo_drv's
        switches to W 60 and W 26.65, so that the loop holds the swing at ss 85 C with the drawn wiring
-       (it had railed at 0.98 V); row switch_on_resistance at 25 ohm.
+       (it had railed at 0.98 V); row switch_on_resistance at 25 ohm. In the CI run of commit 7f1e545
+       R_on is 9.4 to 24.8 ohm, at the row's edge at ss 85 C.
      - model at every corner (row switch_on_resistance); swing_loop (rows swing_level, swing_loop_*)
    * - GR-5
      - serious
      - The lo_drv pfet switches saw 1.999 V from gate to source at ss -40 C, from the inputs' dip of
        -0.29 V at the end of the supply ramp.
      - Row gate_stress takes the largest |Vgs|, |Vgd| or |Vgb| of every MOSFET of the start-up run at
-       every corner, ramp included, and replaces the lo_drv_input_dip pending row.
+       every corner, ramp included, and replaces the lo_drv_input_dip pending row. The duty sensor's SR
+       latch, whose QB dipped to -0.10 V, has Q and QB held by small MIM capacitors. In the CI run of
+       commit 7f1e545 the worst is 1.966 V (lo_drv's pfet at ff -40 C); at two crossings at 1.89 V it is
+       2.02 V, listed in signoff/pending.
      - startup at every corner (row gate_stress)
    * - GR-7
      - minor

@@ -37,7 +37,8 @@ ROWS = [
     ("final code", "calibration", "code", "2 to 29", 0, True, CORNERS),
     ("duty step per code", "calibration", "duty_step_pct", "<= 1.2 %", 2, True, CORNERS),
     ("gate swing", "calibration", "gate_pp_glo_v", "", 3, True, CORNERS),
-    ("held swing, code 16", "swing_loop", "swing_pp_v", ">= 1.0 V", 3, False, CORNERS),
+    ("held swing on GLO, code 16", "swing_loop", "swing_glo_pp_v", ">= 1.0 V", 3, False, CORNERS),
+    ("held swing on GLOB, code 16", "swing_loop", "swing_glob_pp_v", ">= 1.0 V", 3, False, CORNERS),
     ("swing loop overshoot after a drive step", "swing_loop", "swing_overshoot_pct", "<= 25 %", 1, False, CORNERS),
     ("LO start to the swing within 2 %", "swing_loop", "swing_start_ns", "<= 125 ns", 1, False, CORNERS),
     ("held swing moved by the LO 3 dB up", "swing_loop", "swing_step_pct", "-1 to 1 %", 3, False, CORNERS),
@@ -422,6 +423,14 @@ def crossed_table(crossed, run):
         seeds = [spread_text(samples[c]) if c in samples else "" for c in CROSSED_SEEDS]
         misses = [v for v in values.values() if not within(row, v)]
         status = "met" if not misses else f"missed ({len(misses)} of {len(values)})"
+        # a crossing or seed column without a value is never a pass: signoff records no
+        # values for a row when one of its runs gave none
+        # (the seed columns only for a row that is judged over mismatch seeds)
+        wanted = cells + (seeds if row.get("samples") else [])
+        empty = sum(1 for cell in wanted if not cell)
+        if empty:
+            status = (f"missed ({len(misses)} of {len(values)})" if misses else "incomplete") \
+                + f", no value in {empty} of {len(wanted)} columns"
         if row.get("stretch"):
             status += ", stretch"
         out.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells + seeds) + f" | {status} |")

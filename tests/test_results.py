@@ -191,8 +191,14 @@ def test_crossed_table(tmp_path):
         text = "\n".join(results.crossed_table(crossed, run))
         line = next(row for row in text.splitlines() if "duty_seeds" in row)
         cells = [cell.strip() for cell in line.split("|")[1:-1]]
-        assert cells[2] == "54.7" and cells[7] == "" and cells[8] == "45.3 to 47 (2 seeds)" and cells[-1] == "missed (2 of 3)"
+        assert cells[2] == "54.7" and cells[7] == "" and cells[8] == "45.3 to 47 (2 seeds)" and cells[-1] == "missed (2 of 3), no value in 5 of 7 columns"
         assert "revision abc1234" in text
+        # a row within its limits where it has values, but with empty columns, is not met
+        (crossed / "seeds" / "spec" / "values.csv").write_text(
+            "row,where,value,unit,netlist\nduty_seeds,ss_cold_rclow,50.0,%,schematic\n")
+        text = "\n".join(results.crossed_table(crossed, run))
+        line = next(row for row in text.splitlines() if "duty_seeds" in row)
+        assert line.split("|")[-2].strip() == "incomplete, no value in 6 of 7 columns"
     finally:
         results.CONFIGS = saved
 
@@ -286,3 +292,4 @@ def test_script_exits_on_a_changed_clone(tmp_path):
     assert result.returncode != 0
     assert "changes in its work tree" in result.stderr and "README.md" in result.stderr
     assert readme.read_text() == "unchanged\n"
+

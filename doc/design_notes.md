@@ -565,39 +565,31 @@ drc,lvs,pex` in the work tree), and `make pex` merges 209 extracted fingers into
 
 ## Crossed corners
 
-Each block's shortest bench was run once, outside CI, at three crossings of the specification's ranges
-that the locked corners leave out (`make crossed` on the circuits and benches of commit 06bd98c, with the redrawn
-core, the shorter bench windows and reset after 175 ns; extracted core and lo_drv, the rest schematic):
-ss -40 C 1.71 V with res and cap low, ff 85 C at 1.71 V with res and cap low, and ff -40 C 1.89 V with
-res and cap high. The phase margins cover lo_buf, lo_drv and if_amp, the calibration covers the sensor,
-DAC and SAR, and the drawn cells ran their own rows.
+`make crossed` runs each block's shortest bench once, outside CI, at the five crossings of the
+specification's ranges that the locked corners leave out, and ten mismatch seeds at the two of least and
+greatest gate swing for their process (ss -40 C 1.71 V with res and cap low, and ff -40 C 1.89 V with res
+and cap high). Its figures are in the datasheet's crossed-corner table, written from the run by
+doc/results.py; the run of the held-swing design is at the commit of the README's CI run.
 
-| figure (bench) | ss -40 C, rc low | ff 85 C, 1.71 V | ff -40 C, rc high |
-|---|---|---|---|
-| duty_pct (calibration) | **54.72** | 52.53 | 46.11 |
-| code (calibration) | 24 | 22 | 15 |
-| gate swing, V pp (calibration) | 0.592 | 0.575 | 0.537 |
-| duty_step_pct (calibration) | 0.56 | 1.04 | 1.19 |
-| settle_ns (calibration) | 335.5 | 343.5 | 341.4 |
-| startup_ns (startup) | 178.7 | 485.4 | 215.9 |
-| least phase margin, deg (stability) | 70.8 | 73.7 | 75.6 |
-| switch on-resistance, ohm (core's own bench) | 12.9 | 16.4 | 11.6 |
-| gate swing, V pp (lo_drv's own bench) | 0.610 | 0.567 | 0.534 |
+Every block works at every crossing, and the drawn cells meet their own rows. What misses, with the
+causes as far as they are known:
 
-Every block works at all three. One row is missed: at ss -40 C with res and cap low the calibrated
-duty is 54.72 %, 0.72 % over the row (54.41 % before the core was redrawn). The passives low give the largest gate swing that slow devices
-see, and the calibrated duty follows the swing (see the residual-spread note above). The case is
-listed in signoff/pending. At ff 85 C with 1.71 V the IF amplifier's output common mode takes 485 ns
-to settle, inside the 500 ns start-up limit with little to spare, and ff -40 C with res and cap high
-sits 0.11 % above the row's lower end, with a duty step of 1.19 % against 1.2 %.
-
-**Mismatch seeds at the two extreme crossings.** `make crossed` also calibrates seeds 1 to 10 at ss
--40 C rc low and ff -40 C rc high, where the gate swing is largest and smallest for its process (clean
-clone of commit 7566538). At ss -40 C rc low the duty spans 52.82 to
-55.80 % and 8 seeds are over 54 %. The code spreads from 17 to 30 there, because the duty step is only
-0.55 % a code, and seed 7 ends at code 30, one over the DAC range row. At ff -40 C rc high the duty
-spans 45.26 to 46.91 % and 5 seeds are under 46 %. Both follow from the amplitude term above and are
-listed in signoff/pending. The datasheet's crossed-corner table is written from the run itself.
+- Duty. The locked corners calibrate within 48.7 % to 52.3 %, but the resistor and capacitor corner and
+  the supply move the trip further: ss -40 C with res and cap low calibrates to 53.73 % and its seeds
+  reach 54.70 % (52.25 % to 54.70 %, five over 54 %, codes 4 to 8), and ff -40 C 1.89 V with res and cap
+  high calibrates to 46.14 % with nine seeds from 44.99 % to 46.69 %, three under 46 % (seed 8 gave no
+  value, below). ff 85 C 1.71 V with res and cap low calibrates to 51.44 % (code 16) and ss -40 C 1.89 V
+  with res and cap low to 50.58 % (code 6).
+  The k-referenced trip follows the law of the switch near threshold (Duty sensor and DAC, the block run's
+  table), so the spread is the sensor's, and the held swing did not remove it.
+- Calibration settling at ff 85 C 1.71 V with res and cap high: after DONE, VB's one-LO-period mean is
+  still falling, by 3.6 mV over the last 60 ns of the record, so settle_ns has no value there; the same
+  happens to mismatch seed 8 at ff -40 C 1.89 V with res and cap high.
+- Gate stress at 1.89 V with the passives crossed: lo_drv's pfet switches see 2.02 V from gate to source
+  or drain for a few nanoseconds at the end of the supply ramp (ss -40 C and ff -40 C), where the locked
+  corners give at most 1.966 V.
+- Bias ripple: the IF output common mode carries 52 to 76 mV of CLK kickback at three crossings, as at
+  the locked corners (Benches and logic, The CLK's ripple on the IF output grew with the held swing).
 
 ## Benches and logic
 
