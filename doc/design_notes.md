@@ -676,7 +676,9 @@ step limit), five model runs (block runs and a 160 ns whole-circuit run, about o
 small-signal benches, the logic's two RTL benches (under a second each) and its flow (about 90 s and
 1.5 CPU-minutes, OpenROAD on two threads), and the planted faults' reruns (stability at every corner,
 the model at tt and the SAR bench). Eight ngspice runs side by side each take 1.6 to 1.7 times as long
-as three do, so the wall time follows the total work.
+as three do, so the wall time follows the total work. With the held swing, the 200 ns model wave and
+the swing loop bench, the CI run of commit 8bffd09 took 1646 s and 185 CPU-minutes, and the fresh-clone run
+of commit 7f1e545 181 CPU-minutes (2776 s, with `make crossed` and the review runs on the same 8 cores).
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
@@ -686,10 +688,12 @@ bench uses both injections (Middlebrook), which the RC-loop test checks.
 gate swing loop has no operating point for an .ac run. The stability bench therefore leaves the CTLO to
 CTLI break open and holds CTLI with a source, and the last stages' self-bias loops are run at both ends
 of the range that the running loop settles to. As the source-to-gate voltage of the pfet that feeds NB
-(VDD - CTLI) that range is 1.333 V at ff 85 C to 1.512 V at ss -40 C (swing loop bench, below), and the
-bench takes 1.30 and 1.55 V. `pm_drv_deg` is the worst of both loops at both ends. The strong end gives
-the lower margin at every corner, from 76.1 deg at ss 85 C to 116.4 deg at ss -40 C (`signoff sim` of the
-stability bench at the five corners, schematics).
+(VDD - CTLI) that range was 1.333 V at ff 85 C to 1.512 V at ss -40 C with the first drive, and the
+bench took 1.30 and 1.55 V; with the wider NB feed and switches it is 1.246 to 1.449 V (LO chain, The loop
+railed at ss 85 C), and the bench takes 1.20 and 1.50 V. `pm_drv_deg` is the worst of both loops at both ends. With the first drive the
+strong end gave the lower margin at every corner, from 76.1 deg at ss 85 C to 116.4 deg at ss -40 C
+(`signoff sim` of the stability bench at the five corners, schematics); in the CI run of commit 7f1e545
+pm_drv_deg is 55.5 deg at ss 85 C to 81.3 deg at ss -40 C.
 
 **Swing loop bench.** The loop itself runs in a transient bench of its own: lo_buf, lo_drv, swing_ctl,
 and the core from a 0 dBm LO, with bias_dac held at code 16. The swing is read
@@ -725,6 +729,8 @@ settled:
 The start is slowest at ss 85 C, where the swing comes down from 1.23 V without overshoot, and it ends
 78 ns before reset release. At ss 85 C the swing stays under the 1.0 V pp that the plan asks
 for at that corner. Each run takes 87 to 128 s of analysis for 580 ns (29,200 to 30,000 time points).
+These are the bench's first runs, before the swing target was raised and lo_drv's switches widened (LO
+chain, Held swing); the CI run in the README gives the figures that stand.
 
 **Start-up read on a ripple.** While the comparator strobes during reset, its kickback reaches S, and
 the VCM buffer cannot hold S at the CLK rate, so the IF output common mode carries a ripple of 20 to
