@@ -679,6 +679,8 @@ the model at tt and the SAR bench). Eight ngspice runs side by side each take 1.
 as three do, so the wall time follows the total work. With the held swing, the 200 ns model wave and
 the swing loop bench, the CI run of commit 8bffd09 took 1646 s and 185 CPU-minutes, and the fresh-clone run
 of commit 7f1e545 181 CPU-minutes (2776 s, with `make crossed` and the review runs on the same 8 cores).
+The fresh-clone run of commit 92e6e58 (the same circuits and benches), alone on the machine, took 1307 s and
+144 CPU-minutes, so running beside other work also raised the CPU time.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
