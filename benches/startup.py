@@ -30,13 +30,13 @@ T_RAMP = "5n"
 RST_RISE = "525n"
 # outputs of lo_drv's last stages, for the self-bias check
 DRIVE_OUTPUTS = ("xdut.xdrv.ya", "xdut.xdrv.yb")
-# The DAC's foot diode has its gate on tap 24, so the string's foot T0 sits 24 steps
-# below the diode's V_GS; the diode's gate is the node that sits one threshold above S.
-DAC_DIODE_GATE = "xdut.xdac.t[24]"
+# The DAC's foot diode has its gate on a string tap above the foot T0; its gate, taken
+# from the netlist, is the node that sits one threshold above S.
+DAC_DIODE = "xdut.xdac.xmd"
 # the bench's own nodes, saved with every MOSFET terminal
 BENCH_NODES = ["xdut.lia", "xdut.lib", "xdut.xbuf.x1a", "xdut.xbuf.x1b", "xdut.vb", "xdut.s", "ifp",
                "ifn", "xdut.glo", "xdut.glob", "d4", "d3", "d2", "d1", "d0", "done", "xdut.ia",
-               "xdut.ib", *DRIVE_OUTPUTS, "xdut.xdac.t0", DAC_DIODE_GATE]
+               "xdut.ib", *DRIVE_OUTPUTS, "xdut.xdac.t0"]
 # signoff gives the bench 40 minutes
 TIMEOUT = 2400
 
@@ -121,6 +121,14 @@ def write_deck(path, circuit, own_nodes):
     return devices, saved
 
 
+def diode_gate(devices):
+    """The gate node of the DAC's foot diode, found among the netlist's devices."""
+    found = [d for d in devices if d.name.startswith(DAC_DIODE + ".")]
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} devices under {DAC_DIODE}, not one")
+    return found[0].gate
+
+
 def read_waves(path, nodes):
     """Time and the saved nodes' voltages from the run's raw file; a node that
     is not in it fails."""
@@ -157,7 +165,7 @@ def main():
     drive_in = {"ia": waves["xdut.ia"], "ib": waves["xdut.ib"]}
     drive_out = dict(zip(("ia", "ib"), (waves[name] for name in DRIVE_OUTPUTS)))
     dac_foot = waves["xdut.xdac.t0"]
-    dac_gate = waves[DAC_DIODE_GATE]
+    dac_gate = waves[diode_gate(devices)]
 
     # gate stress of every MOSFET of the simulated netlist, over the whole run
     worst = stress.worst(devices, t, waves)

@@ -292,4 +292,3 @@ def test_script_exits_on_a_changed_clone(tmp_path):
     assert result.returncode != 0
     assert "changes in its work tree" in result.stderr and "README.md" in result.stderr
     assert readme.read_text() == "unchanged\n"
-

@@ -119,3 +119,15 @@ def test_deck_states_the_ramp_and_reset(tmp_path):
 def test_drive_outputs_are_saved():
     assert set(bench.DRIVE_OUTPUTS) <= set(bench.BENCH_NODES)
     assert len(bench.BENCH_NODES) == len(set(bench.BENCH_NODES))
+
+
+def test_diode_gate_is_read_from_the_netlist():
+    from bunsub.netlist import Transistor
+    diode = Transistor("xdut.xdac.xmd.msky130_fd_pr__nfet_01v8", "nfet", "xdut.xdac.t0", "xdut.xdac.t[24]",
+                       "xdut.s", "xdut.s")
+    other = Transistor("xdut.xdac.xmdx.mmain", "nfet", "a", "b", "c", "d")
+    assert bench.diode_gate([other, diode]) == "xdut.xdac.t[24]"
+    with pytest.raises(SystemExit):
+        bench.diode_gate([other])
+    with pytest.raises(SystemExit):
+        bench.diode_gate([diode, diode])
