@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Calibration bench: the whole circuit from reset, with the switch duty read
-from the gds of the switches that the simulated netlist holds."""
+from the terminal conductance of the switches that the simulated netlist holds."""
 
 import math
 import os
@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunsub import deck, measure, spice, switches, variant  # noqa: E402
+from bunsub import deck, measure, spice, switch_law, switches, variant  # noqa: E402
 from bunsub.sar_timing import RST_RISE, STROBES, T_END  # noqa: E402
 
 F_LO = 1.21e9
@@ -135,27 +135,34 @@ def main():
     if RST_RISE + settle < t_done:
         settle = t_done - RST_RISE
 
-    # duty of each switch from gds, 10 LO periods from 50 ns after DONE
+    # switch law at this corner, S at its mean over the duty window
     start = t_done + 50e-9
     if start + 10 * T_LO > t[-1]:
         raise SystemExit(f"run ends at {t[-1] * 1e9:.1f} ns, inside the duty window")
-    duties = {}
+    window = (start, start + 10 * T_LO)
+    s_level = float(measure.resample(t, node_s, *window, T_LO / 400)[1].mean())
+    law = switch_law.run(run, os.environ["SIGNOFF_HEADER"], simulated, groups, s_level)
+
+    # duty of each switch from its terminal conductance, 10 LO periods from 50 ns after DONE
+    duties, conductance = {}, {}
     for key, names in gds_names.items():
-        total = sum(wave[n] for n in names)
-        duties[key] = measure.duty_from_gds(t, total, T_LO, start, 10)
+        vgs = wave[f"v(xdut.{key[1].lower()})"] - node_s
+        conductance[key] = law.terminal(key, sum(wave[n] for n in names), vgs)
+        duties[key] = measure.duty_from_conductance(t, conductance[key], T_LO, start, 10)
     worst = measure.worst_from_half(duties.values())
 
     # gate slope where the conductance crosses half its peak
-    first = gds_names[("DP", "GLO")]
-    level = half_peak_gate_level(t, sum(wave[n] for n in first), glo, start, 10)
-    rise, fall, _, _ = measure.crossing_slope(t, glo, level, start, start + 10 * T_LO)
+    level = half_peak_gate_level(t, conductance[("DP", "GLO")], glo, start, 10)
+    rise, fall, _, _ = measure.crossing_slope(t, glo, level, *window)
     slope = min(rise, fall)
     duty_step = lsb / (slope * T_LO / 2) * 100
 
-    # gate amplitude per phase over the duty window
-    window = (start, start + 10 * T_LO)
+    # gate amplitude per phase over the duty window, and GLO's mean peak and
+    # trough (the noise bench holds the gates there)
     swing = {name: float(measure.cycle_swing(t, wave[f"v(xdut.{name})"], T_LO, *window).mean())
              for name in ("glo", "glob")}
+    periods = measure.resample(t, glo, *window, T_LO / 400)[1][:-1].reshape(10, -1)
+    glo_peak, glo_trough = periods.max(axis=1).mean(), periods.min(axis=1).mean()
 
     # channel node around DONE, LO leakage at the RF pins
     s_grid, s_mean = measure.period_average(t, node_s, T_LO)
@@ -171,6 +178,7 @@ def main():
     for (rf, gate), value in duties.items():
         print(f"duty_{rf.lower()}_{gate.lower()}_pct = {value:.3f}")
     print(f"code = {code}")
+    print(f"switch_series_ohm = {law.series_ohm(('DP', 'GLO'), glo_peak - s_level):.3f}")
     print(f"done_ns = {(t_done - RST_RISE) * 1e9:.1f}")
     print(f"s_before_done_v = {s_before:.4f}")
     print(f"s_after_done_v = {s_after:.4f}")
@@ -183,11 +191,8 @@ def main():
     print(f"duty_step_pct = {duty_step:.3f}")
     for name, value in swing.items():
         print(f"gate_pp_{name}_v = {value:.4f}")
-    # held gate levels for the noise bench: GLO's mean peak and trough
-    grid, values = measure.resample(t, glo, *window, T_LO / 400)
-    periods = values[:-1].reshape(10, -1)
-    print(f"gate_peak_glo_v = {periods.max(axis=1).mean():.4f}")
-    print(f"gate_trough_glo_v = {periods.min(axis=1).mean():.4f}")
+    print(f"gate_peak_glo_v = {glo_peak:.4f}")
+    print(f"gate_trough_glo_v = {glo_trough:.4f}")
     print(f"lo_leak_dbm = {10 * math.log10(leak_mw):.2f}")
 
 
@@ -213,9 +218,9 @@ def dac_step(codes, levels):
     return float(step)
 
 
-def half_peak_gate_level(t, gds, gate, start, periods):
-    """Mean gate voltage at the instants that gds crosses half its peak."""
-    grid, g = measure.resample(t, gds, start, start + periods * T_LO, T_LO / 400)
+def half_peak_gate_level(t, conductance, gate, start, periods):
+    """Mean gate voltage at the instants that the conductance crosses half its peak."""
+    grid, g = measure.resample(t, conductance, start, start + periods * T_LO, T_LO / 400)
     vg = np.interp(grid, t, gate)
     levels = []
     for k in range(periods):
@@ -225,7 +230,7 @@ def half_peak_gate_level(t, gds, gate, start, periods):
         edges = np.nonzero(above[1:] != above[:-1])[0] + k * 400
         levels.extend(vg[edges])
     if not levels:
-        raise SystemExit("gds never crosses half its peak")
+        raise SystemExit("the conductance never crosses half its peak")
     return float(np.mean(levels))
 
 

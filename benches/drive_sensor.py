@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunsub import measure, spice, variant  # noqa: E402
+from bunsub import measure, spice, switch_law, switches, variant  # noqa: E402
 from bunsub.sar_timing import RST_RISE, STROBES, T_END  # noqa: E402
 
 F_LO = 1.21e9
@@ -204,7 +204,11 @@ def run_case(case, netlists):
     saves = deck(case, folder, netlists)
     spice.run("threshold.sp", folder)
     spice.run("drive_sensor.sp", folder, timeout=7200)
-    return measure_case(case, folder, saves)
+    (folder / "header.spice").write_text(model_lines(CASES[case][0]))
+    core = netlists / "core.spice"
+    law = switch_law.run(folder, folder / "header.spice", core, switches.find_switches(core.read_text()),
+                         CORNERS[CASES[case][0]][1] / 2)
+    return measure_case(case, folder, saves, law)
 
 
 def peak_ratio_points(t, pair, vdd):
@@ -213,7 +217,7 @@ def peak_ratio_points(t, pair, vdd):
     points = []
     for at in STROBES.values():
         t0 = at - 10 * T_LO - 0.5e-9
-        duty = np.mean([measure.duty_from_gds(t, g, T_LO, t0, 10) for g in pair])
+        duty = np.mean([measure.duty_from_conductance(t, g, T_LO, t0, 10) for g in pair])
         grid, total = measure.resample(t, pair[0] + pair[1], t0, t0 + 10 * T_LO, T_LO / 400)
         points.append((duty, float(np.mean(total) / np.max(total))))
     return sorted(points)
@@ -225,7 +229,7 @@ def pair_ratio_points(t, pair, sensor):
     points = []
     for at in STROBES.values():
         t0 = at - 10 * T_LO - 0.5e-9
-        duty = np.mean([measure.duty_from_gds(t, g, T_LO, t0, 10) for g in pair])
+        duty = np.mean([measure.duty_from_conductance(t, g, T_LO, t0, 10) for g in pair])
         part = (t >= t0) & (t <= t0 + 10 * T_LO)
         replica = np.trapezoid(sensor[0][part] + sensor[1][part], t[part])
         reference = np.trapezoid(sensor[2][part] + sensor[3][part], t[part])
@@ -233,7 +237,7 @@ def pair_ratio_points(t, pair, sensor):
     return sorted(points)
 
 
-def measure_case(case, folder, saves):
+def measure_case(case, folder, saves, law):
     vdd = CORNERS[CASES[case][0]][1]
     t, columns = spice.read_columns(folder / "drive_sensor.txt", len(saves))
     wave = dict(zip(saves, columns))
@@ -243,10 +247,14 @@ def measure_case(case, folder, saves):
     t_done = t[high[0]]
     code = sum(1 << k for k in range(5) if wave[f"v(d{k})"][-1] > vdd / 2)
 
-    # duty of each switch, 10 LO periods from 50 ns after DONE
+    # duty of each switch from its terminal conductance, 10 LO periods from 50 ns after DONE
     start = t_done + 50e-9
-    gds = [wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"] for k in range(1, 5)]
-    duties = [measure.duty_from_gds(t, g, T_LO, start, 10) for g in gds]
+    gds = []
+    for k, key in enumerate((("DP", "GLO"), ("DP", "GLOB"), ("DN", "GLO"), ("DN", "GLOB")), start=1):
+        vgs = wave[f"v({key[1].lower()})"] - wave["v(s)"]
+        gds.append(law.terminal(key, wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"], vgs))
+    duties = [measure.duty_from_conductance(t, g, T_LO, start, 10) for g in gds]
+    # the replica and reference pairs' own gds, for the sensor's comparison
     sensor = [wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"] for k in range(5, 9)]
 
     def mean(name, t0, t1):
@@ -271,7 +279,7 @@ def measure_case(case, folder, saves):
         if bit > 2:
             continue
         t0 = at - 10 * T_LO - 0.5e-9
-        duty = np.mean([measure.duty_from_gds(t, g, T_LO, t0, 10) for g in gds[:2]])
+        duty = np.mean([measure.duty_from_conductance(t, g, T_LO, t0, 10) for g in gds[:2]])
         diff = mean("v(xsen.vf)", t0, t0 + 10 * T_LO) - mean("v(xsen.vt)", t0, t0 + 10 * T_LO)
         points.append((duty, diff))
     duty_points, diff_points = np.array(points).T
@@ -316,7 +324,7 @@ def main():
     with ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
         results = list(pool.map(lambda case: run_case(case, netlists), args.cases))
 
-    # both comparisons computed from the gds are centred at tt, as the sensor's own trip is
+    # both comparisons are centred at tt, as the sensor's own trip is
     reference = next((r for r in results if r["case"] == "tt"), None)
     ratio = {}
     if reference is not None:

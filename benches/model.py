@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunsub import deck, measure, model, spice, switches, variant  # noqa: E402
+from bunsub import deck, measure, model, spice, switch_law, switches, variant  # noqa: E402
 
 F_LO = 1.21e9
 T_LO = 1 / F_LO
@@ -41,7 +41,6 @@ WINDOW = (110e-9, 160e-9)
 # the held run's direct duty: the last 60 LO periods (49.6 ns), the 20 MHz IF's
 # period to within one 2LO period, so the duty's swing with the IF averages out
 DIRECT_PERIODS = 60
-LAW_VGS = (-0.4, 1.6, 0.005)
 CAP_VGS = np.round(np.arange(-0.4, 1.601, 0.1), 3)
 EXPOSED = ["DP", "DN", "GLO", "GLOB"]
 
@@ -77,27 +76,6 @@ rsn rfn 0 50
 set num_threads=1
 option klu
 {sweep}
-.endc
-.end
-"""
-
-LAW_DECK = """model: switch law gds(V_GS) at V_DS = 0 and the RF node's capacitance
-""" + COMMON + """vs s 0 {vs}
-vgate glo s {law_start}
-vtie glob glo 0
-vdp dp s dc 0 ac 1
-vdn dn s 0
-vrx rx s 0
-vrr rr s 0
-xcore dp dn s rx rr glo glob 0 core
-.save {saves} i(vdp)
-.control
-set num_threads=1
-set wr_singlescale
-dc vgate {law_start} {law_stop} {law_step}
-wrdata law.txt {saves}
-set appendwrite
-{cap_sweep}
 .endc
 .end
 """
@@ -255,31 +233,35 @@ class Bench:
         return np.array(vb), np.array(vs)
 
     def switch_law(self, vs):
-        """gds of each switch against V_GS at V_DS = 0 (fingers summed), and the
-        RF node's capacitance against the gates' V_GS at 2.44 GHz."""
-        names = self.gds_names("xcore")
-        flat = [n for group in names.values() for n in group]
+        """Each switch's terminal conductance against V_GS (its current over 1 mV),
+        and the RF node's capacitance against the gates' V_GS at 2.44 GHz."""
         sweep = []
         for vgs in CAP_VGS:
-            sweep += [f"alter vgate dc = {vgs}", f"ac lin 1 {F_2LO + 20e6} {F_2LO + 20e6}",
-                      "wrdata cap.txt i(vdp)"]
-        start, stop, step = LAW_VGS
-        self.simulate("model_law", LAW_DECK, vs=vs, law_start=start, law_stop=stop, law_step=step,
-                      saves=" ".join(flat), cap_sweep="\n".join(sweep))
-        vgs, columns = spice.read_columns(self.run / "law.txt", len(flat))
-        wave = dict(zip(flat, columns))
-        law = {key: sum(wave[n] for n in group) for key, group in names.items()}
+            sweep += [f"alter vglo dc = {vgs}", f"alter vglob dc = {vgs}",
+                      f"ac lin 1 {F_2LO + 20e6} {F_2LO + 20e6}", "wrdata cap.txt i(vdp)"]
+        law = switch_law.run(self.run, os.environ["SIGNOFF_HEADER"], self.netlist, self.groups, vs,
+                             extra="set appendwrite\n" + "\n".join(sweep), name="model_law")
         freq, (current,) = spice.read_complex(self.run / "cap.txt", 1)
         if freq.size != CAP_VGS.size:
             raise SystemExit(f"cap.txt holds {freq.size} points, expected {CAP_VGS.size}")
         # the source's current flows out of DP, so the node's admittance is -i
         cap = -current.imag / (2 * math.pi * freq)
-        return vgs, law, cap
+        return law, cap
 
-    def gate_wave(self, code):
+    def direct_duties(self, law, t, wave, start, periods):
+        """Each switch's duty from the terminal conductance that a run's gds gives."""
+        names = self.gds_names(f"xdut.{self.core}")
+        duties = {}
+        for key, group in names.items():
+            vgs = wave[f"v({key[1].lower()})"] - wave["v(xdut.s)"]
+            conductance = law.terminal(key, sum(wave[n] for n in group), vgs)
+            duties[key] = measure.duty_from_conductance(t, conductance, T_LO, start, periods)
+        return duties
+
+    def gate_wave(self, code, law):
         """V_GS of each phase over one LO period, folded from the last LO periods
         of the run and from those before them (the model takes the last), the
-        duty that the same run's gds gives over the last fold, and ngspice's cost."""
+        duty that the same run gives over the last fold, and ngspice's cost."""
         names = self.gds_names(f"xdut.{self.core}")
         nodes = ["v(glo)", "v(glob)", "v(xdut.s)"]
         flat = [n for group in names.values() for n in group]
@@ -294,9 +276,7 @@ class Bench:
             folds.append({"GLO": fold(t, wave["v(glo)"], end) - s, "GLOB": fold(t, wave["v(glob)"], end) - s})
         # the wave run has no RF, so the direct duty needs no whole IF period
         start = T_WAVE - FOLD_PERIODS * T_LO
-        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, start, FOLD_PERIODS)
-                  for key, group in names.items()}
-        return folds, direct, cost(log)
+        return folds, self.direct_duties(law, t, wave, start, FOLD_PERIODS), cost(log)
 
     def environment(self, vs, rif):
         self.simulate("model_env", ENV_DECK, bits=code_sources(CODE_WAVE, self.vdd), clock=0, vs=vs, rif=rif)
@@ -311,9 +291,9 @@ class Bench:
         amp = (ifp_b - ifn_b) / (dp_b - dn_b)
         return freq, y, node_a * y, alpha, beta, amp
 
-    def held(self, code):
+    def held(self, code, law):
         names = self.gds_names(f"xdut.{self.core}")
-        nodes = ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]
+        nodes = ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(glo)", "v(glob)", "v(xdut.s)"]
         flat = [n for group in names.values() for n in group]
         saves = nodes + flat
         log = self.simulate("model_held", HELD_DECK, bits=code_sources(code, self.vdd),
@@ -329,9 +309,7 @@ class Bench:
         start = T_HELD - DIRECT_PERIODS * T_LO
         if start < WINDOW[0]:
             raise SystemExit("the held run's direct duty would start before its window")
-        direct = {key: measure.duty_from_gds(t, sum(wave[n] for n in group), T_LO, start, DIRECT_PERIODS)
-                  for key, group in names.items()}
-        return gains, direct, cost(log)
+        return gains, self.direct_duties(law, t, wave, start, DIRECT_PERIODS), cost(log)
 
 
 def main():
@@ -341,8 +319,9 @@ def main():
     vb, vs = bench.operating_points()
     if np.any(np.diff(vb - vs) <= 0):
         raise SystemExit("VB - S does not rise with every code")
-    law_vgs, law, cap = bench.switch_law(vs[CODE_WAVE])
-    (early, wave), direct_wave, wave_cost = bench.gate_wave(CODE_WAVE)
+    switch, cap = bench.switch_law(vs[CODE_WAVE])
+    law_vgs, law = switch.vgs, switch.conductance
+    (early, wave), direct_wave, wave_cost = bench.gate_wave(CODE_WAVE, switch)
     duty_early, duty_late = wave_duty(law_vgs, law, early), wave_duty(law_vgs, law, wave)
     print(f"wave_fold_early_duty_pct = {measure.worst_from_half(duty_early.values()):.3f}")
     print(f"wave_fold_late_duty_pct = {measure.worst_from_half(duty_late.values()):.3f}")
@@ -376,7 +355,7 @@ def main():
                **{f"sizes_{rf}_{gate}": np.array(value) for (rf, gate), value in sizes.items()})
 
     # transistors at the picked code
-    gains, direct_held, held_cost = bench.held(picked)
+    gains, direct_held, held_cost = bench.held(picked, switch)
     model_20 = mixer.gain_db(picked, 20e6)
     model_100 = mixer.gain_db(picked, 100e6)
     g2lo = mixer.coefficients_2lo(picked)

@@ -271,24 +271,58 @@ def fold_periods(t, v, period, periods, t_end, samples):
 
 # duty
 
-def duty_from_gds(t, gds, lo_period, t0, periods):
-    """Share of the 2LO period in which gds exceeds half its peak.
+def duty_from_conductance(t, conductance, lo_period, t0, periods):
+    """Share of the 2LO period in which a switch's conductance exceeds half its peak.
 
     A switch pumped at the LO conducts once per LO period. In each LO period from
     t0, the time above half of that period's peak is divided by half the LO
     period (the 2LO period); the result is the mean over the periods, in percent.
     """
-    t, gds = _series(t, gds)
+    t, conductance = _series(t, conductance)
     _window(t, t0, t0 + periods * lo_period)
     shares = []
     for k in range(periods):
-        grid, values = resample(t, gds, t0 + k * lo_period, t0 + (k + 1) * lo_period, lo_period / 2000.0)
+        grid, values = resample(t, conductance, t0 + k * lo_period, t0 + (k + 1) * lo_period,
+                                lo_period / 2000.0)
         peak = values.max()
         if not peak > 0:
             raise MeasureError("switch never conducts in an LO period")
         above = values[:-1] > 0.5 * peak
         shares.append(above.mean() * lo_period / (0.5 * lo_period))
     return 100.0 * float(np.mean(shares))
+
+
+def terminal_conductance(gds, vgs, law_vgs, law_conductance, law_gds, floor=0.01):
+    """A switch's terminal conductance at each instant, from its channel gds and V_GS.
+
+    The kit's gds is the channel's alone, and the source and drain resistances
+    sit in series with it, so gds reads high, most of all near the peak. Their sum
+    R = 1/G - 1/gds is taken against V_GS from a DC law of the same switch (G is
+    its current over a small drain-source voltage) wherever G is at least floor
+    times its largest value, and held at that range's ends outside it, where
+    gds R is negligible. Applied to the law's own gds, this gives back G.
+    """
+    law_vgs, law_conductance = _series(law_vgs, law_conductance)
+    _, law_gds = _series(law_vgs, law_gds)
+    if np.any(np.diff(law_vgs) <= 0):
+        raise MeasureError("the law's V_GS must rise")
+    if not 0 < floor < 1:
+        raise MeasureError("floor must lie between 0 and 1")
+    used = law_conductance >= floor * law_conductance.max()
+    if not law_conductance.max() > 0 or np.count_nonzero(used) < 2 or np.any(law_gds[used] <= 0):
+        raise MeasureError("the law has too few conducting points, or a gds of zero or less where it conducts")
+    series = 1.0 / law_conductance[used] - 1.0 / law_gds[used]
+    gds = np.asarray(gds, dtype=float)
+    vgs = np.asarray(vgs, dtype=float)
+    if gds.shape != vgs.shape or gds.ndim != 1 or not (np.all(np.isfinite(gds)) and np.all(np.isfinite(vgs))):
+        raise MeasureError("gds and V_GS must be finite vectors of equal length")
+    if np.any(gds < 0):
+        raise MeasureError("gds is negative")
+    resistance = np.interp(vgs, law_vgs[used], series)
+    denominator = 1.0 + gds * resistance
+    if np.any(denominator <= 0):
+        raise MeasureError("the law's series resistance would make the conductance negative")
+    return gds / denominator
 
 
 def worst_from_half(duties):

@@ -40,19 +40,19 @@ def one_sided(samples, k):
 
 # conductance train
 
-def conductance(law_vgs, law_gds, vgs):
-    """gds of a switch at each instant, from its quasi-static law gds(V_GS)."""
+def conductance(law_vgs, law_g, vgs):
+    """Conductance of a switch at each instant, from its quasi-static law g(V_GS)."""
     law_vgs = np.asarray(law_vgs, dtype=float)
-    law_gds = np.asarray(law_gds, dtype=float)
-    if law_vgs.size < 2 or law_vgs.shape != law_gds.shape or np.any(np.diff(law_vgs) <= 0):
-        raise ModelError("the switch law needs rising V_GS points with one gds each")
-    if not (np.all(np.isfinite(law_gds)) and np.all(law_gds >= 0)):
-        raise ModelError("the switch law holds a negative or non-finite gds")
+    law_g = np.asarray(law_g, dtype=float)
+    if law_vgs.size < 2 or law_vgs.shape != law_g.shape or np.any(np.diff(law_vgs) <= 0):
+        raise ModelError("the switch law needs rising V_GS points with one conductance each")
+    if not (np.all(np.isfinite(law_g)) and np.all(law_g >= 0)):
+        raise ModelError("the switch law holds a negative or non-finite conductance")
     vgs = np.asarray(vgs, dtype=float)
     if vgs.min() < law_vgs[0] or vgs.max() > law_vgs[-1]:
         raise ModelError(f"V_GS {vgs.min():.3f} to {vgs.max():.3f} V lies outside the law "
                          f"({law_vgs[0]:.3f} to {law_vgs[-1]:.3f} V)")
-    return np.interp(vgs, law_vgs, law_gds)
+    return np.interp(vgs, law_vgs, law_g)
 
 
 def duty(g, lo_period):
@@ -61,7 +61,7 @@ def duty(g, lo_period):
     grid of 2000 points a period, so in steps of 0.1 %)."""
     g = np.asarray(g, dtype=float)
     t = np.arange(g.size + 1) * lo_period / g.size
-    return measure.duty_from_gds(t, np.append(g, g[0]), lo_period, 0.0, 1)
+    return measure.duty_from_conductance(t, np.append(g, g[0]), lo_period, 0.0, 1)
 
 
 def duty_fine(g):
@@ -236,7 +236,7 @@ def threshold_sigma(width, length, slope=3.356e-3):
 # the model at one corner
 
 class Mixer:
-    """The mixer at one corner, from its block runs: the switch laws gds(V_GS),
+    """The mixer at one corner, from its block runs: the switch laws g(V_GS) (terminal conductance),
     the RF node's capacitance against V_GS, VB and S at every code, the gate
     wave of each phase at one code, and the RF environment."""
 
@@ -269,7 +269,7 @@ class Mixer:
         return self.wave[gate] + shift
 
     def switches(self, code, thresholds=None):
-        """gds(t) of each switch; thresholds moves a switch's threshold by a voltage."""
+        """g(t) of each switch; thresholds moves a switch's threshold by a voltage."""
         thresholds = thresholds or {}
         return {key: conductance(self.law_vgs, self.law[key], self.vgs(code, key[1]) - thresholds.get(key, 0.0))
                 for key in self.law}

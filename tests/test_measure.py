@@ -151,17 +151,17 @@ def raised_pulse(t, period, floor):
     (math.sqrt(2) - 1, 50.0),                     # half peak at 45 degrees
     (0.0, 200.0 / 3.0),                           # half peak at 60 degrees
 ])
-def test_duty_from_gds_known_pulses(floor, expected):
+def test_duty_from_conductance_known_pulses(floor, expected):
     period = 1 / 1.21e9
     t = uneven_time(0, 12 * period, 60000)
-    duty = measure.duty_from_gds(t, raised_pulse(t, period, floor), period, 1 * period, 10)
+    duty = measure.duty_from_conductance(t, raised_pulse(t, period, floor), period, 1 * period, 10)
     assert duty == pytest.approx(expected, abs=0.1)
 
 
 def test_duty_of_a_narrow_pulse_is_below_half():
     period = 1 / 1.21e9
     t = np.linspace(0, 12 * period, 60001)
-    duty = measure.duty_from_gds(t, raised_pulse(t, period, 0.8), period, period, 10)
+    duty = measure.duty_from_conductance(t, raised_pulse(t, period, 0.8), period, period, 10)
     # half peak at acos(0.9) = 25.84 degrees
     assert duty == pytest.approx(2 * 25.84 / 180 * 100, abs=0.1)
 
@@ -170,7 +170,7 @@ def test_duty_switch_never_on_fails():
     period = 1 / 1.21e9
     t = np.linspace(0, 12 * period, 6001)
     with pytest.raises(MeasureError):
-        measure.duty_from_gds(t, np.zeros_like(t), period, period, 10)
+        measure.duty_from_conductance(t, np.zeros_like(t), period, period, 10)
 
 
 def test_worst_from_half_both_orders():
@@ -265,3 +265,74 @@ def test_worst_both_orders():
     assert measure.worst([48.5, 62.0]) == 48.5
     with pytest.raises(MeasureError):
         measure.worst([])
+
+
+# terminal conductance
+
+def linear_law(series, vt=0.5, slope=0.1):
+    """A law with gds = slope (V_GS - vt) above vt and fixed source and drain resistance."""
+    vgs = np.arange(-0.4, 1.6001, 0.005)
+    gds = slope * np.maximum(vgs - vt, 0.0) + 1e-12
+    return vgs, gds / (1 + gds * series), gds
+
+
+def triangle_run(period, half_width, vt=0.5, slope=0.1, peak_gds=0.1):
+    """gds and V_GS of a switch whose gds is a triangle of the given half-width about
+    each LO period's middle, peak_gds at its top, on the linear law."""
+    t = uneven_time(0, 12 * period, 120000)
+    phase = np.mod(t, period) - period / 2
+    gds = peak_gds * np.maximum(1 - np.abs(phase) / half_width, 0.0)
+    vgs = vt + gds / slope - 0.05 * (gds == 0)
+    return t, gds + 1e-12 * (gds == 0), vgs
+
+
+def test_terminal_duty_of_a_triangle_known_answer():
+    # peak gds times R is 1, so the terminal peak is half gds's and its half
+    # lies at a third of the gds peak: 4/3 of the time above half gds's peak
+    period = 1 / 1.21e9
+    half_width = 0.375 * period / 2
+    law_vgs, law_g, law_gds = linear_law(series=10.0)
+    t, gds, vgs = triangle_run(period, half_width)
+    terminal = measure.terminal_conductance(gds, vgs, law_vgs, law_g, law_gds)
+    assert terminal.max() == pytest.approx(0.05, rel=1e-3)
+    duty = measure.duty_from_conductance(t, terminal, period, period, 10)
+    assert duty == pytest.approx(50.0, abs=0.15)
+    # gds alone reads 37.5 %, which the terminal reading must not give
+    assert measure.duty_from_conductance(t, gds, period, period, 10) == pytest.approx(37.5, abs=0.15)
+
+
+def test_terminal_conductance_gives_back_the_law():
+    # a law whose series resistance moves with V_GS, read at its own points
+    vgs = np.arange(-0.4, 1.6001, 0.005)
+    gds = 0.08 * np.logaddexp(0.0, (vgs - 0.6) / 0.05) * 0.05
+    series = 1.2 + 0.2 * np.clip(vgs - 0.6, 0, 1)
+    law_g = gds / (1 + gds * series)
+    conducting = law_g > 0.01 * law_g.max()
+    terminal = measure.terminal_conductance(gds, vgs, vgs, law_g, gds)
+    assert np.allclose(terminal[conducting], law_g[conducting], rtol=1e-9)
+
+
+def test_terminal_conductance_without_series_resistance_is_gds():
+    law_vgs, law_g, law_gds = linear_law(series=0.0)
+    period = 1 / 1.21e9
+    _, gds, vgs = triangle_run(period, 0.2 * period)
+    assert np.allclose(measure.terminal_conductance(gds, vgs, law_vgs, law_g, law_gds), gds, rtol=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["negative_gds", "short_gds", "nan_vgs", "falling_law", "dead_law"])
+def test_terminal_conductance_garbled_input_fails(garble):
+    law_vgs, law_g, law_gds = linear_law(series=1.0)
+    gds = np.array([0.01, 0.05, 0.02])
+    vgs = np.array([0.6, 1.0, 0.7])
+    if garble == "negative_gds":
+        gds = -gds
+    elif garble == "short_gds":
+        gds = gds[:2]
+    elif garble == "nan_vgs":
+        vgs = np.array([0.6, np.nan, 0.7])
+    elif garble == "falling_law":
+        law_vgs = law_vgs[::-1].copy()
+    elif garble == "dead_law":
+        law_g = np.zeros_like(law_g)
+    with pytest.raises(MeasureError):
+        measure.terminal_conductance(gds, vgs, law_vgs, law_g, law_gds)
