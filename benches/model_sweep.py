@@ -84,8 +84,8 @@ def main():
         "## Model against transistors",
         "",
         "The model bench's own figures at each corner: the model at the code whose model duty is nearest "
-        "50 %, and one whole-circuit transistor run with that code held. Duty is checked against gds read "
-        "directly from a transient at that code and at the gate-wave run's code 16.",
+        "50 %, and one whole-circuit transistor run with that code held. Duty is checked against the terminal "
+        "conductance that a transient's own gds gives, at that code and at the gate-wave run's code 16.",
         "",
         "| corner | code | gain model dB | gain transistors dB | error dB | 100 MHz model dB | "
         "100 MHz transistors dB | duty model % | duty direct % | code 16 model % | code 16 direct % | "

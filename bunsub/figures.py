@@ -32,3 +32,8 @@ def read_figures(text, names):
     if missing:
         raise FigureError(f"missing {', '.join(missing)}")
     return found
+
+
+def read_any(text, names):
+    """The names among those given that a bench log prints at all, in any form."""
+    return [m.group(1) for m in map(_LINE.match, text.splitlines()) if m and m.group(1) in names]

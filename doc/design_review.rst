@@ -726,3 +726,21 @@ who worked concrete cases through block runs and the kit's models. Its findings,
      - Not changed. The calibration bench's duty rows judge the result at every corner and seed, and
        calibration prints VB at each strobe.
      - calibration at every corner and seed (rows duty, duty_mismatch)
+
+Found after landing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+   * - TR-1
+     - moderate
+     - Duty read from gds, without the switch's series resistance, read 1 to 2.5 % low; ff 85 C seeds end over 54 %.
+     - Terminal conductance read; circuit unchanged after three attempts.
+     - row duty_mismatch_ff_hot (listed); tests/test_measure.py

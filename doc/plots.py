@@ -94,9 +94,27 @@ def crossed_duties(crossed):
     return found
 
 
+def seed_duties(folder, corner):
+    """Duty of a corner's ten seeds, leaving out a seed whose run printed no figure at all."""
+    found = []
+    for k in range(1, 11):
+        log = folder / f"{corner}_sample_{k}" / "command.log"
+        if not log.exists():
+            raise SystemExit(f"no {log}")
+        text = log.read_text()
+        if not figures.read_any(text, ["duty_pct"]):
+            continue
+        found.append(duty(log))
+    if not found:
+        raise SystemExit(f"no seed at {corner} gave a duty")
+    return found
+
+
 def duty_plot(run, crossed, out):
     groups = [(corner, [duty(run / "spec" / "calibration" / corner / "command.log")]) for corner in CORNERS]
     groups.append(("tt, 10 seeds", [duty(run / "spec" / "calibration" / s / "command.log") for s in SAMPLES]))
+    hot = seed_duties(run / "spec" / "calibration", "ff_hot")
+    groups.append((f"ff 85 C, {len(hot)} of 10\nseeds", hot))
     if crossed is not None:
         groups += [(CROSSED_SEEDS[c], values) for c, values in crossed_duties(crossed).items()]
     figure, axis = plt.subplots(figsize=(6.5, 3.2), dpi=110)
@@ -105,10 +123,10 @@ def duty_plot(run, crossed, out):
                   color="C1" if "rc" in label else "C0")
     for level in DUTY_ROW:
         axis.axhline(level, **LIMIT)
-    locked = [(v, label) for label, values in groups[:len(CORNERS) + 1] for v in values]
+    locked = [(v, label) for label, values in groups[:len(CORNERS) + 2] for v in values]
     worst = max(locked, key=lambda item: abs(item[0] - 50))
-    title = f"Calibrated duty, worst switch. Locked corners and seeds: worst {worst[0]:.2f} % ({worst[1]})"
-    crossed_values = [(v, label) for label, values in groups[len(CORNERS) + 1:] for v in values]
+    title = f"Calibrated duty, worst switch. Locked corners and seeds: worst {worst[0]:.2f} % ({worst[1].replace(chr(10), ' ')})"
+    crossed_values = [(v, label) for label, values in groups[len(CORNERS) + 2:] for v in values]
     if crossed_values:
         far = max(crossed_values, key=lambda item: abs(item[0] - 50))
         title += f"\ncrossed corners (orange): worst {far[0]:.2f} % ({far[1].replace(chr(10), ' ')})"

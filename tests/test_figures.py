@@ -1,6 +1,6 @@
 import pytest
 
-from bunsub.figures import FigureError, read_figures
+from bunsub.figures import FigureError, read_any, read_figures
 
 LOG = """ngspice says hello
 code = 17
@@ -27,3 +27,9 @@ def test_garbled_or_repeated_figure_fails():
         read_figures("code = nan\n", ["code"])
     with pytest.raises(FigureError):
         read_figures("code = 17\ncode = 18\n", ["code"])
+
+
+def test_read_any_names_only_printed_figures():
+    text = "duty_pct = 52.1\ncode = oops\nTraceback (most recent call last):\n"
+    assert read_any(text, ["duty_pct", "code", "settle_ns"]) == ["duty_pct", "code"]
+    assert read_any("Traceback\nMeasureError: never settles\n", ["duty_pct"]) == []

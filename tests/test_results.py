@@ -19,12 +19,14 @@ CI time: 1200 s wall, 130 CPU-minutes
 """
 
 
-def fake_run(tmp_path, seed_duties):
-    """A run folder with every figure the table reads; duty_pct differs by seed."""
+def fake_run(tmp_path, seed_duties, hot_duties=None):
+    """A run folder with every figure the table reads; duty_pct differs by seed, and the
+    ff 85 C seeds take hot_duties (None for a seed whose run printed nothing)."""
     run = tmp_path / "run"
+    hot_duties = hot_duties or [52.0] * 10
     wanted = {}
-    for _, bench, figure, _, _, mismatch, corners in results.ROWS:
-        for corner in corners + (results.SAMPLES if mismatch else []):
+    for _, bench, figure, _, _, seeds, corners in results.ROWS:
+        for corner in corners + (results.samples(seeds) if seeds else []):
             wanted.setdefault((bench, corner), set()).add(figure)
     for (bench, corner), names in wanted.items():
         folder = run / "build" / "signoff" / "bunsub" / "spec" / bench / corner
@@ -33,6 +35,9 @@ def fake_run(tmp_path, seed_duties):
                   for name in names}
         if corner in results.SAMPLES and "duty_pct" in names:
             values["duty_pct"] = seed_duties[results.SAMPLES.index(corner)]
+        if corner in results.samples("ff_hot"):
+            duty = hot_duties[results.samples("ff_hot").index(corner)]
+            values = {} if duty is None else {**values, "duty_pct": duty}
         log = "post.log" if bench != "model" else "command.log"
         (folder / log).write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     for _, config, row, _, _ in results.CELL_ROWS:
@@ -55,8 +60,28 @@ def test_table_in_both_orders(tmp_path, duties):
     cells = [cell.strip() for cell in duty.split("|")[1:-1]]
     assert cells[2:7] == ["1.00", "2.00", "3.00", "4.00", "5.00"]
     assert cells[7] == "48.00 to 48.90"
+    hot = next(line for line in text.splitlines() if "10 seeds at ff 85 C" in line)
+    assert [cell.strip() for cell in hot.split("|")[1:-1]][7] == "52.00 to 52.00"
     resistance = next(line for line in text.splitlines() if "(core)" in line)
     assert resistance.split("|")[3:6] == [" 10.5 ", " 11.5 ", " 12.5 "]
+
+
+@pytest.mark.parametrize("hot", [[51.3, 54.3, None, 52.0, 53.1, 50.9, 54.9, 52.5, 53.0, 51.8],
+                                 [54.9, 50.9, 53.0, None, 51.3, 52.0, 52.5, 54.3, 51.8, 53.1]])
+def test_hot_seeds_range_names_a_seed_without_a_value(tmp_path, hot):
+    run = fake_run(tmp_path, [49.0] * 10, hot)
+    text = results.table(run, "abc1234", tmp_path / "ci.log")
+    hot_line = next(line for line in text.splitlines() if "10 seeds at ff 85 C" in line)
+    cell = [c.strip() for c in hot_line.split("|")[1:-1]][7]
+    assert cell == f"50.90 to 54.90; no value at seed {hot.index(None) + 1}"
+
+
+def test_seed_with_a_garbled_figure_fails(tmp_path):
+    run = fake_run(tmp_path, [49.0] * 10)
+    log = run / "build" / "signoff" / "bunsub" / "spec" / "calibration" / "ff_hot_sample_3" / "post.log"
+    log.write_text(log.read_text().replace("duty_pct = 52.0", "duty_pct = oops"))
+    with pytest.raises(SystemExit):
+        results.table(run, "abc1234", tmp_path / "ci.log")
 
 
 def test_missing_figure_fails(tmp_path):

@@ -125,10 +125,16 @@ The core's on-resistance row drives the gate at 2.1 V, above any peak the circui
 stands as a layout check (a switch that loses half its fingers fails it). In operation R_on is the
 model bench's figure at the gate peak of the code whose duty is nearest 50 %.
 
-The model (`bunsub/model.py`) takes each switch as a periodic conductance g(t) = gds(V_GS(t)) and
+Duty is read from each switch's terminal conductance, its current over a small drain-source voltage.
+The kit's gds leaves out the source and drain resistance in series with the channel and reads about 10 %
+high at the peak, which put the duty 1 to 2.5 % low. `bunsub/switch_law.py` sweeps each switch of the
+simulated core at 1 mV against V_GS; the calibration bench applies that series resistance to each run's
+own gds, so a mismatch sample keeps its own threshold.
+
+The model (`bunsub/model.py`) takes each switch as a periodic conductance g(t) = G(V_GS(t)) and
 solves the RF node at every LO sideband with its Fourier coefficients. Its parameters come from block
-runs that the model bench makes at the same corner: gds against V_GS of the extracted switch, VB and S
-at every code, the gate wave of one transient, and an .ac run of everything around the RF nodes with the
+runs that the model bench makes at the same corner: the terminal conductance G against V_GS of the
+extracted switch, VB and S at every code, the gate wave of one transient, and an .ac run of everything around the RF nodes with the
 amplifier in place. The bench prints duty, R_on, C_off and gain for all 32 codes, picks the code whose
 duty is nearest 50 %, and compares the model's gain with a 160 ns whole-circuit run at that code. The
 code and mismatch sweeps of `make model-sweep` are in `doc/model_sweep.md`, with the run that made them.

@@ -394,8 +394,101 @@ block run it lowered ff 85 C by 1.56 % and left tt and ff -40 C where they were.
 with the reference load at 20.4 um (foot diode's gate on tap 21), ss 85 C and ff 85 C calibrated to 49.50 % and 52.08 %, but at tt,
 ss -40 C and ff -40 C ngspice's operating point came out with S at 3.45 V and RX at 191 V (tt), and
 the SAR ran to its end: the 5 um long xhigh_po part, whose resistance grows with its voltage, admits a
-second, false solution. A res_generic_nd reference load would give at most 60 % of that drift and
-brings the diffusion's own corners into the ratio; it was not tried.
+second, false solution. A reference load partly of res_generic_nd was tried later (next section).
+
+### Duty on the switches' terminal conductance
+
+Every duty figure above this section was read from the summed gds of a switch's devices. From here on
+the benches read the switch's terminal conductance, its current over a small drain-source voltage, as
+the specification defines duty.
+
+**gds read the duty low.** The kit's gds is the channel's own conductance. The source and drain
+diffusion resistance (rsh times nrd and nrs, about 0.7 ohm a side for a 90 um switch with the
+extraction's default nrd) sits in series with it, so the terminal conductance is gds / (1 + gds R). At
+the peak gds R is 0.08 to 0.11, so gds put half the peak too high and the duty read low. From the same
+calibration runs (extracted core and lo_drv, `signoff sim` in the work tree), gds against terminal
+conductance:
+
+| corner | code | duty from gds (%) | duty from terminal conductance (%) |
+|---|---|---|---|
+| tt | 12 | 48.86 | 50.28 |
+| ss -40 C | 7 | 51.69 | 52.90 |
+| ss 85 C | 14 | 52.07 | 52.90 |
+| ff -40 C | 14 | 48.73 | 51.07 |
+| ff 85 C | 15 | 52.31 | 53.45 |
+
+The sensor's trip had been centred on the gds reading. The benches now take R against V_GS from a DC
+sweep of each switch of the simulated core at 1 mV (bunsub/switch_law.py) and apply it to the run's own
+gds, so each mismatch sample keeps its own threshold. The law applied directly to V(GLO) - V(S) gives
+the same duty within 0.07 % at tt and ff 85 C. R_on at the calibrated peak now includes the same
+resistance: 26.78 ohm at ss 85 C (code 10) against 24.8 ohm from gds (model bench, `signoff sim`).
+
+**ff 85 C over 54 % under mismatch.** With the tt seeds at ff 85 C the calibrated duty spans 51.29 %
+to 54.85 %: seeds 7 and 9 end at code 15 with 54.31 % and 54.85 %, and seed 8 gives no value, because
+VB's one-LO-period mean still falls by about 6 mV over the last 60 ns of the record. That tail is S
+relaxing after DONE, when the comparator stops kicking it (VB - S holds within 1 mV), and the settling
+measure reads VB itself. Row duty_mismatch_ff_hot holds this corner's seeds to the duty row.
+
+**Where the sensor trips.** A block deck kept out of the repository holds the code from sources,
+steps it every 100 ns in step with CLK, and reads DUTY_HI 25 ns and 75 ns after each step (tt and
+ff 85 C, codes up and down, extracted core and lo_drv). After 75 ns the decision is the same from
+either side: tt trips between codes 11 and 12 (49.68 % and 50.37 %) and ff 85 C between 15 and 16
+(53.54 % and 54.41 %). With the comparator idle (CMP_EN low), VF equals VT at 49.45 % (tt), 52.30 %
+(ss -40 C), 51.97 % (ss 85 C), 49.59 % (ff -40 C) and 52.69 % (ff 85 C). The spread is therefore the
+k-referenced comparison itself and not the comparator's kickback, and it is not temperature alone,
+since ss -40 C and ss 85 C trip alike. Three effects of the comparator and its settling come on top:
+
+- 25 ns after a one-code step the decision still reads the code before it, in either direction, so
+  bits 1 and 0 lag by about a code. VB and GLO are within 10 % of their step by then, but the
+  reference gates, which follow VB through R_b, are further behind.
+- After the 8-code step ahead of bit 3 the reference gates are still about 5 mV off their settled
+  level at the strobe (R_b and the gate node settle with about 60 ns), which is worth two codes.
+- The input pair (1.1 pF a side) kicks VF and VT up by about 280 mV at each reset and down by about
+  100 mV at each evaluation, and they are still about 130 mV up when the next decision is taken.
+
+**Three attempts to bring ff 85 C down, none taken.** Each was run through the calibration bench at the
+five corners (extracted core and lo_drv, `signoff sim` in work trees), and the second and third also at
+the crossings ss -40 C 1.71 V with res and cap low and ff -40 C 1.89 V with res and cap high, which
+calibrate to 55.10 % and 48.34 % without the change on the same reading.
+
+| change | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C | crossings rc low, rc high |
+|---|---|---|---|---|---|---|
+| none | 50.28 (12) | 52.90 (7) | 52.90 (14) | 51.07 (14) | 53.45 (15) | 55.10, 48.34 |
+| reference load 21.6 um | 48.09 (9) | 51.17 (3) | 51.69 (12) | 49.50 (12) | 53.42 (15) | |
+| reference load 22.2 um | 46.70 (7) | 50.30 (1) | 48.30 (7) | 47.20 (9) | 52.56 (14) | |
+| reference load 23.2 um | 46.70 (7) | 49.90 (0) | 48.30 (7) | 46.44 (8) | 50.78 (12) | |
+| R_b 10 um, reference load 21.2 um | 48.10 (9) | 52.50 (6) | 52.90 (14) | 49.50 (12) | 53.41 (15) | |
+| R_b 10 um, reference load 21.8 um | 48.10 (9) | 51.14 (3) | 51.64 (12) | 48.70 (11) | 52.61 (14) | 53.80, 46.78 |
+| R_b 10 um, reference load 22.4 um | 47.41 (8) | 50.20 (1) | 49.54 (9) | 47.20 (9) | 52.59 (14) | |
+| reference load 6 um of res_high_po and 32 um of res_generic_nd | 46.70 (7) | 52.90 (7) | 51.60 (12) | 47.20 (9) | 48.08 (9) | 53.80, 48.38 |
+| R_b 10 um, 11 um of res_high_po and 22 um of res_generic_nd, record 600 ns | 47.43 (8) | 52.90 (7) | 51.66 (12) | 47.20 (9) | 49.85 (11) | 53.90, 46.79 |
+
+(calibrated duty in %, code in brackets)
+
+1. A longer reference load moves the whole trip down, but the SAR moves tt and ss -40 C two to five
+   codes while ff 85 C keeps code 15 up to 21.6 um, and at 22.2 um tt ends three codes under its
+   held-code trip (bit 3 reads code 8 as high, the reference gates' lag above). ss -40 C runs out of
+   DAC range first.
+2. R_b at a quarter (10 um, the core redrawn in a work tree, DRC clean and LVS matched) removes the
+   reference gates' slow tail, but the last two bits still lag by a code. With the reference load at
+   21.8 um the locked corners lie within 48.10 % to 52.61 %, but the ff 85 C seeds span 50.38 % to
+   54.03 % (seed 9 over, seed 8 without a value), and the crossing with res and cap high falls from
+   48.34 % to 46.78 %, which worsens that listed crossing by far more than a tenth.
+3. A reference load partly of res_generic_nd (+1422 ppm/K against +514 ppm/K, and a smaller resistor
+   corner swing), equal to the old load at -40 C, lowers the hot corners and the crossing with res and
+   cap low, but the SAR takes tt and ff -40 C under 48 % with it, ss -40 C stays at 52.90 %, and with
+   R_b at a quarter the crossing with res and cap high again falls to 46.79 %. A res_generic_pd part
+   (7 um of res_high_po and 17 um of p-diffusion) was stopped after one run, 46.78 % at that crossing,
+   with runs twice as long.
+
+Every change that took ff 85 C down far enough took tt or ff -40 C under 48 % or the crossing with res
+and cap high down by 1.5 %. The SAR's outcome at tt and ff -40 C moves further than the held-code trip
+does (at 22.2 um the held-code trip at tt lies between codes 10 and 11, and the SAR ends at 7), and no
+resistor corner or temperature term
+moves ss -40 C, ss 85 C and ff 85 C together while leaving tt and ff -40 C where they are. The circuit
+is unchanged and row duty_mismatch_ff_hot stays in signoff/pending. A trip that does not follow the
+conductance law near threshold, and a sensor that settles within the 25 ns of the last two bits (the
+comparator's input pair isolated from VF and VT), are what the row needs.
 
 ## Drawn cells
 
