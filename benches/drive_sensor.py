@@ -249,11 +249,11 @@ def measure_case(case, folder, saves, law):
 
     # duty of each switch from its terminal conductance, 10 LO periods from 50 ns after DONE
     start = t_done + 50e-9
-    gds = []
+    switch = []
     for k, key in enumerate((("DP", "GLO"), ("DP", "GLOB"), ("DN", "GLO"), ("DN", "GLOB")), start=1):
         vgs = wave[f"v({key[1].lower()})"] - wave["v(s)"]
-        gds.append(law.terminal(key, wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"], vgs))
-    duties = [measure.duty_from_conductance(t, g, T_LO, start, 10) for g in gds]
+        switch.append(law.terminal(key, wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"], vgs))
+    duties = [measure.duty_from_conductance(t, g, T_LO, start, 10) for g in switch]
     # the replica and reference pairs' own gds, for the sensor's comparison
     sensor = [wave[f"@m.xcore.xm{k}.msky130_fd_pr__nfet_01v8[gds]"] for k in range(5, 9)]
 
@@ -269,7 +269,7 @@ def measure_case(case, folder, saves, law):
     swing_b = float(np.mean(measure.cycle_swing(t, wave["v(glob)"], T_LO, *window)))
     # k: the reference pair's gate swing over the switches'
     k = float(np.mean(measure.cycle_swing(t, wave["v(xcore.rga)"], T_LO, *window))) / swing
-    grid, conductance = measure.resample(t, gds[0], *window, T_LO / 400)
+    grid, conductance = measure.resample(t, switch[0], *window, T_LO / 400)
     ron = 1 / float(np.max(conductance))
 
     # sensor gain: VF - VT against duty, each averaged over the 10 LO periods ahead of the
@@ -279,7 +279,7 @@ def measure_case(case, folder, saves, law):
         if bit > 2:
             continue
         t0 = at - 10 * T_LO - 0.5e-9
-        duty = np.mean([measure.duty_from_conductance(t, g, T_LO, t0, 10) for g in gds[:2]])
+        duty = np.mean([measure.duty_from_conductance(t, g, T_LO, t0, 10) for g in switch[:2]])
         diff = mean("v(xsen.vf)", t0, t0 + 10 * T_LO) - mean("v(xsen.vt)", t0, t0 + 10 * T_LO)
         points.append((duty, diff))
     duty_points, diff_points = np.array(points).T
@@ -290,8 +290,8 @@ def measure_case(case, folder, saves, law):
         "swing": swing, "swing_b": swing_b, "k": k, "ron": ron,
         "rx": mean("v(rx)", *window) - node_s, "rr": mean("v(rr)", *window) - node_s,
         "gain": gain * 1e3, "done_ns": (t_done - RST_RISE) * 1e9,
-        "peak_points": peak_ratio_points(t, gds[:2], vdd),
-        "pair_points": pair_ratio_points(t, gds[:2], sensor),
+        "peak_points": peak_ratio_points(t, switch[:2], vdd),
+        "pair_points": pair_ratio_points(t, switch[:2], sensor),
     }
 
 

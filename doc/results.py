@@ -389,10 +389,14 @@ def key_table(run, pending):
             if not seeds:
                 raise SystemExit(f"no value of {names[0]}")
             typical = seeds[len(seeds) // 2] if len(seeds) % 2 else 0.5 * sum(seeds[len(seeds) // 2 - 1:][:2])
-        statuses = {status_text(config, row, pending) for row in rows}
+        statuses = sorted({status_text(config, row, pending) for row in rows})
+        # min and max span only the rows with values; a row that signoff left without any is named
+        empty = [name for name in names if not config.values.get(name)]
+        if empty:
+            statuses.append(f"no values of {', '.join(empty)}")
         out.append(f"| {label} | {figure_text(min(values))} | {figure_text(typical)} | "
                    f"{figure_text(max(values))} | {limit_text(rows[0])} | "
-                   f"{SOURCES[rows[0]['figure'].split('.')[0]]} | {', '.join(sorted(statuses))} |")
+                   f"{SOURCES[rows[0]['figure'].split('.')[0]]} | {', '.join(statuses)} |")
     for label, bench, figure, unit, source in KEY_FIGURES:
         try:
             values = [figures.read_figures(bench_log(run, bench, c), [figure])[figure] for c in CORNERS]

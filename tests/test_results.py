@@ -317,3 +317,18 @@ def test_script_exits_on_a_changed_clone(tmp_path):
     assert result.returncode != 0
     assert "changes in its work tree" in result.stderr and "README.md" in result.stderr
     assert readme.read_text() == "unchanged\n"
+
+
+def test_key_parameter_names_a_row_without_values(tmp_path, monkeypatch):
+    run = fake_configuration(tmp_path, [7.0] * 5, [52.5, 47.0, 49.0],
+                             statuses={"gain": "pass", "duty_seeds": "pass", "duty_hot": "error"},
+                             pending="bunsub:spec:duty_hot    seed 8 gave no value\n")
+    limits = run / "signoff" / "limits.toml"
+    limits.write_text(limits.read_text() + '\n[[spec]]\nname = "duty_hot"\nfigure = "calibration.duty_pct"\n'
+                      'min = 46\nmax = 54\nunit = "%"\nsamples = 10\ncorners = ["ff_hot"]\n')
+    monkeypatch.setattr(results, "KEY_PARAMETERS", [("switch duty", ["duty_seeds", "duty_hot"])])
+    monkeypatch.setattr(results, "KEY_FIGURES", [])
+    line = results.key_table(run, results.read_pending(run))[2]
+    cells = [cell.strip() for cell in line.split("|")[1:-1]]
+    assert cells[1:4] == ["47", "49", "52.5"]
+    assert cells[-1] == "met, open, listed, no values of duty_hot"

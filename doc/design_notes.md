@@ -468,12 +468,14 @@ calibrate to 55.10 % and 48.34 % without the change on the same reading.
 1. A longer reference load moves the whole trip down, but the SAR moves tt and ss -40 C two to five
    codes while ff 85 C keeps code 15 up to 21.6 um, and at 22.2 um tt ends three codes under its
    held-code trip (bit 3 reads code 8 as high, the reference gates' lag above). ss -40 C runs out of
-   DAC range first.
+   DAC range first: there code 0 gives 49.7 % in the model (`make model-sweep`), so its trip cannot
+   move down by more than about 3 % without the DAC's foot moved as well.
 2. R_b at a quarter (10 um, the core redrawn in a work tree, DRC clean and LVS matched) removes the
    reference gates' slow tail, but the last two bits still lag by a code. With the reference load at
    21.8 um the locked corners lie within 48.10 % to 52.61 %, but the ff 85 C seeds span 50.38 % to
    54.03 % (seed 9 over, seed 8 without a value), and the crossing with res and cap high falls from
-   48.34 % to 46.78 %, which worsens that listed crossing by far more than a tenth.
+   48.34 % to 46.78 %, 1.56 % nearer the row's edge at a crossing whose seeds hold the row on this
+   reading (47.06 % to 49.00 %).
 3. A reference load partly of res_generic_nd (+1422 ppm/K against +514 ppm/K, and a smaller resistor
    corner swing), equal to the old load at -40 C, lowers the hot corners and the crossing with res and
    cap low, but the SAR takes tt and ff -40 C under 48 % with it, ss -40 C stays at 52.90 %, and with
@@ -484,8 +486,8 @@ calibrate to 55.10 % and 48.34 % without the change on the same reading.
 Every change that took ff 85 C down far enough took tt or ff -40 C under 48 % or the crossing with res
 and cap high down by 1.5 %. The SAR's outcome at tt and ff -40 C moves further than the held-code trip
 does (at 22.2 um the held-code trip at tt lies between codes 10 and 11, and the SAR ends at 7), and no
-resistor corner or temperature term
-moves ss -40 C, ss 85 C and ff 85 C together while leaving tt and ff -40 C where they are. The circuit
+resistor corner or temperature term moves ss -40 C, ss 85 C and ff 85 C together while leaving tt and
+ff -40 C where they are. The circuit
 is unchanged and row duty_mismatch_ff_hot stays in signoff/pending. A trip that does not follow the
 conductance law near threshold, and a sensor that settles within the 25 ns of the last two bits (the
 comparator's input pair isolated from VF and VT), are what the row needs.
@@ -667,16 +669,17 @@ doc/results.py; the run of the held-swing design is at the commit of the README'
 Every block works at every crossing, and the drawn cells meet their own rows. What misses, with the
 causes as far as they are known:
 
-- Duty. The locked corners calibrate within 48.7 % to 52.3 %, but the resistor and capacitor corner and
-  the supply move the trip further: ss -40 C with res and cap low calibrates to 53.73 % and its seeds
-  reach 54.70 % (52.25 % to 54.70 %, five over 54 %, codes 4 to 8), and ff -40 C 1.89 V with res and cap
-  high calibrates to 46.14 % with nine seeds from 44.99 % to 46.69 %, three under 46 % (seed 8 gave no
-  value, below). ff 85 C 1.71 V with res and cap low calibrates to 51.44 % (code 16) and ss -40 C 1.89 V
-  with res and cap low to 50.58 % (code 6).
+- Duty, on the terminal conductance (make crossed at revision 5f0ab7d). The locked corners calibrate
+  within 50.28 % to 53.45 %, and the resistor and capacitor corner and the supply move the trip further:
+  ss -40 C with res and cap low calibrates to 55.10 % (code 6) and its seeds to 53.50 % to 56.01 %, nine
+  of them over 54 %. ff -40 C 1.89 V with res and cap high calibrates to 48.34 % and nine seeds to
+  47.06 % to 49.00 % (seed 8 gave no value, below), all within the row, where the gds reading had put it
+  under 46 %. ff 85 C 1.71 V with res and cap low calibrates to 52.35 % (code 16) and ss -40 C 1.89 V with
+  res and cap low to 52.23 % (code 6).
   The k-referenced trip follows the law of the switch near threshold (Duty sensor and DAC, the block run's
-  table), so the spread is the sensor's, and the held swing did not remove it.
+  table and Where the sensor trips), so the spread is the sensor's, and the held swing did not remove it.
 - Calibration settling at ff 85 C 1.71 V with res and cap high: after DONE, VB's one-LO-period mean is
-  still falling, by 3.6 mV over the last 60 ns of the record, so settle_ns has no value there; the same
+  still falling, by 3.65 mV over the last 60 ns of the record, so settle_ns has no value there; the same
   happens to mismatch seed 8 at ff -40 C 1.89 V with res and cap high.
 - Gate stress at 1.89 V with the passives crossed: lo_drv's pfet switches see 2.02 V from gate to source
   or drain for a few nanoseconds at the end of the supply ramp (ss -40 C and ff -40 C), where the locked
@@ -774,6 +777,11 @@ the swing loop bench, the CI run of commit 8bffd09 took 1646 s and 185 CPU-minut
 of commit 7f1e545 181 CPU-minutes (2776 s, with `make crossed` and the review runs on the same 8 cores).
 The fresh-clone run of commit 92e6e58 (the same circuits and benches), alone on the machine, took 1307 s and
 144 CPU-minutes, so running beside other work also raised the CPU time.
+With the terminal-conductance reading and the ten seeds at ff 85 C, the fresh-clone run of commit 5f0ab7d,
+alone on the machine, took 1883 s and 215 CPU-minutes. Its 25 calibration runs took 7251 s together (about
+290 s each, the switch law's DC sweep about 1 s of it), start-up 2247 s, conversion 1844 s, the model 607 s
+and the swing loop 583 s. The ten seeds add about 48 CPU-minutes and take CI over the 200 aimed at, which
+stands in signoff/pending; the cut of the whole-circuit runs is the next step of the plan.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
