@@ -780,8 +780,10 @@ The fresh-clone run of commit 92e6e58 (the same circuits and benches), alone on 
 With the terminal-conductance reading and the ten seeds at ff 85 C, the fresh-clone run of commit 5f0ab7d,
 alone on the machine, took 1883 s and 215 CPU-minutes. Its 25 calibration runs took 7251 s together (about
 290 s each, the switch law's DC sweep about 1 s of it), start-up 2247 s, conversion 1844 s, the model 607 s
-and the swing loop 583 s. The ten seeds add about 48 CPU-minutes and take CI over the 200 aimed at, which
-stands in signoff/pending; the cut of the whole-circuit runs is the next step of the plan.
+and the swing loop 583 s. The ten seeds add about 48 CPU-minutes. The fresh-clone run of commit a96a37c
+(the same circuits and benches, and the same figures to the last digit), also alone, took 1342 s and 151
+CPU-minutes, so the machine's speed again moved the figure by more than the seeds add. The cut of the
+whole-circuit runs is the next step of the plan.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
