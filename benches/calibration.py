@@ -84,8 +84,7 @@ def main():
     # switches by their nets in the netlist being simulated
     groups = switches.find_switches(netlist.read_text())
     core = switches.instance_of(top.read_text(), "core", "bunsub").lower()
-    gds_names = {key: [switches.gds_vector(f"xdut.{core}", m) for m in members]
-                 for key, members in groups.items()}
+    gds_names = switches.gds_vectors(groups, f"xdut.{core}")
 
     nodes = ["v(xdut.vb)", "v(xdut.glo)", "v(xdut.glob)", "v(xdut.s)", "v(rfp)", "v(rfn)",
              "v(done)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]

@@ -210,7 +210,7 @@ class Bench:
         return {key: [sizes[m] for m in members] for key, members in self.groups.items()}
 
     def gds_names(self, path):
-        return {key: [switches.gds_vector(path, m) for m in members] for key, members in self.groups.items()}
+        return switches.gds_vectors(self.groups, path)
 
     # block runs
 

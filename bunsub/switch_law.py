@@ -61,14 +61,9 @@ class Law:
         return float(1 / self.conductance[key][k] - 1 / self.gds[key][k])
 
 
-def gds_names(groups, path):
-    """Save names of each switch's device gds, at a hierarchy path."""
-    return {key: [switches.gds_vector(path, m) for m in members] for key, members in groups.items()}
-
-
 def deck(title, header, netlist, groups, vs, extra=""):
     """The law deck's text, for the core's switches (groups) with S at vs."""
-    names = gds_names(groups, "xcore")
+    names = switches.gds_vectors(groups, "xcore")
     start, stop, step = SWEEP
     return DECK.format(
         title=title, header=header, netlist=netlist, vs=f"{vs:.6g}", start=start, stop=stop, step=step,
@@ -80,7 +75,7 @@ def deck(title, header, netlist, groups, vs, extra=""):
 
 def read(folder, groups):
     """The law from the two sweeps' files in folder."""
-    names = gds_names(groups, "xcore")
+    names = switches.gds_vectors(groups, "xcore")
     vgs = None
     conductance, gds = {}, {}
     for gate in ("GLO", "GLOB"):

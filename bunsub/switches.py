@@ -97,6 +97,11 @@ def gds_vector(path, instance, model="sky130_fd_pr__nfet_01v8"):
     return f"@m.{path}.{instance.lower()}.m{model}[gds]"
 
 
+def gds_vectors(groups, path):
+    """Save names of the devices' gds of each switch in groups, at a hierarchy path."""
+    return {key: [gds_vector(path, m) for m in members] for key, members in groups.items()}
+
+
 def instance_of(text, cell, parent):
     """Instance name of cell inside .subckt parent."""
     for instance, nodes, model in _all_instances(text, parent):

@@ -56,3 +56,11 @@ def test_instance_of():
     assert switches.instance_of(top, "core", "bunsub") == "xcore"
     with pytest.raises(switches.NetlistError):
         switches.instance_of(top, "lo_drv", "bunsub")
+
+
+def test_gds_vectors_of_every_member():
+    groups = {("DP", "GLO"): ["X5", "X6"], ("DN", "GLOB"): ["X3"]}
+    names = switches.gds_vectors(groups, "xcore")
+    assert names == {("DP", "GLO"): ["@m.xcore.x5.msky130_fd_pr__nfet_01v8[gds]",
+                                     "@m.xcore.x6.msky130_fd_pr__nfet_01v8[gds]"],
+                     ("DN", "GLOB"): ["@m.xcore.x3.msky130_fd_pr__nfet_01v8[gds]"]}
