@@ -86,8 +86,8 @@ CELL_ROWS = [
 CELL_CORNERS = ["tt", "ss_hot", "ff_cold"]
 
 
-def bench_log(run, bench, corner):
-    folder = run / "build" / "signoff" / "bunsub" / "spec" / bench / corner
+def bench_log(run, bench, corner, config="bunsub"):
+    folder = run / "build" / "signoff" / config / "spec" / bench / corner
     for name in ("post.log", "command.log"):
         if (folder / name).exists():
             return (folder / name).read_text()
@@ -246,6 +246,7 @@ class Configuration:
 
     def __init__(self, run, name):
         self.name = name
+        self.run = run
         path = run / "signoff" / f"{name}.toml"
         if not path.exists():
             raise SystemExit(f"no {path}")
@@ -282,6 +283,15 @@ class Configuration:
                 return row
         raise SystemExit(f"{self.name}: no row {name}")
 
+    def judged(self, row):
+        """A row's {where: value} and the places whose runs gave none. signoff records no values of
+        a row when one of its runs gave none, so those rows are read from the bench logs."""
+        if self.values.get(row["name"]):
+            return self.values[row["name"]], []
+        logged = logged_values(self.run, self.name, row)
+        return ({w: v for w, v in logged.items() if v is not None},
+                [w for w, v in logged.items() if v is None])
+
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -300,11 +310,75 @@ def figure_text(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
 
-def spread_text(values):
+COUNTS = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine"]
+
+
+def count_text(count, noun):
+    return f"{COUNTS[count] if count < 10 else count} {noun}{'' if count == 1 else 's'}"
+
+
+def series_text(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def seeds_text(seeds):
+    return f"seed{'' if len(seeds) == 1 else 's'} {series_text(str(k) for k in sorted(seeds))}"
+
+
+def spread_text(values, missing=()):
+    """The range of a corner's seeds, with the seeds whose runs gave no value."""
     low, high = min(values), max(values)
-    if low == high:
+    if low == high and not missing:
         return figure_text(low)
-    return f"{figure_text(low)} to {figure_text(high)} ({len(values)} seeds)"
+    spread = figure_text(low) if low == high else f"{figure_text(low)} to {figure_text(high)}"
+    gaps = f", no value at {seeds_text(missing)}" if missing else ""
+    return f"{spread} ({count_text(len(values), 'seed')}{gaps})"
+
+
+def seed_column(samples, missing):
+    """Each corner's seed spread, naming the seeds whose runs gave no value."""
+    empty = {}
+    for where in missing:
+        match = SAMPLE.match(where)
+        if match:
+            empty.setdefault(match.group(1), []).append(int(match.group(2)))
+    texts = []
+    for corner in sorted(set(samples) | set(empty), key=corner_order):
+        if corner in samples:
+            texts.append(spread_text(samples[corner], empty.get(corner, [])))
+        else:
+            texts.append(f"no value at {seeds_text(empty[corner])}")
+    return "; ".join(texts)
+
+
+def worst_value(row, values):
+    """The value furthest outside the row's limits, or nearest to them when all are within."""
+    return max(values, key=lambda v: max(row.get("min", -float("inf")) - v, v - row.get("max", float("inf"))))
+
+
+def miss_text(row, values):
+    """Where a row's values fall outside its limits: "missed at ss 85 C", "missed under mismatch
+    at ff 85 C (seeds 7 and 9)"."""
+    corners, seeds = [], {}
+    for where, value in values.items():
+        if within(row, value):
+            continue
+        match = SAMPLE.match(where)
+        if match:
+            seeds.setdefault(match.group(1), []).append(int(match.group(2)))
+        else:
+            corners.append(where)
+    places = []
+    if corners:
+        places.append("at " + series_text(CORNER_TITLES.get(c, c) for c in sorted(corners, key=corner_order)))
+    for corner in sorted(seeds, key=corner_order):
+        places.append(f"under mismatch at {CORNER_TITLES.get(corner, corner)} ({seeds_text(seeds[corner])})")
+    return "missed " + " and ".join(places) if places else ""
+
+
+def corner_order(corner):
+    return (list(CORNER_TITLES).index(corner), corner) if corner in CORNER_TITLES else (len(CORNER_TITLES), corner)
 
 
 def split_samples(values):
@@ -319,6 +393,31 @@ def split_samples(values):
     return corners, samples
 
 
+def run_folders(row):
+    """{where: run folder} of each run that judges a row: its corners, or each of its corners' seeds."""
+    if row.get("samples"):
+        corners = row.get("corners", ["tt"])
+        return {f"{c} sample {k}": f"{c}_sample_{k}" for c in corners for k in range(1, row["samples"] + 1)}
+    return {c: c for c in row.get("corners", CORNERS)}
+
+
+def logged_values(run, config, row):
+    """A row's figure from each of its runs' bench logs, None for a run that printed none of the
+    figures its bench gives the tables (it stopped). A garbled or lone missing figure fails."""
+    bench, figure = row["figure"].split(".", 1)
+    names = sorted({figure} | {f for _, b, f, _, _, _, _ in ROWS if b == bench})
+    found = {}
+    for where, folder in run_folders(row).items():
+        text = bench_log(run, bench, folder, config)
+        try:
+            found[where] = figures.read_figures(text, [figure])[figure]
+        except figures.FigureError as error:
+            if figures.read_any(text, names):
+                raise SystemExit(f"{config}: {bench} at {folder}: {error}")
+            found[where] = None
+    return found
+
+
 def status_text(config, row, pending):
     if row.get("stretch"):
         # a stretch row gates nothing, so the report gives it no status
@@ -331,8 +430,10 @@ def status_text(config, row, pending):
         raise SystemExit(f"{config.name}: the report has no status for {row['name']}")
     if status == "pass":
         return "met"
+    values, _ = config.judged(row)
+    missed = status == "fail" or any(not within(row, v) for v in values.values())
     if f"{config.name}:spec:{row['name']}" in pending:
-        return "open, listed"
+        return ("missed" if missed else "open") + ", listed"
     return "missed" if status == "fail" else status
 
 
@@ -365,9 +466,11 @@ def row_tables(run, pending):
             bench = row["figure"].split(".")[0]
             if bench not in SOURCES:
                 raise SystemExit(f"{name}: no source named for bench {bench}")
-            at_corners, samples = split_samples(config.values.get(row["name"], {}))
-            cells = [figure_text(at_corners[c]) if c in at_corners else "" for c in corners]
-            seeds = "; ".join(spread_text(v) for v in samples.values())
+            values, missing = config.judged(row)
+            at_corners, samples = split_samples(values)
+            cells = [figure_text(at_corners[c]) if c in at_corners else "no value" if c in missing else ""
+                     for c in corners]
+            seeds = seed_column(samples, missing)
             out.append(f"| {row.get('about', row['name'])} ({row['name']}) | {limit_text(row)} | " + " | ".join(cells)
                        + f" | {seeds} | {SOURCES[bench]} | {status_text(config, row, pending)} |")
         out.append("")
@@ -379,24 +482,30 @@ def key_table(run, pending):
     out = ["| parameter | min | typ | max | limit | source | status |", "|---|---|---|---|---|---|---|"]
     for label, names in KEY_PARAMETERS:
         rows = [config.row(name) for name in names]
-        values = [v for name in names for v in config.values.get(name, {}).values()]
+        judged = [config.judged(row)[0] for row in rows]
+        values = [v for row_values in judged for v in row_values.values()]
         if not values:
             raise SystemExit(f"no values of {', '.join(names)}")
-        typical = config.values.get(names[0], {}).get("tt")
+        typical = judged[0].get("tt")
         if typical is None:
             # a row judged on mismatch seeds alone: typ is their median
-            seeds = sorted(config.values.get(names[0], {}).values())
+            seeds = sorted(judged[0].values())
             if not seeds:
                 raise SystemExit(f"no value of {names[0]}")
             typical = seeds[len(seeds) // 2] if len(seeds) % 2 else 0.5 * sum(seeds[len(seeds) // 2 - 1:][:2])
-        statuses = sorted({status_text(config, row, pending) for row in rows})
-        # min and max span only the rows with values; a row that signoff left without any is named
-        empty = [name for name in names if not config.values.get(name)]
-        if empty:
-            statuses.append(f"no values of {', '.join(empty)}")
+        # the parameter is met when each of its rows is; otherwise its status says where each missed
+        statuses = []
+        for row, row_values in zip(rows, judged):
+            status = status_text(config, row, pending)
+            if status.startswith("missed") and miss_text(row, row_values):
+                status = miss_text(row, row_values) + status[len("missed"):]
+            if not row_values:
+                status += f", no values of {row['name']}"
+            if status != "met" and status not in statuses:
+                statuses.append(status)
         out.append(f"| {label} | {figure_text(min(values))} | {figure_text(typical)} | "
                    f"{figure_text(max(values))} | {limit_text(rows[0])} | "
-                   f"{SOURCES[rows[0]['figure'].split('.')[0]]} | {', '.join(statuses)} |")
+                   f"{SOURCES[rows[0]['figure'].split('.')[0]]} | {', '.join(statuses) or 'met'} |")
     for label, bench, figure, unit, source in KEY_FIGURES:
         try:
             values = [figures.read_figures(bench_log(run, bench, c), [figure])[figure] for c in CORNERS]
@@ -416,7 +525,13 @@ def open_table(run, pending):
         if len(parts) == 3 and parts[1] == "spec":
             if parts[0] not in configs:
                 configs[parts[0]] = Configuration(run, parts[0])
-            value = configs[parts[0]].figures.get(f"spec.{parts[2]}")
+            config = configs[parts[0]]
+            value = config.figures.get(f"spec.{parts[2]}")
+            if value is None:
+                # signoff gives no figure for a row that one of its runs left without a value
+                row = config.row(parts[2])
+                values = config.judged(row)[0]
+                value = worst_value(row, list(values.values())) if values else None
             worst = "not measured" if value is None else figure_text(value)
         out.append(f"| {key} | {reason} | {worst} |")
     return out

@@ -163,7 +163,7 @@ def test_rows_and_key_parameters_in_both_orders(tmp_path, seeds):
     assert [row["name"] for row in config.rows] == ["gain", "duty_seeds", "leak"]
     corners, samples = results.split_samples(config.values["duty_seeds"])
     assert corners == {} and sorted(samples["tt"]) == [47.0, 49.0, 52.5]
-    assert results.spread_text(samples["tt"]) == "47 to 52.5 (3 seeds)"
+    assert results.spread_text(samples["tt"]) == "47 to 52.5 (three seeds)"
     assert results.status_text(config, config.row("gain"), {}) == "met"
     # a stretch row has no status in the report and is judged here: -45 dBm misses -50
     assert results.status_text(config, config.row("leak"), {}) == "missed, stretch"
@@ -174,7 +174,7 @@ def test_missed_row_listed_or_not(tmp_path):
                              statuses={"gain": "fail", "duty_seeds": "pass"})
     config = results.Configuration(run, "bunsub")
     assert results.status_text(config, config.row("gain"), {}) == "missed"
-    assert results.status_text(config, config.row("gain"), {"bunsub:spec:gain": "why"}) == "open, listed"
+    assert results.status_text(config, config.row("gain"), {"bunsub:spec:gain": "why"}) == "missed, listed"
     run = fake_configuration(tmp_path / "other", [7.0] * 5, [49.0] * 3, statuses={"duty_seeds": "pass"})
     config = results.Configuration(run, "bunsub")
     with pytest.raises(SystemExit):
@@ -216,7 +216,7 @@ def test_crossed_table(tmp_path):
         text = "\n".join(results.crossed_table(crossed, run))
         line = next(row for row in text.splitlines() if "duty_seeds" in row)
         cells = [cell.strip() for cell in line.split("|")[1:-1]]
-        assert cells[2] == "54.7" and cells[7] == "" and cells[8] == "45.3 to 47 (2 seeds)" and cells[-1] == "missed (2 of 3), no value in 5 of 7 columns"
+        assert cells[2] == "54.7" and cells[7] == "" and cells[8] == "45.3 to 47 (two seeds)" and cells[-1] == "missed (2 of 3), no value in 5 of 7 columns"
         assert "revision abc1234" in text
         # a row within its limits where it has values, but with empty columns, is not met
         (crossed / "seeds" / "spec" / "values.csv").write_text(
@@ -319,16 +319,96 @@ def test_script_exits_on_a_changed_clone(tmp_path):
     assert readme.read_text() == "unchanged\n"
 
 
-def test_key_parameter_names_a_row_without_values(tmp_path, monkeypatch):
+HOT_DUTIES = [51.29, 52.0, 53.1, 52.4, 53.45, 51.8, 54.31, None, 54.85, 52.9]
+
+
+def hot_row(tmp_path, duties, status="error", pending="bunsub:spec:duty_hot    seed 8 gave no value\n"):
+    """A clone whose row duty_hot (ten seeds at ff 85 C) signoff left without values, with each
+    seed's calibration log; None is a seed whose run stopped before printing its figures."""
     run = fake_configuration(tmp_path, [7.0] * 5, [52.5, 47.0, 49.0],
-                             statuses={"gain": "pass", "duty_seeds": "pass", "duty_hot": "error"},
-                             pending="bunsub:spec:duty_hot    seed 8 gave no value\n")
+                             statuses={"gain": "pass", "duty_seeds": "pass", "duty_hot": status}, pending=pending)
     limits = run / "signoff" / "limits.toml"
     limits.write_text(limits.read_text() + '\n[[spec]]\nname = "duty_hot"\nfigure = "calibration.duty_pct"\n'
-                      'min = 46\nmax = 54\nunit = "%"\nsamples = 10\ncorners = ["ff_hot"]\n')
+                      'min = 46\nmax = 54\nunit = "%"\nsamples = 10\ncorners = ["ff_hot"]\n'
+                      'about = "duty at ff 85 C under mismatch"\n')
+    for seed, duty in enumerate(duties, start=1):
+        folder = run / "build" / "signoff" / "bunsub" / "spec" / "calibration" / f"ff_hot_sample_{seed}"
+        folder.mkdir(parents=True)
+        text = "error: VB still falls at the end of the record\n" if duty is None else \
+            f"settle_ns = 325.0\nduty_pct = {duty}\ncode = 15\n"
+        (folder / "post.log").write_text(text)
+    return run
+
+
+def cells_of(line):
+    return [cell.strip() for cell in line.split("|")[1:-1]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_key_parameter_reads_a_row_without_values_from_its_logs(tmp_path, monkeypatch, order):
+    duties = HOT_DUTIES[::order]
+    run = hot_row(tmp_path, duties)
     monkeypatch.setattr(results, "KEY_PARAMETERS", [("switch duty", ["duty_seeds", "duty_hot"])])
     monkeypatch.setattr(results, "KEY_FIGURES", [])
-    line = results.key_table(run, results.read_pending(run))[2]
-    cells = [cell.strip() for cell in line.split("|")[1:-1]]
-    assert cells[1:4] == ["47", "49", "52.5"]
-    assert cells[-1] == "met, open, listed, no values of duty_hot"
+    cells = cells_of(results.key_table(run, results.read_pending(run))[2])
+    over = "seeds 7 and 9" if order == 1 else "seeds 2 and 4"
+    assert cells[1:4] == ["47", "49", "54.85"]
+    assert cells[-1] == f"missed under mismatch at ff 85 C ({over}), listed"
+
+
+def test_key_parameter_is_met_only_when_every_row_is(tmp_path, monkeypatch):
+    run = hot_row(tmp_path, [52.0] * 7 + [None, 53.0, 51.0], status="error", pending="")
+    monkeypatch.setattr(results, "KEY_PARAMETERS", [("switch duty", ["duty_seeds", "duty_hot"])])
+    monkeypatch.setattr(results, "KEY_FIGURES", [])
+    assert cells_of(results.key_table(run, {})[2])[-1] == "error"
+    run = hot_row(tmp_path / "none", [None] * 10, status="error", pending="")
+    assert cells_of(results.key_table(run, {})[2])[-1] == "error, no values of duty_hot"
+
+
+def test_every_row_and_open_items_read_a_row_without_values_from_its_logs(tmp_path):
+    run = hot_row(tmp_path, HOT_DUTIES)
+    pending = results.read_pending(run)
+    results.CONFIGS, saved = ["bunsub"], results.CONFIGS
+    try:
+        lines = results.row_tables(run, pending)
+    finally:
+        results.CONFIGS = saved
+    cells = cells_of(next(line for line in lines if "(duty_hot)" in line))
+    assert cells[-3:] == ["51.29 to 54.85 (nine seeds, no value at seed 8)", "transistors, core and lo_drv extracted",
+                          "missed, listed"]
+    rows = {cells_of(line)[0]: cells_of(line)[2] for line in results.open_table(run, pending)[2:]}
+    assert rows == {"bunsub:spec:duty_hot": "54.85"}
+
+
+@pytest.mark.parametrize("log", ["settle_ns = 325.0\nduty_pct = nan\ncode = 15\n",
+                                 "settle_ns = 325.0\nduty_pct = high\ncode = 15\n",
+                                 "settle_ns = 325.0\ncode = 15\n", None])
+def test_garbled_or_missing_seed_log_fails(tmp_path, log):
+    run = hot_row(tmp_path, HOT_DUTIES)
+    path = run / "build" / "signoff" / "bunsub" / "spec" / "calibration" / "ff_hot_sample_3" / "post.log"
+    if log is None:
+        path.unlink()
+    else:
+        path.write_text(log)
+    config = results.Configuration(run, "bunsub")
+    with pytest.raises(SystemExit):
+        config.judged(config.row("duty_hot"))
+
+
+@pytest.mark.parametrize("values, worst", [([46.5, 54.85], 54.85), ([54.85, 46.5], 54.85),
+                                           ([45.0, 54.5], 45.0), ([54.5, 45.0], 45.0),
+                                           ([47.0, 53.5], 53.5), ([53.5, 47.0], 53.5)])
+def test_worst_value_in_both_orders(values, worst):
+    assert results.worst_value({"min": 46, "max": 54}, values) == worst
+    assert results.worst_value({"max": 25}, [26.78, 11.5]) == results.worst_value({"max": 25}, [11.5, 26.78]) == 26.78
+    assert results.worst_value({"min": 3}, [6.8, 2.2]) == results.worst_value({"min": 3}, [2.2, 6.8]) == 2.2
+
+
+def test_where_a_row_misses():
+    row = {"min": 46, "max": 54}
+    assert results.miss_text(row, {"ss_hot": 55.0, "tt": 50.0, "ss_cold": 45.0}) == "missed at ss -40 C and ss 85 C"
+    assert results.miss_text(row, {"tt sample 3": 54.2, "tt sample 10": 45.9, "ff_hot sample 1": 55.0}) == \
+        "missed under mismatch at tt (seeds 3 and 10) and under mismatch at ff 85 C (seed 1)"
+    assert results.miss_text(row, {"tt": 50.0}) == ""
+    assert results.count_text(9, "seed") == "nine seeds" and results.count_text(10, "seed") == "10 seeds"
+    assert results.count_text(1, "seed") == "one seed"

@@ -128,7 +128,7 @@ model bench's figure at the gate peak of the code whose duty is nearest 50 %.
 
 Duty is read from each switch's terminal conductance, its current over a small drain-source voltage.
 The kit's gds leaves out the source and drain resistance in series with the channel and reads about 10 %
-high at the peak, which put the duty 1 to 2.5 % low. `bunsub/switch_law.py` sweeps each switch of the
+high at the peak, so a duty read from gds alone comes out 1 to 2.5 % low. `bunsub/switch_law.py` sweeps each switch of the
 simulated core at 1 mV against V_GS; the calibration bench applies that series resistance to each run's
 own gds, so a mismatch sample keeps its own threshold.
 
@@ -155,20 +155,17 @@ runs are kept in the design notes (Benches and logic, CI over its time).
 
 ### Where it falls short
 
-Every locked row is met in the CI run above on the terminal-conductance reading: the calibrated duty
-spans 50.28 % (tt) to 53.45 % (ff 85 C) at the corners and 49.17 % to 51.56 % over the ten seeds at tt,
-at codes 7 to 15. The verdict on bunsub is SIGNOFF OPEN, not PASS, and three rows of the project's own
-stand in `signoff/pending`:
+Every locked row is met in the CI run above, but the specification's duty row is missed under mismatch at
+ff 85 C (54.85 % at the worst seed). The calibrated duty spans 50.28 % (tt) to 53.45 % (ff 85 C) at the
+corners and 49.17 % to 51.56 % over the ten seeds at tt, at codes 7 to 15. The verdict on bunsub is
+SIGNOFF OPEN, not PASS, and this row and two rows of the project's own stand in `signoff/pending`:
 
-- Under the same ten seeds at ff 85 C the duty spans 51.29 % to 54.85 %, seeds 7 and 9 end over 54 %,
-  and seed 8 gives no value because VB still follows S after DONE at the end of the record. The sensor's
-  trip lies 2.5 to 3.2 % higher at ss -40 C, ss 85 C and ff 85 C than at tt, and the calibration had
-  been centred on gds, which read the duty 1 to 2.5 % low. Three attempts at bringing ff 85 C down (a
-  longer reference load, R_b at a quarter with it, a reference load partly of n-diffusion) are in the
-  design notes; none held every corner and seed without taking tt, ff -40 C or the crossing ff -40 C
-  1.89 V with res and cap high further out, so the circuit is unchanged.
-- R_on at the calibrated gate peak is 11.5 to 26.8 ohm against 25 ohm. The terminal conductance adds the
-  switch's own source and drain resistance, about 1.4 ohm, which gds left out, and ss 85 C is over.
+- Under the ten seeds at ff 85 C the duty spans 51.29 % to 54.85 %, seeds 7 and 9 end over 54 %, and
+  seed 8 gives no value because VB still follows S after DONE at the end of the record. The sensor trips
+  2.5 to 3.2 % higher at ss -40 C, ss 85 C and ff 85 C than at tt. Three recorded attempts at bringing
+  ff 85 C down did not hold every corner and seed, and the design notes give them.
+- R_on at the calibrated gate peak is 11.5 to 26.8 ohm against 25 ohm, over at ss 85 C. The terminal
+  conductance includes the switch's own source and drain resistance, about 1.4 ohm.
 - The bias ripple row (45 mV) is missed at tt, ss 85 C and ff 85 C, up to 79.4 mV on the IF output
   common mode at ff 85 C, the comparator's kickback at the CLK rate while it strobes before reset
   release.

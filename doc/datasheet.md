@@ -95,9 +95,10 @@ ideal switch pair gives 2/pi (-3.9 dB), not 1/pi (-9.9 dB).
 
 Min and max span the five corners (tt; ss 1.71 V at -40 C and 85 C with res and cap high; ff 1.89 V
 at -40 C and 85 C with res and cap low) and, where a row has them, the 10 fixed mismatch seeds at tt
-(and at ff 85 C for the duty). A row that signoff left without values, because one of its runs gave
-none, is named in the status, and its figures are in signoff/pending. Duty is read from each switch's
-terminal conductance, its current over a small drain-source voltage.
+(and at ff 85 C for the duty). Where signoff left a row without values, because one of its runs gave
+none, the tables read that row's figures from the same run's bench logs and name the seeds that gave
+none. A parameter is met when each of its rows is, and otherwise its status says where a row missed.
+Duty is read from each switch's terminal conductance, its current over a small drain-source voltage.
 Typ is tt. "transistors, core and lo_drv extracted" means the whole circuit in ngspice with the core
 and lo_drv as their capacitance-only extractions and every other block as its schematic.
 
@@ -212,11 +213,11 @@ gate nothing and are printed as estimates.
 
 <!-- end of open items -->
 
-The table above is signoff/pending as that CI run printed it. Its crossed-corner rows and
-extracted_duty_run come from `make crossed` (at commit 5f0ab7d) and `make review-extracted` (at revision
-a8ff59c), whose circuits and benches are those of this run, all reading duty from the terminal
-conductance. ci_time has gone since: this run took 151 CPU-minutes, where the run of commit 5f0ab7d, with
-the same circuits, benches and figures, took 215.
+The table above is signoff/pending as that CI run printed it. The worst figure is the one signoff
+reports, or, for a row that signoff left without values, the worst that the row's bench logs print. The
+crossed-corner rows and extracted_duty_run come from `make crossed` (at commit 5f0ab7d) and `make
+review-extracted` (at revision a8ff59c), whose circuits and benches are those of this run, all reading
+duty from the terminal conductance.
 
 ## Crossed corners
 
