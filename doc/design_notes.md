@@ -777,13 +777,15 @@ the swing loop bench, the CI run of commit 8bffd09 took 1646 s and 185 CPU-minut
 of commit 7f1e545 181 CPU-minutes (2776 s, with `make crossed` and the review runs on the same 8 cores).
 The fresh-clone run of commit 92e6e58 (the same circuits and benches), alone on the machine, took 1307 s and
 144 CPU-minutes, so running beside other work also raised the CPU time.
-With the terminal-conductance reading and the ten seeds at ff 85 C, the fresh-clone run of commit 5f0ab7d,
-alone on the machine, took 1883 s and 215 CPU-minutes. Its 25 calibration runs took 7251 s together (about
-290 s each, the switch law's DC sweep about 1 s of it), start-up 2247 s, conversion 1844 s, the model 607 s
-and the swing loop 583 s. The ten seeds add about 48 CPU-minutes. The fresh-clone run of commit a96a37c
-(the same circuits and benches, and the same figures to the last digit), also alone, took 1342 s and 151
-CPU-minutes, so the machine's speed again moved the figure by more than the seeds add. The cut of the
-whole-circuit runs is the next step of the plan.
+With the terminal-conductance reading and the ten seeds at ff 85 C, the fresh-clone run of commit
+5f0ab7d, alone on the machine, took 1883 s and 215 CPU-minutes. Its 25 calibration runs took 7251 s
+together (about 290 s each, the switch law's DC sweep about 1 s of it), start-up 2247 s, conversion 1844
+s, the model 607 s and the swing loop 583 s. The ten seeds add about 48 CPU-minutes. The fresh-clone run
+of commit a96a37c (the same circuits and benches, and the same figures to the last digit), also alone,
+took 1342 s and 151 CPU-minutes, so the machine's speed again moved the figure by more than the seeds
+add. The fresh-clone run of commit 9962eef, with the same benches, corners and seeds and the same figures
+in every table, took 655 s and 72 CPU-minutes on a later day. The cut of the whole-circuit runs is the
+next step of the plan.
 
 **Middlebrook probe at the LO input stage.** A plain series voltage injection at LBA and LIA gave a
 wrong loop gain, because the impedance at LIA falls below R_fb above about 20 MHz. The stability
