@@ -102,26 +102,31 @@ def bench_figures(run):
             wanted.setdefault((bench, corner), []).append(figure)
     found = {}
     for (bench, corner), names in wanted.items():
-        text = bench_log(run, bench, corner)
-        try:
-            found[(bench, corner)] = figures.read_figures(text, sorted(set(names)))
-        except figures.FigureError as error:
-            # a seed whose run printed none of its figures (it stopped) is shown as such
-            if "_sample_" in corner and not any(figures.read_any(text, names)):
-                found[(bench, corner)] = None
-                continue
-            raise SystemExit(f"{bench} at {corner}: {error}")
+        found[(bench, corner)] = run_figures(run, "bunsub", bench, corner, sorted(set(names)),
+                                             stopped="_sample_" in corner)
     return found
+
+
+def run_figures(run, config, bench, folder, names, stopped, known=()):
+    """The named figures of one run's log. Where stopped is allowed, a run that printed none of
+    them nor of the known ones (it stopped) gives None; any other missing or garbled figure fails."""
+    text = bench_log(run, bench, folder, config)
+    try:
+        return figures.read_figures(text, names)
+    except figures.FigureError as error:
+        if stopped and not figures.read_any(text, [*names, *known]):
+            return None
+        raise SystemExit(f"{config}: {bench} at {folder}: {error}")
 
 
 def seed_spread(values, bench, figure, corner, decimals):
     """The range of a corner's seeds, naming the seeds whose runs gave no value."""
     found = {k: values[(bench, s)] for k, s in enumerate(samples(corner), start=1)}
     numbers = [v[figure] for v in found.values() if v is not None]
-    missing = [str(k) for k, v in found.items() if v is None]
+    missing = [k for k, v in found.items() if v is None]
     text = f"{number(min(numbers), decimals)} to {number(max(numbers), decimals)}" if numbers else ""
     if missing:
-        text += ("; " if text else "") + f"no value at seed {', '.join(missing)}"
+        text += ("; " if text else "") + f"no value at {seeds_text(missing)}"
     return text
 
 
@@ -336,13 +341,19 @@ def spread_text(values, missing=()):
     return f"{spread} ({count_text(len(values), 'seed')}{gaps})"
 
 
-def seed_column(samples, missing):
-    """Each corner's seed spread, naming the seeds whose runs gave no value."""
-    empty = {}
-    for where in missing:
+def seed_numbers(places):
+    """{corner: [seed]} of the places that are mismatch seeds ("ff_hot sample 7")."""
+    seeds = {}
+    for where in places:
         match = SAMPLE.match(where)
         if match:
-            empty.setdefault(match.group(1), []).append(int(match.group(2)))
+            seeds.setdefault(match.group(1), []).append(int(match.group(2)))
+    return seeds
+
+
+def seed_column(samples, missing):
+    """Each corner's seed spread, naming the seeds whose runs gave no value."""
+    empty = seed_numbers(missing)
     texts = []
     for corner in sorted(set(samples) | set(empty), key=corner_order):
         if corner in samples:
@@ -360,15 +371,9 @@ def worst_value(row, values):
 def miss_text(row, values):
     """Where a row's values fall outside its limits: "missed at ss 85 C", "missed under mismatch
     at ff 85 C (seeds 7 and 9)"."""
-    corners, seeds = [], {}
-    for where, value in values.items():
-        if within(row, value):
-            continue
-        match = SAMPLE.match(where)
-        if match:
-            seeds.setdefault(match.group(1), []).append(int(match.group(2)))
-        else:
-            corners.append(where)
+    outside = [where for where, value in values.items() if not within(row, value)]
+    corners = [where for where in outside if not SAMPLE.match(where)]
+    seeds = seed_numbers(outside)
     places = []
     if corners:
         places.append("at " + series_text(CORNER_TITLES.get(c, c) for c in sorted(corners, key=corner_order)))
@@ -405,16 +410,11 @@ def logged_values(run, config, row):
     """A row's figure from each of its runs' bench logs, None for a run that printed none of the
     figures its bench gives the tables (it stopped). A garbled or lone missing figure fails."""
     bench, figure = row["figure"].split(".", 1)
-    names = sorted({figure} | {f for _, b, f, _, _, _, _ in ROWS if b == bench})
+    known = sorted({f for _, b, f, _, _, _, _ in ROWS if b == bench})
     found = {}
     for where, folder in run_folders(row).items():
-        text = bench_log(run, bench, folder, config)
-        try:
-            found[where] = figures.read_figures(text, [figure])[figure]
-        except figures.FigureError as error:
-            if figures.read_any(text, names):
-                raise SystemExit(f"{config}: {bench} at {folder}: {error}")
-            found[where] = None
+        logged = run_figures(run, config, bench, folder, [figure], stopped=True, known=known)
+        found[where] = None if logged is None else logged[figure]
     return found
 
 

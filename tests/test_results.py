@@ -412,3 +412,11 @@ def test_where_a_row_misses():
     assert results.miss_text(row, {"tt": 50.0}) == ""
     assert results.count_text(9, "seed") == "nine seeds" and results.count_text(10, "seed") == "10 seeds"
     assert results.count_text(1, "seed") == "one seed"
+
+
+def test_two_seeds_without_a_value_are_named_in_order(tmp_path):
+    hot = [51.3, 54.3, None, 52.0, 53.1, 50.9, 54.9, None, 53.0, 51.8]
+    run = fake_run(tmp_path, [49.0] * 10, hot)
+    text = results.table(run, "abc1234", tmp_path / "ci.log")
+    hot_line = next(line for line in text.splitlines() if "10 seeds at ff 85 C" in line)
+    assert hot_line.split("|")[-2].strip() == "50.90 to 54.90; no value at seeds 3 and 8"
